@@ -1,0 +1,32 @@
+SIGNOFF ?= signoff
+CONFIG  := signoff/pamtri.toml
+COSIM   := build/cosim/pamtri_sequencer.vvp
+RTL     := rtl/pamtri_sequencer.sv
+WRAPPER := bench/logic/pamtri_sequencer_cosim.sv
+
+.PHONY: all conversion check test tap clean
+
+all: $(COSIM)
+
+$(COSIM): $(RTL) $(WRAPPER)
+	mkdir -p $(dir $@)
+	iverilog -g2012 -Wall -o $@ $(RTL) $(WRAPPER)
+
+conversion: all
+	$(SIGNOFF) sim $(CONFIG) conversion --corner tt
+
+test:
+	tclsh tests/test_pulse_width.tcl
+
+check: all test
+	$(SIGNOFF) run $(CONFIG)
+
+# slope tap chosen once at the typical corner, then held by every bench
+tap: all
+	$(SIGNOFF) sim $(CONFIG) ctat --corner tt
+	tclsh tools/choose_tap.tcl build/signoff/pamtri.sim.ctat/spec/ctat/tt/run.log > bench/tap.spice.new
+	mv bench/tap.spice.new bench/tap.spice
+	cat bench/tap.spice
+
+clean:
+	rm -rf build

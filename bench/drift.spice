@@ -1,0 +1,33 @@
+Pamtri compensated drift with the ISFET model at pH 6.6, 10 to 50 C
+.include bench/defaults.spice
+.include bench/tap.spice
+.include bench/isfet.spice
+.include spice/pamtri_top.spice
+.include bench/harness.spice
+.include bench/sources.spice
+
+* sensor
+xisfet vre vsen isfet ph={ph}
+rre vre_in vre 1k
+
+vdda_src vdda_in 0 {vdd}
+vddl_src vddl_in 0 {vdd_logic}
+vre_src vre_in 0 {vre_mid}
+vreset_src reset_in 0 pwl(0 {vdd_logic} 20u {vdd_logic} 20.01u 0)
+vsw_src sw_in 0 pulse(0 {vdd_logic} 100u 10n 10n {0.5m - 10n} 1m)
+
+.control
+save v(xtop.chg) v(xtop.dis) v(cmp) v(vsen) v(vos) v(vdsg) v(vssa) v(valid)
+tran 10u 4.04m 0 10u
+let ms1 = v(xtop.chg)
+let ms2 = v(xtop.dis)
+let cmp = v(cmp)
+let vsen = v(vsen) - v(vssa)
+let vos = v(vos) - v(vssa)
+let vdsg = v(vdsg) - v(vssa)
+let valid = v(valid)
+set wr_singlescale
+set wr_vecnames
+wrdata wave.txt ms1 ms2 cmp vsen vos vdsg valid
+.endc
+.end

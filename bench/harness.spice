@@ -1,0 +1,54 @@
+* the whole circuit finds no operating point without a weak shunt on every node; 1e13 ohm
+* moves Cp by under 10 uV over a frame
+.options rshunt=1e13
+
+.param tap0={tap_code - 2*floor(tap_code/2)}
+.param tap1={floor(tap_code/2) - 2*floor(tap_code/4)}
+.param tap2={floor(tap_code/4)}
+
+* supplies through 1 ohm
+rvdda vdda_in vdda 1
+rvddl vddl_in vddl 1
+rvssa vssa 0 1
+rvssl vssl 0 1
+
+* bench voltages through their source resistance
+rdsg vdsg_in vdsg 1k
+rvr vr_in vr 1k
+etap0 tap0_in 0 vdda 0 {tap0}
+etap1 tap1_in 0 vdda 0 {tap1}
+etap2 tap2_in 0 vdda 0 {tap2}
+rtap0 tap0_in tap0 1k
+rtap1 tap1_in tap1 1k
+rtap2 tap2_in tap2 1k
+
+* readout
+xtop vdda vssa vddl vssl vsen vdsg vr ibias ictat tap0 tap1 tap2 ms1 ms2 pre qout vos cmp pamtri_top
+
+* sequencer in Icarus, clocked by a digital source
+vclock_control clock_control 0 1
+aclock clock_control clock_d clock_250k
+.model clock_250k d_osc(cntl_array=[0 1] freq_array=[250e3 250e3] duty_cycle=0.5 init_phase=0
++ rise_delay=1e-10 fall_delay=1e-10)
+rsw sw_in sw 50
+csw sw 0 100f
+rreset reset_in reset 50
+creset reset 0 100f
+ainputs [reset sw qout] [reset_d sw_d qout_d] logic_in
+.model logic_in adc_bridge(in_low={vdd_logic/2} in_high={vdd_logic/2} rise_delay=1e-10 fall_delay=1e-10)
+asequencer [clock_d reset_d sw_d qout_d] [ms1_d ms2_d pre_d valid_d overrange_d] sequencer
+.model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/pamtri_sequencer.vvp"]
+aoutputs [ms1_d ms2_d pre_d clock_d] [ms1_core ms2_core pre_core clock_core] logic_out
+aflags [valid_d overrange_d] [valid overrange] logic_out
+.model logic_out dac_bridge(out_low=0 out_high={vdd_logic} t_rise=0.2n t_fall=0.2n)
+
+* kit cells between the logic and the readout
+xdrive_ms1 ms1 ms1_core vddl vssl sg13g2_buf_2
+xdrive_ms2 ms2 ms2_core vddl vssl sg13g2_buf_2
+xdrive_pre pre pre_core vddl vssl sg13g2_buf_2
+xload_qout qout_load qout vddl vssl sg13g2_buf_1
+cload_qout qout_load 0 5f
+
+* pad and wire capacitance behind the 1 ohm supply resistors
+cvdda_pad vdda vssa 10p
+cvddl_pad vddl vssl 10p

@@ -1,0 +1,152 @@
+pamtri v-i loop gain, broken at the follower source into the feedback gate
+
+* supplies
+vsup vsup 0 {vdd}
+rsup vsup vdda 1
+ibias vdda ibias dc 1u
+
+* inputs
+vsen vsen0 0 dc 0.64
+rsen vsen0 vsen 1k
+vos vos0 0 dc 0.64
+ros vos0 vos 450k
+vdsg vdsg0 0 dc 0.3
+rdsg vdsg0 vdsg 1k
+vsel sel0 0 dc 0
+rsel sel0 sel 100
+vselb selb0 0 dc {vdd}
+rselb selb0 selb 100
+
+* blocks
+xbias vdda 0 ibias bsen bdual bcdm pamtri_bias
+xsen vdda 0 vsen isen bsen srcsen fbsen pamtri_vi_sensor
+xdual vdda 0 vos vdsg sel selb imul bdual srcmul fbmul pamtri_vi_dual
+
+* loop breaks, dc closed through the inductor
+lsen srcsen fbsen 1k
+csen fbsen acsen 1
+vacsen acsen 0 dc 0 ac 1
+lmul srcmul fbmul 1k
+cmul fbmul acmul 1
+vacmul acmul 0 dc 0 ac 1
+
+* next stages
+xdsen isen isen vdda vdda sg13_hv_pmos w=40u l=8u
+xdmul imul imul vdda vdda sg13_hv_pmos w=40u l=8u
+xcopy copy imul vdda vdda sg13_hv_pmos w=40u l=8u
+xdump copy copy 0 0 sg13_hv_nmos w=10u l=4u
+xcdmb bcdm bcdm vdda vdda sg13_hv_pmos w=4u l=8u
+
+.control
+save v(vsup) v(srcsen) v(fbsen) v(srcmul) v(fbmul)
+op
+let vd = v(vsup)
+set vdv = "$&vd"
+
+* worst phase margin of each loop (1 sensor, 2 offset, 3 discharge)
+* a loop that never crosses unity in some case leaves its figure unprinted
+set pm1 = 1000
+set pm2 = 1000
+set pm3 = 1000
+set miss1 = 0
+set miss2 = 0
+set miss3 = 0
+
+foreach case 1 2 3
+  if $case = 1
+    alter vsen dc=0.64
+    alter vos dc=0.64
+  end
+  if $case = 2
+    alter vsen dc=1.27
+    alter vos dc=0.94
+  end
+  if $case = 3
+    alter vsel dc=$vdv
+    alter vselb dc=0
+  end
+  ac dec 20 100 1g
+
+  foreach side 1 2
+    if $side = 1
+      let t = -v(srcsen)/v(fbsen)
+    else
+      let t = -v(srcmul)/v(fbmul)
+    end
+    let mag = db(t)
+    let ph = 180 + 180/pi*cph(t)
+    let f = real(frequency)
+    let n = length(mag)
+    let i = 0
+    let hit = 0
+    let pm = 0
+    let ugf = 0
+    while i < n - 1
+      if mag[i] >= 0 and mag[i+1] < 0 and hit = 0
+        let k = mag[i]/(mag[i] - mag[i+1])
+        let pm = ph[i] + k*(ph[i+1] - ph[i])
+        let ugf = f[i]*exp(k*ln(f[i+1]/f[i]))
+        let hit = 1
+      end
+      let i = i + 1
+    end
+
+    if $side = 1
+      let lp = 1
+    else
+      let lp = 2
+      if $case = 3
+        let lp = 3
+      end
+    end
+    let ugf_khz = ugf/1e3
+    if $side = 1 and $case = 3
+      let lp = 0
+    end
+    if lp = 1
+      if hit = 0
+        set miss1 = 1
+      else
+        if pm < $pm1
+          set pm1 = "$&pm"
+          set ugf1 = "$&ugf_khz"
+        end
+      end
+    end
+    if lp = 2
+      if hit = 0
+        set miss2 = 1
+      else
+        if pm < $pm2
+          set pm2 = "$&pm"
+          set ugf2 = "$&ugf_khz"
+        end
+      end
+    end
+    if lp = 3
+      if hit = 0
+        set miss3 = 1
+      else
+        if pm < $pm3
+          set pm3 = "$&pm"
+          set ugf3 = "$&ugf_khz"
+        end
+      end
+    end
+  end
+end
+
+if $miss1 = 0 and $pm1 < 1000
+  echo "pm_sensor_deg = $pm1"
+  echo "ugf_sensor_khz = $ugf1"
+end
+if $miss2 = 0 and $pm2 < 1000
+  echo "pm_offset_deg = $pm2"
+  echo "ugf_offset_khz = $ugf2"
+end
+if $miss3 = 0 and $pm3 < 1000
+  echo "pm_discharge_deg = $pm3"
+  echo "ugf_discharge_khz = $ugf3"
+end
+.endc
+.end

@@ -1,0 +1,76 @@
+Pamtri input-referred offset of the V-I chain from DC charge and discharge currents
+.include bench/tap.spice
+.param tap0={tap_code - 2*floor(tap_code/2)}
+.param tap1={floor(tap_code/2) - 2*floor(tap_code/4)}
+.param tap2={floor(tap_code/4)}
+.options rshunt=1e13
+
+* supplies and bench sources
+vdda_src vdda_in 0 {vdd}
+rvdda vdda_in vdda 1
+cvdda_pad vdda 0 10p
+vdsg_src vdsg_in 0 0.3
+rdsg vdsg_in vdsg 1k
+vr_src vr_in 0 1.0
+rvr vr_in vr 1k
+ibias_src vdda ibias 1u
+ictat_src vdda ictat 1u
+etap0 tap0 0 vdda 0 {tap0}
+etap1 tap1 0 vdda 0 {tap1}
+etap2 tap2 0 vdda 0 {tap2}
+
+* input held above this corner's offset voltage
+evsen_base vsen_base 0 vos 0 1
+vdelta vsen_in vsen_base 0.03
+rsen vsen_in vsen 1k
+
+* phase controls at VDDA levels; Cp held 0.3 V above VR so the comparator is decided
+vchg chg 0 0
+vchgb chgb 0 {vdd}
+vdis dis 0 pwl(0 0 10u 0 10.02u {vdd})
+vdisb disb 0 pwl(0 {vdd} 10u {vdd} 10.02u 0)
+vpre pre 0 0
+vpreb preb 0 {vdd}
+vcp cp 0 1.3
+
+* the chain
+xbias vdda 0 ibias bsen bdual bcdm pamtri_bias
+xsensor vdda 0 vsen isen bsen src_sensor src_sensor pamtri_vi_sensor
+xdual vdda 0 vos vdsg dis disb imul bdual src_dual src_dual pamtri_vi_dual
+xctat vdda 0 ictat tap0 tap1 tap2 vos pamtri_ctat
+xcdm vdda 0 isen imul vr chg chgb dis disb pre preb cmp qout bcdm cp pamtri_cdm
+
+
+.control
+* discharge after a rising DIS has set the latch
+tran 1u 60u
+meas tran discharge find i(vcp) at=55u
+let discharge = -discharge
+let discharge_na = discharge * 1e9
+meas tran latch_set find v(qout) at=55u
+let high = v(vdda_in)[0]
+set high = $&high
+echo "discharge_na = $&discharge_na"
+
+* charge at two inputs
+alter vchg dc=$high
+alter vchgb dc=0
+alter vdelta dc=0.03
+op
+let charge_low = i(vcp)
+set charge_low = $&charge_low
+alter vdelta dc=0.3
+op
+let charge_high = i(vcp)
+set charge_high = $&charge_high
+
+let charge_low_na = $charge_low * 1e9
+let charge_high_na = $charge_high * 1e9
+let offset_mv = 1e3 * (0.03 - $charge_low * 0.27 / ($charge_high - $charge_low))
+let charge_gain_na_per_mv = ($charge_high - $charge_low) * 1e9 / 270
+echo "charge_low_na = $&charge_low_na"
+echo "charge_high_na = $&charge_high_na"
+echo "charge_gain_na_per_mv = $&charge_gain_na_per_mv"
+echo "offset_mv = $&offset_mv"
+.endc
+.end

@@ -1,0 +1,133 @@
+Design review
+=============
+
+The plan was read against the specification by reviewers who had only those two
+documents. Each finding below was worked as a concrete case, the plan was changed,
+and the table names the test or run that covers the case now. Runs are on the
+schematic unless a row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Level shifters stick at sf or ss, 0 °C, VDDL 1.08 V, VDDA 3.6 V, where the
+       pull-down has only 0.23 to 0.28 V of overdrive against the cross-coupled PMOS.
+     - serious
+     - Cross-coupled PMOS of L = 10 um act as the current limit, hv pull-downs of
+       4 um / 0.45 um. The pull-down sinks 15.7 times the PMOS current at the crossing.
+     - ``bench/shifter_sf.spice`` at sf, 0 °C, 3.6 V / 1.08 V, run outside CI with
+       plain ngspice (recorded in the README), and every slow_cold row in CI.
+   * - 2
+     - QOUT came out inverted through a single hv inverter, so the sequencer saw an
+       overrange after every frame.
+     - serious
+     - Non-inverting down-shifter (hv inverter on VDDL, then a VDDL inverter).
+     - The conversion rows read the pulse at QOUT as well as at CMP and take the worse.
+   * - 3
+     - The frame after PRE starts at VR instead of the last trip point and is long by
+       about 9 us, which tilts the end-point line by 0.8 % FS.
+     - serious
+     - The sequencer flags the frame after PRE not valid, and every bench discards it.
+     - Every pulse bench through the valid flag; the startup bench prints the
+       uncancelled frame beside the first valid one.
+   * - 4
+     - Ripple asynchronous to the frame doubles the trip error (2δ/slope), and a bench
+       with a single rippled frame cannot see it.
+     - serious
+     - Budget of 2δ with δ at most 0.35 mV. The ripple bench moves the ripple phase from
+       frame to frame (see case 19).
+     - Row ``ripple``.
+   * - 5
+     - CI time was undercounted about threefold with matched units as separate instances.
+     - serious
+     - Ratio arrays are one kit device with m= on each side; the clock is a digital source.
+     - The measured time of one frame and of the whole CI run, in the README.
+   * - 6
+     - An overrange frame has no CMP fall of its own and was paired with the next frame's.
+     - minor
+     - Edges are paired inside one MS2-high window only; a window without a trip is
+       reported as overrange.
+     - Test ``overrange_*`` of ``tests/test_pulse_width.tcl``; the startup bench's
+       overrange frame.
+   * - 7
+     - A second pulse after the trip while Cp sits within a millivolt of the threshold.
+     - minor
+     - Discharge latch in the CDM, armed while MS2 is low and cleared by the first CMP fall.
+     - The conversion bench counts CMP falls and QOUT pulses in each window.
+   * - 8
+     - DC benches read the discharge current through the comparator, whose input sits
+       inside the hysteresis at VR.
+     - minor
+     - The offset bench holds Cp 0.3 V above VR with the latch set.
+     - Row ``offset``.
+   * - 9
+     - Start-up did not start from zero; VR at 1.0 V with VDDA at 0 forward-biases the
+       p+ of the PRE and dump gates.
+     - minor
+     - Every bench source ramps with the supplies, in both orders; the datasheet states
+       VR at most VDDA + 0.3 V.
+     - Row ``startup``.
+   * - 10
+     - Vos and VSEN leave their nominal windows at the corners (Vos 0.94 V at slow_cold,
+       0.58 V at fast_hot with the tap held).
+     - minor
+     - The loop and linearity benches take the measured Vos of each corner; the loop
+       bench spans VIN 0.64 to 1.27 V.
+     - Rows ``pm_*`` and ``inl``.
+   * - 11
+     - The VOS pin is high impedance; a 10 MΩ probe moves Tpw by 55 to 120 us.
+     - minor
+     - Stated in the README: VOS must not be loaded.
+     - None needed.
+   * - 12
+     - hv gates at 3.6 V exceed the kit's 3.3 V VGS rating.
+     - minor
+     - L of at least 0.6 um (NMOS) and 0.5 um (PMOS) on every rail-to-rail gate.
+     - Device comments in ``spice/``.
+   * - 13
+     - The Imul copy leaves saturation at fast_hot with 30 mV input, where D2 carries
+       about 3 nA a unit.
+     - minor
+     - D2 units of 0.5 um / 30 um keep VSG above 0.6 V.
+     - Row ``inl`` at fast_hot.
+   * - 14
+     - Phase margin read optimistic when the loop is broken at the OTA output.
+     - minor
+     - The loop is broken at the follower source into the OTA's feedback gate.
+     - Rows ``pm_sensor``, ``pm_offset``, ``pm_discharge``.
+   * - 15
+     - The offset budget was taken at the typical Vos; at 0.94 V the 3σ reached 14.8 mV.
+     - minor
+     - R of 1319 um² in each converter, the Imul copy at 300 um² a device.
+     - Row ``offset`` (30 samples at each corner).
+   * - 16
+     - Tap steps did not fit 0.7 to 0.9 V because a tap scales level and slope together.
+     - minor
+     - Eight equal taps over 0.7 to 0.9 V and a stack ratio of 3.41 ‰/K at tt.
+     - ``bench/block_ctat.spice`` (``make tap``).
+   * - 17
+     - The supply budget counted Imul twice.
+     - minor
+     - Budget corrected to 50 uA.
+     - Row ``supply_current``.
+   * - 18
+     - The extracted CDM is never put back into the pulse benches, so a coupling from
+       VDDA into Cp in the layout would pass the schematic rows.
+     - serious
+     - Every specification bench is to use the extracted CDM once it is drawn, with
+       parallel units merged into one kit device with m=, and the CI time budgeted from
+       a measured extracted frame.
+     - Not built yet: listed in ``signoff/pending`` under ``layout``.
+   * - 19
+     - A ripple phase step of half a period repeats only two phases and can miss the
+       worst one (an edge 5.5 us before the trip ends the pulse 5.5 us early at slow_cold).
+     - serious
+     - The ripple period is (2 ms - 5.5 us)/200, so the phase moves by 5.5 us from frame
+       to frame over ten rippled frames.
+     - Row ``ripple``.

@@ -1,0 +1,77 @@
+Design failures
+===============
+
+Each entry is a failure met while the blocks were designed, with its cause and the
+fix that is now in the design. Figures are from the schematic.
+
+Multiple-input and sensor V-I converters
+----------------------------------------
+
+Offset sigma at the budget limit
+   An 8 um / 10 um input pair on 4 um / 20 um loads gave 1.3 to 1.5 mV of offset
+   sigma, because the load's gm was close to the pair's. Pairs of 16 um / 10 um on
+   4 um / 40 um loads give 0.66 to 0.78 mV at slow_cold.
+
+Phase margin too low at fast_hot
+   The larger pair raised gm, and with 2 pF and 60 kΩ of compensation the offset loop
+   fell to 56.6° at fast_hot, where rhigh is low. 2.9 pF with 70 kΩ gives at least
+   67.5°. A 120 kΩ nulling resistor made a plateau near the unity crossing at
+   slow_cold, and 80 kΩ slowed settling to 5.6 us.
+
+Load diodes reversed in the block bench
+   The PMOS diodes standing for the charge-discharge module were wired with drain and
+   source swapped, so Isen read zero. They now have drain and gate on IOUT.
+
+Charge-discharge module and comparator
+--------------------------------------
+
+ISEN headroom in the discharge phase
+   With 1 um / 5 um cascodes on D2, the units went into triode while D2 carried
+   Isen - Idsg (up to 5.3 uA), and ISEN fell to 1.54 V at slow_cold. Cascodes of
+   2 um / 2 um keep ISEN at 1.83 V.
+
+Imul copy out of saturation at fast_hot
+   D1 and its copies at 20 um / 15 um needed 0.42 V to saturate against 0.63 V
+   available. 30 um / 10 um (still 300 um²) need 0.30 V and cut the copy error at
+   30 mV from 0.18 % to 0.12 %.
+
+Too much comparator hysteresis
+   A cross-coupled load at 1.1 times the diodes gave ±5 mV. At 1.05 times it is
+   ±2.7 mV.
+
+Timestep too small behind the supply resistor
+   A VDDA node behind the 1 Ω bench resistor with only device capacitance stopped the
+   transient. Every bench now has 10 pF of pad capacitance behind the resistor.
+
+CTAT generator
+--------------
+
+Slope-to-level ratio too low
+   Stack devices of W/L 2 to 100 at 1 uA were too strongly inverted and gave 1.7 to
+   2.3 ‰/K. About 1 nA a square (W/L 1500) gives 3.41 ‰/K.
+
+Stack starved by the string
+   With ICTAT fed straight into the stack, the 1.8 MΩ string took 0.73 uA (0.97 uA at
+   bcs rhigh). A 1:2 mirror puts 2 uA into the top of the stack.
+
+Offset voltage moved with VDDA
+   With mirror L of 4 um, Vos moved 1.7 mV/V, about 3.3 us of Tpw from 3.0 to 3.6 V.
+   L of 20 um brings it to 0.28 mV/V.
+
+Whole circuit
+-------------
+
+No operating point for the whole circuit
+   With every block joined, gmin and source stepping both failed in the operating
+   point, although each block found its own. The benches of the whole circuit set
+   ``rshunt=1e13``, which moves Cp by under 10 uV over a frame, and the offset bench
+   does the same.
+
+Clock tree at transistor level dominates the run time
+   The stdcell clock chain toggling at 250 kHz made a frame take about 6 minutes.
+   It stays in the conversion and ripple benches, whose rows it is meant to disturb,
+   and the other pulse benches leave it out (about 20 s a frame at tt).
+
+Transient tolerance
+   With ``reltol=1e-3`` the whole circuit stopped with a timestep too small within the
+   first frames. The benches keep ``reltol=1e-4`` with ``method=gear``.

@@ -1,0 +1,109 @@
+.include pamtri_comparator.spice
+
+.subckt pamtri_cdm VDDA VSSA ISEN IMUL VR CHG CHGB DIS DISB PRE PREB CMP QOUT_HV BIAS CP
+
+* bias reference and cascode gates
+* w/l of 1 keeps the tail mirrors out of strong inversion
+xreference BIAS BIAS VDDA VDDA sg13_hv_pmos w=4u l=4u
+* half the reference current for each cascode bias branch
+xbiasp casn BIAS VDDA VDDA sg13_hv_pmos w=2u l=4u
+* sized for about 0.2 v across the discharge units at every corner
+xcasndiode casn casn VSSA VSSA sg13_hv_nmos w=1u l=4u
+xbiasn casp casn VSSA VSSA sg13_hv_nmos w=1u l=4u
+* sized for about 0.2 v across the charge units at every corner
+xcaspdiode casp casp VDDA VDDA sg13_hv_pmos w=2u l=4u
+
+* imul diode and its two copies
+* 300 um2 a device for 0.25 % matching of the copy into isen, wide for a low saturation voltage
+xd1 IMUL IMUL VDDA VDDA sg13_hv_pmos w=30u l=10u
+xcopysen ISEN IMUL VDDA VDDA sg13_hv_pmos w=30u l=10u
+xcopydsg dsgin IMUL VDDA VDDA sg13_hv_pmos w=30u l=10u
+
+* charge mirror, 100:1
+* narrow long units keep vsg above 0.6 v at 3 nA a unit, so the copy into isen stays saturated
+xd2 chgtop ISEN VDDA VDDA sg13_hv_pmos w=0.5u l=30u m=100
+* short wide cascodes leave the units saturated at 6.5 uA, so isen stays above 1.6 v
+xd2cas ISEN casp chgtop VDDA sg13_hv_pmos w=2u l=2u m=100
+xchgunit chgmid ISEN VDDA VDDA sg13_hv_pmos w=0.5u l=30u m=1
+xchgcas chgout casp chgmid VDDA sg13_hv_pmos w=2u l=2u m=1
+
+* discharge mirror, 200:1
+* long units for the 10 nA output and its ratio, short cascodes
+xd3 dsgbot dsgin VSSA VSSA sg13_hv_nmos w=1u l=20u m=200
+xd3cas dsgin casn dsgbot VSSA sg13_hv_nmos w=1u l=5u m=200
+xdsgunit dsgmid dsgin VSSA VSSA sg13_hv_nmos w=1u l=20u m=1
+xdsgcas dsgout casn dsgmid VSSA sg13_hv_nmos w=1u l=5u m=1
+
+* sampling capacitor
+* 13320 um2 at 1.5 fF/um2 for 20 pF
+xcp CP VSSA cap_cmim w=115.4u l=115.4u
+
+* steering and precharge gates
+* minimum width keeps junction leakage and charge injection on cp small, long channels for the hv gate rating
+xchgonn CP charge chgout VSSA sg13_hv_nmos w=0.3u l=0.6u
+xchgonp CP chargeb chgout VDDA sg13_hv_pmos w=0.3u l=0.5u
+xchgoffn VR chargeb chgout VSSA sg13_hv_nmos w=0.3u l=0.6u
+xchgoffp VR charge chgout VDDA sg13_hv_pmos w=0.3u l=0.5u
+xdsgonn CP discharge dsgout VSSA sg13_hv_nmos w=0.3u l=0.6u
+xdsgonp CP dischargeb dsgout VDDA sg13_hv_pmos w=0.3u l=0.5u
+xdsgoffn VR dischargeb dsgout VSSA sg13_hv_nmos w=0.3u l=0.6u
+xdsgoffp VR discharge dsgout VDDA sg13_hv_pmos w=0.3u l=0.5u
+xpren CP PRE VR VSSA sg13_hv_nmos w=0.3u l=0.6u
+xprep CP PREB VR VDDA sg13_hv_pmos w=0.3u l=0.5u
+
+* charge enable
+* The shifter's rising output leads its falling one, so CHG and CHGB are both high for tens of ns
+* at each edge, and both charge gates would then short cp to vr. The gates follow CHG and not CHGB,
+* so the charge output goes to the dump while the two overlap.
+xchgbarn chgbar CHG VSSA VSSA sg13_hv_nmos w=0.5u l=0.6u
+xchgbarp chgbar CHG VDDA VDDA sg13_hv_pmos w=1u l=0.5u
+xenablen1 charge CHGB VSSA VSSA sg13_hv_nmos w=0.5u l=0.6u
+xenablen2 charge chgbar VSSA VSSA sg13_hv_nmos w=0.5u l=0.6u
+xenablep1 enablemid CHGB VDDA VDDA sg13_hv_pmos w=1u l=0.5u
+xenablep2 charge chgbar enablemid VDDA sg13_hv_pmos w=1u l=0.5u
+xchargebn chargeb charge VSSA VSSA sg13_hv_nmos w=0.5u l=0.6u
+xchargebp chargeb charge VDDA VDDA sg13_hv_pmos w=1u l=0.5u
+
+* comparator against vr
+xcomparator VDDA VSSA CP VR CMP BIAS pamtri_comparator
+
+* discharge latch
+* armed is set while dis is low and cleared by the first cmp fall while dis is high, so cmp chatter after the trip cannot set it again
+* all gates: long channels for the hv gate rating
+xresetn1 reset DISB VSSA VSSA sg13_hv_nmos w=0.5u l=0.6u
+xresetn2 reset CMP VSSA VSSA sg13_hv_nmos w=0.5u l=0.6u
+xresetp1 resetmid DISB VDDA VDDA sg13_hv_pmos w=1u l=0.5u
+xresetp2 reset CMP resetmid VDDA sg13_hv_pmos w=1u l=0.5u
+
+xarmedn1 armed reset VSSA VSSA sg13_hv_nmos w=0.5u l=0.6u
+xarmedn2 armed armedb VSSA VSSA sg13_hv_nmos w=0.5u l=0.6u
+xarmedp1 armedmid reset VDDA VDDA sg13_hv_pmos w=1u l=0.5u
+xarmedp2 armed armedb armedmid VDDA sg13_hv_pmos w=1u l=0.5u
+
+xarmedbn1 armedb DISB VSSA VSSA sg13_hv_nmos w=0.5u l=0.6u
+xarmedbn2 armedb armed VSSA VSSA sg13_hv_nmos w=0.5u l=0.6u
+xarmedbp1 armedbmid DISB VDDA VDDA sg13_hv_pmos w=1u l=0.5u
+xarmedbp2 armedb armed armedbmid VDDA sg13_hv_pmos w=1u l=0.5u
+
+* dischargeb = not (dis and armed and cmp)
+xgaten1 dischargeb DIS gatemid1 VSSA sg13_hv_nmos w=1u l=0.6u
+xgaten2 gatemid1 armed gatemid2 VSSA sg13_hv_nmos w=1u l=0.6u
+xgaten3 gatemid2 CMP VSSA VSSA sg13_hv_nmos w=1u l=0.6u
+xgatep1 dischargeb DIS VDDA VDDA sg13_hv_pmos w=0.5u l=0.5u
+xgatep2 dischargeb armed VDDA VDDA sg13_hv_pmos w=0.5u l=0.5u
+xgatep3 dischargeb CMP VDDA VDDA sg13_hv_pmos w=0.5u l=0.5u
+
+xdriven discharge dischargeb VSSA VSSA sg13_hv_nmos w=1u l=0.6u
+xdrivep discharge dischargeb VDDA VDDA sg13_hv_pmos w=2u l=0.5u
+xoutn QOUT_HV dischargeb VSSA VSSA sg13_hv_nmos w=1u l=0.6u
+xoutp QOUT_HV dischargeb VDDA VDDA sg13_hv_pmos w=2u l=0.5u
+
+* wire loads
+xwireisen ISEN VSSA cparasitic c=60f
+xwireimul IMUL VSSA cparasitic c=40f
+xwiredsgin dsgin VSSA cparasitic c=60f
+xwirechg chgout VSSA cparasitic c=10f
+xwiredsg dsgout VSSA cparasitic c=10f
+xwirecp CP VSSA cparasitic c=30f
+
+.ends pamtri_cdm

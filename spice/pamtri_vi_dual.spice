@@ -1,0 +1,55 @@
+.subckt pamtri_vi_dual VDDA VSSA VIN_OS VIN_DSG SEL SELB IOUT BIAS SRC FB
+
+* bias mirror
+* long l for output resistance, 1:2:3 by unit count
+XBIAS BIAS BIAS VDDA VDDA sg13_hv_pmos w=4u l=8u
+XTAIL TAIL BIAS VDDA VDDA sg13_hv_pmos w=4u l=8u m=2
+XSRC2 GATE BIAS VDDA VDDA sg13_hv_pmos w=4u l=8u m=3
+
+* tail steering
+* l 0.5 um because the gates swing rail to rail
+XSWOS TAILOS SEL TAIL VDDA sg13_hv_pmos w=2u l=0.5u
+XSWDSG TAILDSG SELB TAIL VDDA sg13_hv_pmos w=2u l=0.5u
+
+* offset pair
+* 160 um2 a side for matching
+XOSN DIODE FB TAILOS VDDA sg13_hv_pmos w=16u l=10u
+XOSP X1 VIN_OS TAILOS VDDA sg13_hv_pmos w=16u l=10u
+
+* discharge pair
+* w/l 1.6 keeps vsd margin at 0.3 v input
+XDSGN DIODE FB TAILDSG VDDA sg13_hv_pmos w=16u l=10u
+XDSGP X1 VIN_DSG TAILDSG VDDA sg13_hv_pmos w=16u l=10u
+
+* load mirror
+* long l keeps gm well below the pair's, so the load adds little offset
+XLOADD DIODE DIODE VSSA VSSA sg13_hv_nmos w=4u l=40u
+XLOAD X1 DIODE VSSA VSSA sg13_hv_nmos w=4u l=40u
+
+* second stage
+* short for gm against the gate load, matching is divided by the first stage gain
+XGAIN GATE X1 VSSA VSSA sg13_hv_nmos w=6u l=10u
+
+* miller compensation
+* 2.9 pf sets the unity crossing near 330 khz, 70 kohm puts the zero in the left half plane
+XCC X1 CZ cap_cmim w=44u l=44u
+XRZ CZ GATE VSSA rhigh w=1u l=70u
+
+* follower
+* wide for low overdrive at the top of range
+XFOL IOUT GATE SRC VSSA sg13_hv_nmos w=20u l=1u
+
+* resistor
+* must stay identical to the sensor resistor, since Isen - Ios relies on the two matching
+XR1 SRC R1 VSSA rhigh w=3.5u l=94.2u
+XR2 R1 R2 VSSA rhigh w=3.5u l=94.2u
+XR3 R2 R3 VSSA rhigh w=3.5u l=94.2u
+XR4 R3 VSSA VSSA rhigh w=3.5u l=94.2u
+
+* wire loads
+XWSRC SRC VSSA cparasitic c=20f
+XWGATE GATE VSSA cparasitic c=10f
+XWX1 X1 VSSA cparasitic c=10f
+XWOS VIN_OS VSSA cparasitic c=30f
+
+.ends pamtri_vi_dual

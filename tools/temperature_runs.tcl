@@ -1,0 +1,82 @@
+#!/usr/bin/env tclsh
+# usage: tclsh tools/temperature_runs.tcl DECK TEMPERATURE ...
+# Runs a pulse deck once for each temperature in $SIGNOFF_DIR, with the sign-off header and
+# netlist, and leaves wave_TEMPERATURE.txt there. The sequencer's co-simulation does not
+# survive a reset inside one ngspice session, so every temperature gets a session of its own.
+
+proc fail {message} {
+    puts stderr "temperature_runs: $message"
+    exit 1
+}
+
+lassign $argv deck
+set temperatures [lrange $argv 1 end]
+if {$deck eq "" || [llength $temperatures] == 0} {
+    fail "usage: tclsh tools/temperature_runs.tcl DECK TEMPERATURE ..."
+}
+foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST PDK_ROOT} {
+    if {![info exists ::env($name)]} {fail "$name is not set"}
+}
+set root [pwd]
+set folder $::env(SIGNOFF_DIR)
+
+# the project's own includes are read in, so that the co-simulation path below is found in all of them
+proc inline {path depth} {
+    if {$depth > 8} {fail "$path: includes nest too deep"}
+    set handle [open $path r]
+    set result {}
+    foreach line [split [read $handle] \n] {
+        if {[regexp -nocase {^\.include\s+(\S+)} $line -> name] && [file pathtype $name] eq "relative"} {
+            append result [inline $name [expr {$depth + 1}]] \n
+        } else {
+            append result $line \n
+        }
+    }
+    close $handle
+    return $result
+}
+
+set lines [split [inline $deck 0] \n]
+set body [join [lrange $lines 1 end] \n]
+
+# ngspice lowers the case of a path in sim_args, so the logic is linked into the run folder
+set logic [file join $root build cosim pamtri_sequencer.vvp]
+if {![file isfile $logic]} {fail "$logic is not built"}
+file delete [file join $folder sequencer.vvp]
+file link -symbolic [file join $folder sequencer.vvp] $logic
+set body [string map [list "\$ROOT/build/cosim/pamtri_sequencer.vvp" ./sequencer.vvp] $body]
+
+set cells [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
+foreach temperature $temperatures {
+    set text "* [file rootname [file tail $deck]] at $temperature C\n"
+    append text ".include $::env(SIGNOFF_HEADER)\n.include $::env(SIGNOFF_NETLIST)\n.include $cells\n"
+    set run [string map [list ".control\n" ".control\noption temp=$temperature\n" \
+        "wrdata wave.txt" "wrdata wave_$temperature.txt"] $body]
+    if {![string match "*option temp=$temperature*" $run] || ![string match "*wave_$temperature.txt*" $run]} {
+        fail "$deck has no .control block or no 'wrdata wave.txt'"
+    }
+    append text $run
+    set path [file join $folder run_$temperature.sp]
+    set output [open $path w]
+    puts $output $text
+    close $output
+
+    set log [file join $folder run_$temperature.log]
+    cd $folder
+    set status [catch {exec -ignorestderr ngspice -b $path >& $log} message]
+    cd $root
+    if {$status} {
+        fail "ngspice at $temperature C: $message (see $log)"
+    }
+    set handle [open $log r]
+    set text [read $handle]
+    close $handle
+    foreach line [split $text \n] {
+        if {[regexp {^\s*(Error|ERROR|Fatal)|Timestep too small|simulation\(s\) aborted|Message: .*(failed to|cannot open|mismatched)} $line]} {
+            fail "ngspice at $temperature C: [string trim $line] (see $log)"
+        }
+    }
+    if {![file isfile [file join $folder wave_$temperature.txt]]} {
+        fail "ngspice at $temperature C wrote no waveform (see $log)"
+    }
+}
