@@ -69,9 +69,8 @@ xloadqp qoutl qout vddl vddl sg13_hv_pmos w=1u l=0.5u
 xloadcn cmpl cmp 0 0 sg13_hv_nmos w=0.5u l=0.6u
 xloadcp cmpl cmp vdda vdda sg13_hv_pmos w=1u l=0.5u
 
-* holds cp for the operating points, open during the transient, and the latch set there
+* cp hold for the operating points, open during the transient
 vhold holdsrc 0 1.2
-.nodeset v(xcdm.armed)=3
 rhold holdsrc cp 1e15
 
 * ideal currents: replicas of the converter resistor driven at the node voltages
@@ -100,7 +99,9 @@ xcapreplica capramp 0 cap_cmim w=115.4u l=115.4u
 
 .control
 save v(cp) v(qout) v(dis) v(vsen) v(vos) v(vdsg) v(supply) v(imul) v(xcdm.dsgin) v(xcdm.discharge) i(vmsen) i(vmmul) i(vmrepsen) i(vmrepos) i(vmrepdsg) i(vcapramp) i(vhold)
-tran 10u 4.1m 0 10u
+* the comparator settles between large steps and trips up to a few mV late at a 10 us step,
+* so the step is held at 2 us to keep the trip points of the two frames equal
+tran 10u 4.1m 0 2u
 meas tran vd find v(supply) at=50u
 set supplyvalue = "$&vd"
 
@@ -203,24 +204,19 @@ echo "copy_dsg_at_os_err_pct = $&copydsg_os_err"
 echo "d1_vsd_v = $&vsd_d1"
 echo "copydsg_vsd_v = $&vsd_copydsg"
 
-* discharge phase held at mid swing, latch set
+* discharge phase held at mid swing
+* the latch is bistable in an operating point, so only the converter and the copy are read here
 alter vchg dc = 0
 alter vchgb dc = $supplyvalue
 alter vdis dc = $supplyvalue
 alter vdisb dc = 0
 op
-let idischarge_op = -i(vhold)*1e9
 let idsg_op = i(vmmul)
 let dsgonly_op = (idsg_op/i(vmrepdsg) - 1)*100
 let d1_dsg = @n.xcdm.xd1.nsg13_hv_pmos[ids]
 let copydsg_dsg = @n.xcdm.xcopydsg.nsg13_hv_pmos[ids]
 let copydsg_err = (copydsg_dsg/d1_dsg - 1)*100
-let discharge_op_err = (idischarge_op/(idsg_op/200*1e9) - 1)*100
-let latch = v(xcdm.discharge)
-echo "discharge_latch_v = $&latch"
-echo "idischarge_op_na = $&idischarge_op"
 echo "idsg_op_err_pct = $&dsgonly_op"
 echo "copy_dsg_err_pct = $&copydsg_err"
-echo "discharge_mirror_err_pct = $&discharge_op_err"
 .endc
 .end

@@ -11,10 +11,10 @@ xisfet vre vsen isfet ph={ph}
 rre vre_in vre 1k
 .include bench/sources.spice
 
-vdda_src vdda_in 0 {vdd}
-vddl_src vddl_in 0 {vdd_logic}
-vre_src vre_in 0 {vre_mid}
-vreset_src reset_in 0 pwl(0 {vdd_logic} 20u {vdd_logic} 20.01u 0)
+vdda_src vdda_in 0 pwl(0 0 {up} 0 {up + ramp} {vdd})
+vddl_src vddl_in 0 pwl(0 0 {up} 0 {up + ramp} {vdd_logic})
+vre_src vre_in 0 pwl(0 0 {up} 0 {up + ramp} {vre_mid})
+vreset_src reset_in 0 pwl(0 0 {up} 0 {up + ramp} {vdd_logic} 40u {vdd_logic} 40.01u 0)
 vsw_src sw_in 0 pulse(0 {vdd_logic} 100u 10n 10n {0.5m - 10n} 1m)
 
 .control

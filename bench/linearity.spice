@@ -5,16 +5,16 @@ Pamtri pulse-width linearity over 30 to 300 mV above the measured offset voltage
 .include bench/harness.spice
 .include bench/sources.spice
 
-vdda_src vdda_in 0 {vdd}
-vddl_src vddl_in 0 {vdd_logic}
-vreset_src reset_in 0 pwl(0 {vdd_logic} 20u {vdd_logic} 20.01u 0)
+vdda_src vdda_in 0 pwl(0 0 {up} 0 {up + ramp} {vdd})
+vddl_src vddl_in 0 pwl(0 0 {up} 0 {up + ramp} {vdd_logic})
+vreset_src reset_in 0 pwl(0 0 {up} 0 {up + ramp} {vdd_logic} 40u {vdd_logic} 40.01u 0)
 vsw_src sw_in 0 pulse(0 {vdd_logic} 100u 10n 10n {0.5m - 10n} 1m)
 
-* the input rides on a slow copy of VOS, so it stays 30 to 300 mV above this corner's offset
-* voltage; the copy has a 1 s time constant to keep switching kickback out of the input
+* the input rides on a filtered copy of VOS, so it stays 30 to 300 mV above this corner's
+* offset voltage; 100 us keeps most switching kickback out and settles before the first frame
 evos_copy vos_copy 0 vos vssa 1
 rvos_filter vos_copy vos_filtered 1meg
-cvos_filter vos_filtered 0 1u
+cvos_filter vos_filtered 0 100p
 evsen vsen_base 0 vos_filtered 0 1
 vstep vsen_stepped vsen_base pwl(0 0.165 2.05m 0.165 2.051m 0.030 4.05m 0.030 4.051m 0.300
 + 6.05m 0.300 6.051m 0.075 8.05m 0.075 8.051m 0.255 10.05m 0.255 10.051m 0.120

@@ -4,7 +4,6 @@ Pamtri pulse shift under a 100 mVpp square ripple on the analog supply
 .include bench/isfet.spice
 .include spice/pamtri_top.spice
 .include bench/harness.spice
-.include bench/clock_tree.spice
 .include bench/sources.spice
 
 * sensor
@@ -15,12 +14,12 @@ rre vre_in vre 1k
 * from frame to frame and ten rippled frames cover the period in steps of about
 * 1 us. It starts in the gap before the frame at 4.1 ms.
 .param ripple_start=4.05m ripple_period={(2m - 5.5u)/200}
-vdda_src vdda_ripple 0 {vdd}
+vdda_src vdda_ripple 0 pwl(0 0 {up} 0 {up + ramp} {vdd})
 vripple_step vdda_square vdda_ripple pwl(0 0 {ripple_start} 0 {ripple_start + 10n} -0.05)
 vripple vdda_in vdda_square pulse(0 0.1 {ripple_start} 10n 10n {ripple_period/2 - 10n} {ripple_period})
-vddl_src vddl_in 0 {vdd_logic}
-vre_src vre_in 0 {vre_mid}
-vreset_src reset_in 0 pwl(0 {vdd_logic} 20u {vdd_logic} 20.01u 0)
+vddl_src vddl_in 0 pwl(0 0 {up} 0 {up + ramp} {vdd_logic})
+vre_src vre_in 0 pwl(0 0 {up} 0 {up + ramp} {vre_mid})
+vreset_src reset_in 0 pwl(0 0 {up} 0 {up + ramp} {vdd_logic} 40u {vdd_logic} 40.01u 0)
 vsw_src sw_in 0 pulse(0 {vdd_logic} 100u 10n 10n {0.5m - 10n} 1m)
 
 .control

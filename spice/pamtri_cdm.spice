@@ -52,9 +52,9 @@ xpren CP PRE VR VSSA sg13_hv_nmos w=0.3u l=0.6u
 xprep CP PREB VR VDDA sg13_hv_pmos w=0.3u l=0.5u
 
 * charge enable
-* The shifter's rising output leads its falling one, so CHG and CHGB are both high for tens of ns
-* at each edge, and both charge gates would then short cp to vr. The gates follow CHG and not CHGB,
-* so the charge output goes to the dump while the two overlap.
+* cp is charged only while chg is high and chgb is low, because the shifters hold both high
+* for about 15 ns at each edge and both charge gates closed would short cp to vr
+* all gates: long channels for the hv gate rating
 xchgbarn chgbar CHG VSSA VSSA sg13_hv_nmos w=0.5u l=0.6u
 xchgbarp chgbar CHG VDDA VDDA sg13_hv_pmos w=1u l=0.5u
 xenablen1 charge CHGB VSSA VSSA sg13_hv_nmos w=0.5u l=0.6u
