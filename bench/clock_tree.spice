@@ -1,4 +1,5 @@
 * clock tree stand-in toggling on VDDL
+aclock_out [clock_d] [clock_core] logic_out
 xclock1 clock1 clock_core vddl vssl sg13g2_buf_2
 xclock2 clock2 clock1 vddl vssl sg13g2_buf_4
 xclock3 clock3 clock2 vddl vssl sg13g2_buf_8

@@ -38,9 +38,11 @@ ainputs [reset sw qout] [reset_d sw_d qout_d] logic_in
 .model logic_in adc_bridge(in_low={vdd_logic/2} in_high={vdd_logic/2} rise_delay=1e-10 fall_delay=1e-10)
 asequencer [clock_d reset_d sw_d qout_d] [ms1_d ms2_d pre_d valid_d overrange_d] sequencer
 .model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/pamtri_sequencer.vvp"]
-aoutputs [ms1_d ms2_d pre_d clock_d] [ms1_core ms2_core pre_core clock_core] logic_out
+aoutputs [ms1_d ms2_d pre_d] [ms1_core ms2_core pre_core] logic_out
 aflags [valid_d overrange_d] [valid overrange] logic_out
-.model logic_out dac_bridge(out_low=0 out_high={vdd_logic} t_rise=0.2n t_fall=0.2n)
+* 5 ns edges into the kit buffers; with 0.2 ns the transient stopped on a timestep
+* too small at an MS2 fall with VDDA at 3.6 V
+.model logic_out dac_bridge(out_low=0 out_high={vdd_logic} t_rise=5n t_fall=5n)
 
 * kit cells between the logic and the readout
 xdrive_ms1 ms1 ms1_core vddl vssl sg13g2_buf_2

@@ -43,6 +43,13 @@ Timestep too small behind the supply resistor
    A VDDA node behind the 1 Ω bench resistor with only device capacitance stopped the
    transient. Every bench now has 10 pF of pad capacitance behind the resistor.
 
+Overlapping CHG and CHGB shorted Cp to VR
+   A level shifter's rising output leads its falling one, so CHG and CHGB were both high
+   for about 15 ns at each edge. At MS1 falling both charge steering NMOS were on, Cp
+   (1.27 V) was tied to VR for that time and lost about 8 mV, and the pulse came out
+   -1.70 % FS short at tt. The charge gates now follow a local enable, CHG and not CHGB,
+   which gives -0.23 % FS on the same bench.
+
 CTAT generator
 --------------
 
@@ -57,6 +64,16 @@ Stack starved by the string
 Offset voltage moved with VDDA
    With mirror L of 4 um, Vos moved 1.7 mV/V, about 3.3 us of Tpw from 3.0 to 3.6 V.
    L of 20 um brings it to 0.28 mV/V.
+
+Sequencer
+---------
+
+A frame started part-way through a charge phase after reset
+   The SW synchroniser was cleared to low by RESET, so the sequencer armed at once and
+   raised MS1 with SW already high when RESET fell mid-frame. The frame after reset then
+   charged for 0.19 ms instead of 0.5 ms. The synchroniser now takes SW as high out of
+   reset, so a frame starts only at a genuine rising edge. The Icarus bench checks that
+   MS1 rises only with SW.
 
 Whole circuit
 -------------
