@@ -105,5 +105,10 @@ xwiredsgin dsgin VSSA cparasitic c=60f
 xwirechg chgout VSSA cparasitic c=10f
 xwiredsg dsgout VSSA cparasitic c=10f
 xwirecp CP VSSA cparasitic c=30f
+xwirearmed armed VSSA cparasitic c=3f
+xwirearmedb armedb VSSA cparasitic c=3f
+xwirereset reset VSSA cparasitic c=3f
+xwiredischargeb dischargeb VSSA cparasitic c=3f
+xwiredischarge discharge VSSA cparasitic c=3f
 
 .ends pamtri_cdm
