@@ -38,7 +38,14 @@ ainputs [reset sw qout] [reset_d sw_d qout_d] logic_in
 .model logic_in adc_bridge(in_low={vdd_logic/2} in_high={vdd_logic/2} rise_delay=1e-10 fall_delay=1e-10)
 asequencer [clock_d reset_d sw_d qout_d] [ms1_d ms2_d pre_d valid_d overrange_d] sequencer
 .model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/pamtri_sequencer.vvp"]
-aoutputs [ms1_d ms2_d pre_d] [ms1_core ms2_core pre_core] logic_out
+* Clock-to-output and routing delay of the logic. It also keeps the analog response to a
+* clock edge out of the timestep that ends on that edge, because Icarus cannot step back
+* in time when ngspice rejects a step.
+adelay_ms1 ms1_d ms1_late logic_delay
+adelay_ms2 ms2_d ms2_late logic_delay
+adelay_pre pre_d pre_late logic_delay
+.model logic_delay d_buffer(rise_delay=20n fall_delay=20n)
+aoutputs [ms1_late ms2_late pre_late] [ms1_core ms2_core pre_core] logic_out
 aflags [valid_d overrange_d] [valid overrange] logic_out
 * 5 ns edges into the kit buffers; with 0.2 ns the transient stopped on a timestep
 * too small at an MS2 fall with VDDA at 3.6 V
@@ -51,6 +58,10 @@ xdrive_pre pre pre_core vddl vssl sg13g2_buf_2
 xload_qout qout_load qout vddl vssl sg13g2_buf_1
 cload_qout qout_load 0 5f
 
-* pad and wire capacitance behind the 1 ohm supply resistors
+* pad and wire capacitance behind the 1 ohm supply resistors, and decoupling on VDDA
+* (200 pF with 0.5 ohm in series; without its damping the transient stopped at MS2 falls
+* under ripple)
 cvdda_pad vdda vssa 10p
 cvddl_pad vddl vssl 10p
+rvdda_decoupling vdda vdda_decoupling 0.5
+cvdda_decoupling vdda_decoupling vssa 200p

@@ -23,7 +23,7 @@ rsen vsen_stepped vsen 1k
 
 .control
 save v(xtop.chg) v(xtop.dis) v(cmp) v(vsen) v(vos) v(vdsg) v(vssa) v(valid)
-tran 2u 16.04m 0 2u
+tran 1u 16.04m 0 1u
 let ms1 = v(xtop.chg)
 let ms2 = v(xtop.dis)
 let cmp = v(cmp)

@@ -24,7 +24,7 @@ vsw_src sw_in 0 pulse(0 {vdd_logic} 100u 10n 10n {0.5m - 10n} 1m)
 
 .control
 save v(xtop.dis) v(cmp) v(qout) v(valid)
-tran 2u 24.04m 0 2u
+tran 1u 24.04m 0 1u
 let ms2 = v(xtop.dis)
 let cmp = v(cmp)
 let qout = v(qout)

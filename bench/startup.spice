@@ -39,7 +39,7 @@ vsw_src sw_in 0 pulse(0 {vdd_logic} 100u 10n 10n {0.5m - 10n} 1m)
 
 .control
 save v(xtop.chg) v(xtop.dis) v(cmp) v(qout) v(vsen) v(vos) v(vdsg) v(vssa) v(valid)
-tran 2u 20.04m 0 2u
+tran 1u 20.04m 0 1u
 let ms1 = v(xtop.chg)
 let ms2 = v(xtop.dis)
 let cmp = v(cmp)

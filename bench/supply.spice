@@ -19,7 +19,7 @@ vsw_src sw_in 0 pulse(0 {vdd_logic} 100u 10n 10n {0.5m - 10n} 1m)
 * the bench currents IBIAS and ICTAT come from VDDA too and are counted
 .control
 save i(vdda_src) v(cmp)
-tran 2u 4.12m 0 2u
+tran 1u 4.12m 0 1u
 meas tran vdda_current avg i(vdda_src) from=2.1m to=4.1m
 let idd_ua = -vdda_current * 1e6
 print idd_ua

@@ -92,3 +92,25 @@ Clock tree at transistor level dominates the run time
 Transient tolerance
    With ``reltol=1e-3`` the whole circuit stopped with a timestep too small within the
    first frames. The benches keep ``reltol=1e-4`` with ``method=gear``.
+
+Discharge latch lost its state at the trip
+   With a 10 us maximum step the transient settled the discharge latch in the wrong state
+   as the comparator began to regenerate, so QOUT fell before any CMP fall and the window
+   read as an overrange (fast_hot, and at slow_cold even with a 2 us step). Runs with
+   ``reltol=1e-5`` or a 0.5 us step did not show it, so the state was numerical. The
+   pulse benches now use a 2 us maximum step, the latch and comparator nodes carry wire
+   loads, and a 54 fF cap_cmim on the comparator's second stage limits how fast it
+   regenerates. The slow_cold case then gives the same pulse as the 0.5 us run to
+   0.02 us.
+
+Timestep too small at an MS2 fall
+   With VDDA at 3.6 V the transient stopped at the fourth MS2 fall. The bridges from the
+   sequencer drove the kit buffers with 0.2 ns edges; with 5 ns edges the same deck runs
+   through.
+
+
+Time reversal in the co-simulation
+   Under supply ripple ngspice rejected the timestep that ended on a clock edge, and
+   Icarus, which had already taken that edge, reported a time reversal. A 20 ns
+   clock-to-output delay after the sequencer keeps the analog response to an edge out of
+   the step that ends on it.

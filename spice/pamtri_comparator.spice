@@ -22,6 +22,11 @@ xcopy mirror right VSSA VSSA sg13_hv_nmos w=2u l=4u
 xmirror mirror mirror VDDA VDDA sg13_hv_pmos w=4u l=2u
 xsource stage mirror VDDA VDDA sg13_hv_pmos w=4u l=2u
 
+* second stage slew
+* Limits how fast the second stage regenerates at the trip; without it the transient
+* settled the discharge latch in a wrong state at slow_cold with a 2 us maximum step.
+xstagecap stage VSSA cap_cmim w=6u l=6u
+
 * output buffer
 * rail-to-rail gates: long channels for the hv gate rating
 xbufn1 sharp stage VSSA VSSA sg13_hv_nmos w=0.5u l=0.6u
@@ -34,7 +39,6 @@ xwireleft left VSSA cparasitic c=5f
 xwireright right VSSA cparasitic c=5f
 xwiretail tail VSSA cparasitic c=5f
 xwiremirror mirror VSSA cparasitic c=5f
-xwirestage stage VSSA cparasitic c=5f
 xwiresharp sharp VSSA cparasitic c=5f
 xwireout OUT VSSA cparasitic c=5f
 
