@@ -42,7 +42,7 @@ schematic unless a row says otherwise.
      - serious
      - Budget of 2δ with δ at most 0.35 mV. The ripple bench moves the ripple phase from
        frame to frame (see case 19).
-     - Row ``ripple``.
+     - Row ``ripple``, which gives no figure yet (see ``signoff/pending``).
    * - 5
      - CI time was undercounted about threefold with matched units as separate instances.
      - serious
@@ -59,7 +59,7 @@ schematic unless a row says otherwise.
      - A second pulse after the trip while Cp sits within a millivolt of the threshold.
      - minor
      - Discharge latch in the CDM, armed while MS2 is low and cleared by the first CMP fall.
-     - The conversion bench counts CMP falls and QOUT pulses in each window.
+     - ``tools/pulse_width.tcl`` counts the CMP falls in each window of every pulse bench.
    * - 8
      - DC benches read the discharge current through the comparator, whose input sits
        inside the hysteresis at VR.
@@ -130,4 +130,4 @@ schematic unless a row says otherwise.
      - serious
      - The ripple period is (2 ms - 5.5 us)/200, so the phase moves by 5.5 us from frame
        to frame over ten rippled frames.
-     - Row ``ripple``.
+     - Row ``ripple``, which gives no figure yet (see ``signoff/pending``).

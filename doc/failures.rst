@@ -86,8 +86,9 @@ No operating point for the whole circuit
 
 Clock tree at transistor level dominates the run time
    The stdcell clock chain toggling at 250 kHz made a frame take about 6 minutes.
-   It stays in the conversion and ripple benches, whose rows it is meant to disturb,
-   and the other pulse benches leave it out (about 20 s a frame at tt).
+   It stays in the conversion bench, and the other pulse benches leave it out (about
+   20 s a frame at tt). The ripple bench leaves it out as well: with it, its twelve frames
+   at tt had not finished after 47 minutes, when the run was stopped.
 
 Transient tolerance
    With ``reltol=1e-3`` the whole circuit stopped with a timestep too small within the
@@ -101,12 +102,14 @@ Discharge latch lost its state at the trip
    pulse benches now use a 2 us maximum step, the latch and comparator nodes carry wire
    loads, and a 54 fF cap_cmim on the comparator's second stage limits how fast it
    regenerates. The slow_cold case then gives the same pulse as the 0.5 us run to
-   0.02 us.
+   0.02 us. The benches have since moved to a 1 us maximum step (see below).
 
 Timestep too small at an MS2 fall
    With VDDA at 3.6 V the transient stopped at the fourth MS2 fall. The bridges from the
    sequencer drove the kit buffers with 0.2 ns edges; with 5 ns edges the same deck runs
-   through.
+   through. Under ripple it still stopped at an MS2 fall; 200 pF of decoupling with 0.5 Ω
+   in series on VDDA, or a 1 us maximum step, each let that deck run through, and the
+   benches now have both.
 
 
 Time reversal in the co-simulation

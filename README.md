@@ -40,7 +40,33 @@ wire loads); no block is drawn yet. Each names the bench and corner that made it
 by `signoff run signoff/pamtri.toml` in the CI run recorded below, or by
 `signoff sim signoff/pamtri.toml BENCH --corner CORNER` where a row says so.
 
-RESULTS_TABLE
+| Row | Limit | tt | slow_cold | fast_hot |
+|---|---|---|---|---|
+| conversion error at mid-scale, read at CMP and QOUT | ±2 % FS (tt), ±3 % FS | CONV_TT | CONV_SC | CONV_FH |
+| start-up, first valid frame after each event | ±3 % FS | -0.21 % FS | -0.11 % FS | no figure (1) |
+| INL over 30 to 300 mV, end-point line | 1 % FS | 0.041 % FS | 0.032 % FS | no figure (1) |
+| compensated drift at pH 6.6, 10 to 50 °C | 2.5 us/°C (stretch 1.0) | 0.31 us/°C | 0.30 us/°C | no figure (1) |
+| Tpw shift under 100 mVpp ripple | 5 us | no figure (2) | no figure (2) | no figure (2) |
+| Tpw change from 3.0 to 3.6 V (stretch) | 2 us | no figure (1) | 0.96 us | no figure (1) |
+| phase margin, sensor loop | 55° | 88.6° | 102.6° | 74.5° |
+| phase margin, multiple-input loop on Vos | 55° | 81.2° | 94.9° | 67.5° |
+| phase margin, multiple-input loop on Vdsg | 55° | 88.4° | 101.6° | 75.9° |
+| input-referred offset, 3σ of 30 samples | ±15 mV | -8.95 to 8.50 mV | -10.60 to 10.46 mV | -7.23 to 5.92 mV |
+| VDDA current over a frame | 100 uA | 34.3 uA | | |
+
+(1) ngspice stops with a timestep too small at an MS2 fall with VDDA at 3.6 V, so the run
+gives no figure; the cause is not found yet. (2) Under the ripple, ngspice stops at an MS2
+fall (tt, fast_hot) or Icarus reports a time reversal after a rejected timestep
+(slow_cold). These rows stand in `signoff/pending`.
+
+The sequencer's reset test in Icarus finds no unknown output after reset and no timing
+error over seven frames (bench `sequencer`). The level shifter was also run outside CI with
+plain ngspice at sf, 0 °C, VDDA 3.6 V and VDDL 1.08 V (`bench/shifter_sf.spice`): at the
+switching point the pull-down sinks 127 uA against 8.1 uA in the cross-coupled PMOS, a
+ratio of 15.7, and both shifters flip.
+
+The slope tap is code 3 (-2.68 mV/°C, 0.786 V at 27 °C in the ctat bench at tt), and the
+reference-electrode bias is 1.2045 V (`make tap`).
 
 ## Commands
 
@@ -88,12 +114,17 @@ The benches in `bench/` are plain ngspice decks run by `signoff`. Every pulse be
 powers the circuit up from zero, resets it and discards the first frame. The sequencer
 runs in Icarus through d_cosim, and reaches the level shifters through kit stdcell
 buffers on VDDL; the conversion bench also toggles a stdcell clock chain on VDDL at
-transistor level. Supplies come through 1 Ω and bench voltages through 1 kΩ. The pulse
+transistor level (the ripple bench does not, to keep the CI time). Supplies come through
+1 Ω, VDDA has 200 pF of decoupling with 0.5 Ω in series, and bench voltages come through
+1 kΩ. The pulse
 is read by `tools/pulse_width.tcl` from the waveform that each deck writes, inside one
 MS2-high window from MS2 rising at the CDM to the first CMP fall, and at QOUT as well.
 Its tests are `tests/test_pulse_width.tcl`, on the cases in `tests/cases/`.
 
-RUN_TIMES
+On this machine (8 cores) a pulse bench without the clock chain takes about 15 s of CPU a
+frame at tt (startup bench: ten frames in 152 s, run with seven other benches at once).
+The conversion bench, whose clock chain toggles at transistor level, takes several minutes
+a frame and sets the length of the CI run. CONVERSION_TIME
 
 ## Not done yet
 
@@ -111,4 +142,3 @@ printed where a row exists:
   written because the kit's DRC deck, which `signoff` runs on every drawn block, checks
   both rules; no block is drawn yet, so neither check has run.
 
-PENDING_ROWS
