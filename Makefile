@@ -4,7 +4,7 @@ COSIM   := build/cosim/pamtri_sequencer.vvp
 RTL     := rtl/pamtri_sequencer.sv
 WRAPPER := bench/logic/pamtri_sequencer_cosim.sv
 
-.PHONY: all conversion check test tap clean
+.PHONY: all conversion conversion-clock check test tap clean
 
 all: $(COSIM)
 
@@ -14,6 +14,10 @@ $(COSIM): $(RTL) $(WRAPPER)
 
 conversion: all
 	$(SIGNOFF) sim $(CONFIG) conversion --corner tt
+
+# the conversion with the kit's clock chain toggling on VDDL, about half an hour a corner
+conversion-clock: all
+	$(SIGNOFF) sim $(CONFIG) conversion_clock --corner tt
 
 test:
 	tclsh tests/test_pulse_width.tcl

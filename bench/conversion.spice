@@ -4,7 +4,6 @@ Pamtri conversion at mid-scale, whole circuit
 .include bench/isfet.spice
 .include spice/pamtri_top.spice
 .include bench/harness.spice
-.include bench/clock_tree.spice
 
 * sensor
 xisfet vre vsen isfet ph={ph}
