@@ -42,7 +42,7 @@ by `signoff run signoff/pamtri.toml` in the CI run recorded below, or by
 
 | Row | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| conversion error at mid-scale, read at CMP and QOUT | ±2 % FS (tt), ±3 % FS | CONV_TT | CONV_SC | CONV_FH |
+| conversion error at mid-scale, read at CMP and QOUT | ±2 % FS (tt), ±3 % FS | -0.21 % FS | -0.11 % FS | no figure (1) |
 | start-up, first valid frame after each event | ±3 % FS | -0.21 % FS | -0.11 % FS | no figure (1) |
 | INL over 30 to 300 mV, end-point line | 1 % FS | 0.041 % FS | 0.032 % FS | no figure (1) |
 | compensated drift at pH 6.6, 10 to 50 °C | 2.5 us/°C (stretch 1.0) | 0.31 us/°C | 0.30 us/°C | no figure (1) |
@@ -74,6 +74,7 @@ reference-electrode bias is 1.2045 V (`make tap`).
 |---|---|
 | `make` | builds the sequencer's co-simulation image for ngspice from `rtl/` |
 | `make conversion` | one whole-circuit conversion at tt, printing Tpw and its error |
+| `make conversion-clock` | the same with the clock chain toggling at transistor level (slow) |
 | `make check` | the pulse-width tool's tests, then `signoff run signoff/pamtri.toml` |
 | `make tap` | chooses the slope tap and the reference-electrode bias at tt (`bench/tap.spice`) |
 
@@ -113,18 +114,19 @@ discards it.
 The benches in `bench/` are plain ngspice decks run by `signoff`. Every pulse bench
 powers the circuit up from zero, resets it and discards the first frame. The sequencer
 runs in Icarus through d_cosim, and reaches the level shifters through kit stdcell
-buffers on VDDL; the conversion bench also toggles a stdcell clock chain on VDDL at
-transistor level (the ripple bench does not, to keep the CI time). Supplies come through
+buffers on VDDL. A second conversion bench, `conversion_clock` (`make conversion-clock`),
+also toggles a stdcell clock chain on VDDL at transistor level; it takes over half an hour
+a corner, so CI leaves it out, and it was not run to its end. Supplies come through
 1 Ω, VDDA has 200 pF of decoupling with 0.5 Ω in series, and bench voltages come through
 1 kΩ. The pulse
 is read by `tools/pulse_width.tcl` from the waveform that each deck writes, inside one
 MS2-high window from MS2 rising at the CDM to the first CMP fall, and at QOUT as well.
 Its tests are `tests/test_pulse_width.tcl`, on the cases in `tests/cases/`.
 
-On this machine (8 cores) a pulse bench without the clock chain takes about 15 s of CPU a
-frame at tt (startup bench: ten frames in 152 s, run with seven other benches at once).
-The conversion bench, whose clock chain toggles at transistor level, takes several minutes
-a frame and sets the length of the CI run. CONVERSION_TIME
+On this machine (8 cores) a pulse bench takes about 15 s of CPU a frame at tt (startup
+bench: ten frames in 152 s, run with seven other benches at once). With the clock chain
+at transistor level, the three frames of `conversion_clock` had taken 35 minutes at each
+corner without finishing when the run was stopped. CI_TIME
 
 ## Not done yet
 
