@@ -36,9 +36,10 @@ and `signoff/pending` lists them.
 ## Results
 
 All figures are from the schematic (transistor level, with junction areas and estimated
-wire loads); no block is drawn yet. Each names the bench and corner that made it, as run
-by `signoff run signoff/pamtri.toml` in the CI run recorded below, or by
-`signoff sim signoff/pamtri.toml BENCH --corner CORNER` where a row says so.
+wire loads); no block is drawn yet. The conversion row comes from
+`signoff sim signoff/pamtri.toml conversion --corner CORNER` at each corner, the others
+from `signoff run signoff/pamtri.toml` in a CI run on a clean clone; the benches behind
+them are those of this revision.
 
 | Row | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
