@@ -52,13 +52,15 @@ them are those of this revision.
 | phase margin, sensor loop | 55° | 88.6° | 102.6° | 74.5° |
 | phase margin, multiple-input loop on Vos | 55° | 81.2° | 94.9° | 67.5° |
 | phase margin, multiple-input loop on Vdsg | 55° | 88.4° | 101.6° | 75.9° |
-| input-referred offset, 3σ of 30 samples | ±15 mV | -8.95 to 8.50 mV | -10.60 to 10.46 mV | -7.23 to 5.92 mV |
+| input-referred offset, 3σ of 30 samples | ±15 mV | -8.95 to 8.50 mV (3) | -10.60 to 10.46 mV | -7.23 to 5.92 mV |
 | VDDA current over a frame | 100 uA | 34.3 uA | | |
 
 (1) ngspice stops with a timestep too small at an MS2 fall with VDDA at 3.6 V, so the run
 gives no figure; the cause is not found yet. (2) Under the ripple, ngspice stops at an MS2
 fall (tt, fast_hot) or Icarus reports a time reversal after a rejected timestep
-(slow_cold). These rows stand in `signoff/pending`.
+(slow_cold). (3) At tt, sample 6 stops with a timestep too small in the short transient
+that sets the discharge latch, so signoff voids that run; the figure is from the 30
+printed values. These rows stand in `signoff/pending`.
 
 The sequencer's reset test in Icarus finds no unknown output after reset and no timing
 error over seven frames (bench `sequencer`). The level shifter was also run outside CI with
