@@ -129,9 +129,8 @@ Its tests are `tests/test_pulse_width.tcl`, on the cases in `tests/cases/`.
 On this machine (8 cores) a pulse bench takes about 15 s of CPU a frame at tt (startup
 bench: ten frames in 152 s, run with seven other benches at once). With the clock chain
 at transistor level, the three frames of `conversion_clock` had taken 35 minutes at each
-corner without finishing when the run was stopped. The whole CI run on a clean clone had run 15 minutes, with
-only the ripple bench at slow_cold (24 ms of simulated time) still going, when this README
-was last written; its total time was not recorded.
+corner without finishing when the run was stopped. The whole CI run on a clean clone (`make check`, before the
+offset row joined the pending list) took 1019 s.
 
 ## Not done yet
 
