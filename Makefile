@@ -1,5 +1,6 @@
 SIGNOFF ?= signoff
 CONFIG  := signoff/pamtri.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 COSIM   := build/cosim/pamtri_sequencer.vvp
 RTL     := rtl/pamtri_sequencer.sv
 WRAPPER := bench/logic/pamtri_sequencer_cosim.sv
@@ -22,8 +23,11 @@ conversion-clock: all
 test:
 	tclsh tests/test_pulse_width.tcl
 
+# every configuration in signoff/, each to its verdict, before the status is given
 check: all test
-	$(SIGNOFF) run $(CONFIG)
+	status=0; \
+	for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; \
+	exit $$status
 
 # slope tap chosen once at the typical corner, then held by every bench
 tap: all

@@ -13,7 +13,6 @@ vdda_src vdda_in 0 pwl(0 0 {up} 0 {up + ramp} {vdd})
 vddl_src vddl_in 0 pwl(0 0 {up} 0 {up + ramp} {vdd_logic})
 vre_src vre_in 0 pwl(0 0 {up} 0 {up + ramp} {vre_mid})
 vreset_src reset_in 0 pwl(0 0 {up} 0 {up + ramp} {vdd_logic} 40u {vdd_logic} 40.01u 0)
-vsw_src sw_in 0 pulse(0 {vdd_logic} 100u 10n 10n {0.5m - 10n} 1m)
 
 .control
 save v(xtop.chg) v(xtop.dis) v(cmp) v(qout) v(vsen) v(vos) v(vdsg) v(vssa) v(valid) v(xtop.cp) i(vdda_src)

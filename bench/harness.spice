@@ -25,6 +25,9 @@ rtap2 tap2_in tap2 1k
 * readout
 xtop vdda vssa vddl vssl vsen vdsg vr ibias ictat tap0 tap1 tap2 ms1 ms2 pre qout vos cmp pamtri_top
 
+* frame timing
+vsw_src sw_in 0 pulse(0 {vdd_logic} 100u 10n 10n {0.5m - 10n} 1m)
+
 * sequencer in Icarus, clocked by a digital source
 vclock_control clock_control 0 1
 aclock clock_control clock_d clock_250k
@@ -50,6 +53,20 @@ aflags [valid_d overrange_d] [valid overrange] logic_out
 * 5 ns edges into the kit buffers; with 0.2 ns the transient stopped on a timestep
 * too small at an MS2 fall with VDDA at 3.6 V
 .model logic_out dac_bridge(out_low=0 out_high={vdd_logic} t_rise=5n t_fall=5n)
+
+* Analog breakpoints around the logic events, each source into 1 Mohm. XSPICE puts a
+* time point on an event but none at the end of a bridge ramp, so one long step spans
+* the shifters' flip and PSP runs to NaN. The clock edges lie at 2 us + k x 2 us: a point
+* 2 ns before each keeps the step that ends on the edge short, because ngspice must not
+* reject a step after Icarus has taken the edge. MS1 and MS2 move only 20 ns after a SW
+* edge and 20 ns after the clock edge that ends the hold (MS2 falling at 1998 us + k x 2 ms),
+* so only those ramps get points at both ends. PRE moves only in the startup bench.
+vbreak_clock break_clock 0 pwl(0 0 2u 1 4u 0) r=0 td=3.998u
+rbreak_clock break_clock 0 1meg
+vbreak_sw break_sw 0 pulse(0 1 100.024u 6n 6n {0.5m - 6n} 1m)
+rbreak_sw break_sw 0 1meg
+vbreak_hold break_hold 0 pulse(0 1 1998.0203u 5n 5n 1u 2m)
+rbreak_hold break_hold 0 1meg
 
 * kit cells between the logic and the readout
 xdrive_ms1 ms1 ms1_core vddl vssl sg13g2_buf_2

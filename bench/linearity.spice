@@ -8,7 +8,6 @@ Pamtri pulse-width linearity over 30 to 300 mV above the measured offset voltage
 vdda_src vdda_in 0 pwl(0 0 {up} 0 {up + ramp} {vdd})
 vddl_src vddl_in 0 pwl(0 0 {up} 0 {up + ramp} {vdd_logic})
 vreset_src reset_in 0 pwl(0 0 {up} 0 {up + ramp} {vdd_logic} 40u {vdd_logic} 40.01u 0)
-vsw_src sw_in 0 pulse(0 {vdd_logic} 100u 10n 10n {0.5m - 10n} 1m)
 
 * the input rides on a filtered copy of VOS, so it stays 30 to 300 mV above this corner's
 * offset voltage; 100 us keeps most switching kickback out and settles before the first frame

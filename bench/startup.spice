@@ -35,7 +35,6 @@ vre_src vre_in 0 pwl(0 0 {up1} 0 {up1 + ramp} {vre_mid} 9.05m {vre_mid}
 vreset_src reset_in 0 pwl(0 0 {up1 + 2*ramp} 0 {up1 + 3*ramp} {vdd_logic} 60u {vdd_logic} 60.01u 0
 + 4.4m 0 4.40001m {vdd_logic} 4.41m {vdd_logic} 4.41001m 0
 + {up2} 0 {up2 + ramp} {vdd_logic} {up2 + 60u} {vdd_logic} {up2 + 60.01u} 0)
-vsw_src sw_in 0 pulse(0 {vdd_logic} 100u 10n 10n {0.5m - 10n} 1m)
 
 .control
 save v(xtop.chg) v(xtop.dis) v(cmp) v(qout) v(vsen) v(vos) v(vdsg) v(vssa) v(valid)

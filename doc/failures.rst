@@ -85,10 +85,10 @@ No operating point for the whole circuit
    does the same.
 
 Clock tree at transistor level dominates the run time
-   The stdcell clock chain toggling at 250 kHz made a frame take about 6 minutes.
-   It stays in the conversion bench, and the other pulse benches leave it out (about
-   20 s a frame at tt). The ripple bench leaves it out as well: with it, its twelve frames
-   at tt had not finished after 47 minutes, when the run was stopped.
+   The stdcell clock chain toggling at 250 kHz made a frame take about 6 minutes, so
+   no bench in CI has it. It runs only in ``conversion_clock`` (``make conversion-clock``),
+   which has not been run to its end. The ripple bench leaves it out as well: with it,
+   its twelve frames at tt had not finished after 47 minutes, when the run was stopped.
 
 Transient tolerance
    With ``reltol=1e-3`` the whole circuit stopped with a timestep too small within the
@@ -104,16 +104,25 @@ Discharge latch lost its state at the trip
    regenerates. The slow_cold case then gives the same pulse as the 0.5 us run to
    0.02 us. The benches have since moved to a 1 us maximum step (see below).
 
-Timestep too small at an MS2 fall
-   With VDDA at 3.6 V the transient stopped at the fourth MS2 fall. The bridges from the
-   sequencer drove the kit buffers with 0.2 ns edges; with 5 ns edges the same deck runs
-   through. Under ripple it still stopped at an MS2 fall; 200 pF of decoupling with 0.5 Ω
-   in series on VDDA, or a 1 us maximum step, each let that deck run through, and the
-   benches now have both.
-
+Timestep too small at logic edges
+   With VDDA at 3.6 V the transient stopped at an MS2 fall ("timestep too small", with
+   vdda named as the node), and under ripple it stopped at every corner. The node that
+   ngspice names is only the first free node of the matrix. XSPICE puts an analog time
+   point on each logic event but none at the end of the bridge's 5 ns ramp, so the next
+   step (about 40 ns) spanned the ramp and the flip of the shifters behind it, and PSP,
+   which has no Newton limiting, ran to NaN. Slower bridge ramps, 200 pF of damped
+   decoupling on VDDA and a 1 us maximum step each moved the failure but did not cure it.
+   The harness now places analog breakpoints at both ends of every ramp that can move MS1
+   or MS2 (20 ns after each SW edge and after the clock edge that ends the hold). With
+   them the conversion at fast_hot runs through (-0.44 % FS), and the tt conversion moves
+   from -0.21464 to -0.21466 % FS (``signoff sim signoff/pamtri.toml conversion``).
 
 Time reversal in the co-simulation
    Under supply ripple ngspice rejected the timestep that ended on a clock edge, and
-   Icarus, which had already taken that edge, reported a time reversal. A 20 ns
-   clock-to-output delay after the sequencer keeps the analog response to an edge out of
-   the step that ends on it.
+   Icarus, which had already taken that edge, reported a time reversal, which voids the
+   run. A breakpoint 2 ns before each clock edge keeps the step into the edge short, so
+   it is not rejected, and the 20 ns clock-to-output delay keeps the analog response out
+   of that step. A first version with four breakpoints a clock period, two of them 1 ns
+   apart, cost four times the run time of a frame; one point before each edge and points
+   only around the ramps that can move cost 1.3 times (54 s against 41 s for the tt
+   conversion bench).
