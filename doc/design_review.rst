@@ -42,7 +42,7 @@ schematic unless a row says otherwise.
      - serious
      - Budget of 2δ with δ at most 0.35 mV. The ripple bench moves the ripple phase from
        frame to frame (see case 19).
-     - Row ``ripple``, which gives no figure yet (see ``signoff/pending``).
+     - Row ``ripple`` at every corner.
    * - 5
      - CI time was undercounted about threefold with matched units as separate instances.
      - serious
@@ -130,4 +130,19 @@ schematic unless a row says otherwise.
      - serious
      - The ripple period is (2 ms - 5.5 us)/200, so the phase moves by 5.5 us from frame
        to frame over ten rippled frames.
-     - Row ``ripple``, which gives no figure yet (see ``signoff/pending``).
+     - Row ``ripple`` at every corner (ten rippled frames after a clean one).
+   * - 20
+     - Whole-circuit transients stop with a timestep too small at logic edges: every
+       pulse bench at fast_hot at an MS2 fall, the ripple bench at every corner, and
+       Icarus reports a time reversal after a step that ngspice rejected behind a clock
+       edge.
+     - serious
+     - Analog breakpoints at both ends of every bridge ramp that can move MS1 or MS2, a
+       breakpoint 2 ns before each clock edge, and ``trtol=1`` in the sign-off options.
+       The tt conversion gives -0.21466 % FS with them and -0.21464 % FS without.
+     - Every transistor row has a figure at every corner in the CI run of the README.
+   * - 21
+     - A waveform file was committed at the top of the tree.
+     - minor
+     - Removed; waveform files are ignored by git.
+     - None needed.

@@ -36,31 +36,28 @@ and `signoff/pending` lists them.
 ## Results
 
 All figures are from the schematic (transistor level, with junction areas and estimated
-wire loads); no block is drawn yet. The conversion row comes from
-`signoff sim signoff/pamtri.toml conversion --corner CORNER` at each corner, the others
-from `signoff run signoff/pamtri.toml` in a CI run on a clean clone; the benches behind
-them are those of this revision.
+wire loads); no block is drawn yet, and no figure comes from the model. Each figure is from
+`signoff run` on `signoff/pamtri.toml` in the CI run of a clean clone of this revision
+(`.ci/run`), read from `build/signoff/pamtri/spec/values.csv`.
 
 | Row | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| conversion error at mid-scale, read at CMP and QOUT | ±2 % FS (tt), ±3 % FS | -0.21 % FS | -0.11 % FS | no figure (1) |
-| start-up, first valid frame after each event | ±3 % FS | -0.21 % FS | -0.11 % FS | no figure (1) |
-| INL over 30 to 300 mV, end-point line | 1 % FS | 0.041 % FS | 0.032 % FS | no figure (1) |
-| compensated drift at pH 6.6, 10 to 50 °C | 2.5 us/°C (stretch 1.0) | 0.31 us/°C | 0.30 us/°C | no figure (1) |
-| Tpw shift under 100 mVpp ripple | 5 us | no figure (2) | no figure (2) | no figure (2) |
-| Tpw change from 3.0 to 3.6 V (stretch) | 2 us | no figure (1) | 0.96 us | no figure (1) |
+| conversion error at mid-scale, read at CMP and QOUT (1) | ±2 % FS (tt), ±3 % FS | -0.215 % FS | -0.112 % FS | -0.439 % FS |
+| start-up, first valid frame after each event | ±3 % FS | -0.215 % FS | -0.113 % FS | -0.439 % FS |
+| INL over 30 to 300 mV, end-point line | 1 % FS | 0.041 % FS | 0.032 % FS | 0.099 % FS |
+| compensated drift at pH 6.6, 10 to 50 °C | 2.5 us/°C (stretch 1.0) | 0.31 us/°C | 0.30 us/°C | 0.37 us/°C |
+| Tpw shift under 100 mVpp ripple (1) | 5 us | 0.053 us | 0.095 us | 0.084 us |
+| Tpw change from 3.0 to 3.6 V, stretch (1) | 2 us | 1.54 us | 0.97 us | 2.26 us (missed) |
 | phase margin, sensor loop | 55° | 88.6° | 102.6° | 74.5° |
 | phase margin, multiple-input loop on Vos | 55° | 81.2° | 94.9° | 67.5° |
 | phase margin, multiple-input loop on Vdsg | 55° | 88.4° | 101.6° | 75.9° |
-| input-referred offset, 3σ of 30 samples | ±15 mV | -8.95 to 8.50 mV (3) | -10.60 to 10.46 mV | -7.23 to 5.92 mV |
+| input-referred offset, 3σ of 30 samples (2) | ±15 mV | -8.95 to 8.50 mV | -10.60 to 10.46 mV | -7.23 to 5.92 mV |
 | VDDA current over a frame | 100 uA | 34.3 uA | | |
 
-(1) ngspice stops with a timestep too small at an MS2 fall with VDDA at 3.6 V, so the run
-gives no figure; the cause is not found yet. (2) Under the ripple, ngspice stops at an MS2
-fall (tt, fast_hot) or Icarus reports a time reversal after a rejected timestep
-(slow_cold). (3) At tt, sample 6 stops with a timestep too small in the short transient
-that sets the discharge latch, so signoff voids that run; the figure is from the 30
-printed values. These rows stand in `signoff/pending`.
+(1) The reference-electrode bias is the one chosen at tt in every corner, so these benches
+run at about 84 mV of input at slow_cold and 255 mV at fast_hot rather than at mid-scale.
+(2) The offset bench builds VSEN from an ideal copy of VOS. Both stand in `signoff/pending`,
+as does the missed stretch row, which gates nothing.
 
 The sequencer's reset test in Icarus finds no unknown output after reset and no timing
 error over seven frames (bench `sequencer`). The level shifter was also run outside CI with
@@ -106,8 +103,10 @@ Gates that swing rail to rail see up to 3.6 V against the PDK's 3.3 V rating of 
 devices, and have L of at least 0.6 um (NMOS) and 0.5 um (PMOS).
 
 The sequencer (`rtl/pamtri_sequencer.sv`) makes MS1 and MS2 from SW and RESET with the
-250 kHz clock. MS1 and the rising edge of MS2 follow SW without resynchronisation, so Tsw
-is exact; MS2 falls 100 clocks after the second SW fall of the frame. PRE is asserted
+250 kHz clock. MS1 and the rising edge of MS2 follow SW without resynchronisation, so the
+clock does not quantise Tsw. The charge gates still open and close on the level
+shifters' edges, a few tens of nanoseconds after SW. MS2 falls 100 clocks after the
+second SW fall of the frame. PRE is asserted
 during RESET and for 16 clocks after an overrange frame (QOUT still high when MS2
 falls). The frame after PRE is uncancelled, is flagged not valid, and every bench
 discards it.
@@ -118,19 +117,24 @@ The benches in `bench/` are plain ngspice decks run by `signoff`. Every pulse be
 powers the circuit up from zero, resets it and discards the first frame. The sequencer
 runs in Icarus through d_cosim, and reaches the level shifters through kit stdcell
 buffers on VDDL. A second conversion bench, `conversion_clock` (`make conversion-clock`),
-also toggles a stdcell clock chain on VDDL at transistor level; it takes over half an hour
-a corner, so CI leaves it out, and it was not run to its end. Supplies come through
+also toggles a stdcell clock chain on VDDL at transistor level. Its three frames had taken
+35 minutes at each corner without finishing when the run was stopped, so CI leaves it out. Supplies come through
 1 Ω, VDDA has 200 pF of decoupling with 0.5 Ω in series, and bench voltages come through
 1 kΩ. The pulse
 is read by `tools/pulse_width.tcl` from the waveform that each deck writes, inside one
 MS2-high window from MS2 rising at the CDM to the first CMP fall, and at QOUT as well.
 Its tests are `tests/test_pulse_width.tcl`, on the cases in `tests/cases/`.
 
-On this machine (8 cores) a pulse bench takes about 15 s of CPU a frame at tt (startup
-bench: ten frames in 152 s, run with seven other benches at once). With the clock chain
-at transistor level, the three frames of `conversion_clock` had taken 35 minutes at each
-corner without finishing when the run was stopped. The whole CI run on a clean clone (`make check`, before the
-offset row joined the pending list) took 1019 s.
+Every pulse bench places analog breakpoints around the logic's events (`bench/harness.spice`):
+one 2 ns before each clock edge, so that ngspice never rejects a step that ends on an
+edge which Icarus has already taken, and one at each end of the bridge ramps that move MS1
+and MS2. The signoff options add `trtol=1`. Without the breakpoints the runs stopped at
+logic edges (`doc/failures.rst`). With them the tt conversion bench takes 54 s for its
+three frames on one core (41 s without, at -0.21464 against -0.21466 % FS), about 18 s a
+frame, and a rippled frame takes about 65 s at fast_hot and slow_cold.
+
+The whole CI run on a clean clone of this revision on 8 cores took 1283 s of wall time
+(`.ci/run`, which prints it).
 
 ## Not done yet
 
@@ -140,7 +144,13 @@ printed where a row exists:
 - the real-number model, the model row, the QOUT counter and the sequencer's bench
   against the model;
 - the OpenROAD flow of the sequencer and its rows;
-- the CDM layout, its extraction, and the extracted CDM in every pulse bench;
+- the CDM layout, its extraction, the extracted CDM in every pulse bench, and the CDM's
+  own configuration `signoff/cdm.toml`, whose row has no bench yet;
+- repairs of the first transistor cut: make-before-break steering of the multiple-input
+  converter's tail, mid-scale inputs from each corner's own Vos, the CTAT stack's
+  isolated p-wells in the schematic, the offset bench's transient that feeds no figure,
+  the MS2 glitch while VDDL ramps, and a bench that shows the logic's switching stays
+  out of the pulse;
 - the four planted faults, the datasheet and the pH-by-temperature grid;
 - the block runs at the crossings of the specification's ranges (only the level shifter
   has been run at sf, 0 °C, VDDA 3.6 V, VDDL 1.08 V);
