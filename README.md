@@ -133,8 +133,12 @@ logic edges (`doc/failures.rst`). With them the tt conversion bench takes 54 s f
 three frames on one core (41 s without, at -0.21464 against -0.21466 % FS), about 18 s a
 frame, and a rippled frame takes about 65 s at fast_hot and slow_cold.
 
-The whole CI run on a clean clone of this revision on 8 cores took 1283 s of wall time
-(`.ci/run`, which prints it).
+The whole CI run on a clean clone of this revision on 8 cores took 1270 s of wall time
+and 89 minutes of CPU time (88.3 minutes user, 0.9 minutes system, measured with
+`/usr/bin/time -v bash .ci/run`; `.ci/run` prints both). By the times of the run folders,
+the ripple bench took about 48 of those minutes (twelve frames at each corner, ten of them
+rippled), drift 11, startup 10, linearity 8, offset 4.5, supply_dc 4 and conversion 3.
+On a 2-core machine the same run needs about 45 minutes of wall time.
 
 ## Not done yet
 
