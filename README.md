@@ -138,7 +138,8 @@ and 89 minutes of CPU time (88.3 minutes user, 0.9 minutes system, measured with
 `/usr/bin/time -v bash .ci/run`; `.ci/run` prints both). By the times of the run folders,
 the ripple bench took about 48 of those minutes (twelve frames at each corner, ten of them
 rippled), drift 11, startup 10, linearity 8, offset 4.5, supply_dc 4 and conversion 3.
-On a 2-core machine the same run needs about 45 minutes of wall time.
+On a 2-core machine the same run should take about 45 minutes of wall time, an estimate from
+the CPU time that has not been measured.
 
 ## Not done yet
 
