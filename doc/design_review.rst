@@ -139,7 +139,8 @@ schematic unless a row says otherwise.
      - serious
      - Analog breakpoints at both ends of every bridge ramp that can move MS1 or MS2, a
        breakpoint 2 ns before each clock edge, and ``trtol=1`` in the sign-off options.
-       The tt conversion gives -0.21466 % FS with them and -0.21464 % FS without.
+       The tt conversion gives -0.21466 % FS with them and -0.21464 % FS without
+       (``signoff sim signoff/pamtri.toml conversion --corner tt``, schematic).
      - Every transistor row has a figure at every corner in the CI run of the README.
    * - 21
      - A waveform file was committed at the top of the tree.

@@ -124,5 +124,5 @@ Time reversal in the co-simulation
    it is not rejected, and the 20 ns clock-to-output delay keeps the analog response out
    of that step. A first version with four breakpoints a clock period, two of them 1 ns
    apart, cost four times the run time of a frame; one point before each edge and points
-   only around the ramps that can move cost 1.3 times (54 s against 41 s for the tt
-   conversion bench).
+   only around the ramps that can move cost 1.3 times (54 s against 41 s in
+   ``signoff sim signoff/pamtri.toml conversion --corner tt``).

@@ -43,7 +43,7 @@ wire loads); no block is drawn yet, and no figure comes from the model. Each fig
 | Row | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
 | conversion error at mid-scale, read at CMP and QOUT (1) | ±2 % FS (tt), ±3 % FS | -0.215 % FS | -0.112 % FS | -0.439 % FS |
-| start-up, first valid frame after each event | ±3 % FS | -0.215 % FS | -0.113 % FS | -0.439 % FS |
+| start-up, first valid frame after each event (1) | ±3 % FS | -0.215 % FS | -0.113 % FS | -0.439 % FS |
 | INL over 30 to 300 mV, end-point line | 1 % FS | 0.041 % FS | 0.032 % FS | 0.099 % FS |
 | compensated drift at pH 6.6, 10 to 50 °C | 2.5 us/°C (stretch 1.0) | 0.31 us/°C | 0.30 us/°C | 0.37 us/°C |
 | Tpw shift under 100 mVpp ripple (1) | 5 us | 0.053 us | 0.095 us | 0.084 us |
@@ -129,9 +129,9 @@ Every pulse bench places analog breakpoints around the logic's events (`bench/ha
 one 2 ns before each clock edge, so that ngspice never rejects a step that ends on an
 edge which Icarus has already taken, and one at each end of the bridge ramps that move MS1
 and MS2. The signoff options add `trtol=1`. Without the breakpoints the runs stopped at
-logic edges (`doc/failures.rst`). With them the tt conversion bench takes 54 s for its
-three frames on one core (41 s without, at -0.21464 against -0.21466 % FS), about 18 s a
-frame, and a rippled frame takes about 65 s at fast_hot and slow_cold.
+logic edges (`doc/failures.rst`). In `signoff sim signoff/pamtri.toml conversion --corner tt`
+(schematic) the three frames take 54 s on one core with the breakpoints and 41 s without,
+and the error is -0.21466 % FS with them and -0.21464 % FS without.
 
 The whole CI run on a clean clone of this revision on 8 cores took 1270 s of wall time
 and 89 minutes of CPU time (88.3 minutes user, 0.9 minutes system, measured with
