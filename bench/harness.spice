@@ -25,8 +25,10 @@ rtap2 tap2_in tap2 1k
 * readout
 xtop vdda vssa vddl vssl vsen vdsg vr ibias ictat tap0 tap1 tap2 ms1 ms2 pre qout vos cmp pamtri_top
 
-* frame timing
-vsw_src sw_in 0 pulse(0 {vdd_logic} 100u 10n 10n {0.5m - 10n} 1m)
+* frame timing: SW high for Tsw every sw_period, first rising at sw_start; the SW
+* breakpoints below follow these
+.param sw_start=100u tsw=0.5m sw_period=1m
+vsw_src sw_in 0 pulse(0 {vdd_logic} {sw_start} 10n 10n {tsw - 10n} {sw_period})
 
 * sequencer in Icarus, clocked by a digital source
 vclock_control clock_control 0 1
@@ -63,7 +65,9 @@ aflags [valid_d overrange_d] [valid overrange] logic_out
 * so only those ramps get points at both ends. PRE moves only in the startup bench.
 vbreak_clock break_clock 0 pwl(0 0 2u 1 4u 0) r=0 td=3.998u
 rbreak_clock break_clock 0 1meg
-vbreak_sw break_sw 0 pulse(0 1 100.024u 6n 6n {0.5m - 6n} 1m)
+* SW crosses the logic threshold 5 ns after its edge starts; 20 ns later the 5 ns bridge
+* ramp of MS1 or MS2 begins, bracketed by points 1 ns before and after it
+vbreak_sw break_sw 0 pulse(0 1 {sw_start + 24n} 6n 6n {tsw - 6n} {sw_period})
 rbreak_sw break_sw 0 1meg
 vbreak_hold break_hold 0 pulse(0 1 1998.0203u 5n 5n 1u 2m)
 rbreak_hold break_hold 0 1meg

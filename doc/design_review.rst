@@ -3,8 +3,10 @@ Design review
 
 The plan was read against the specification by reviewers who had only those two
 documents. Each finding below was worked as a concrete case, the plan was changed,
-and the table names the test or run that covers the case now. Runs are on the
-schematic unless a row says otherwise.
+and the table names the test or run that covers the case now. Figures in the failing
+case column are those of the design review of the plan (``design-review.md``) unless the
+row names a run of this project. Runs are on the schematic unless a row says otherwise;
+no figure here comes from a layout or the model.
 
 .. list-table::
    :header-rows: 1
@@ -75,7 +77,8 @@ schematic unless a row says otherwise.
      - Row ``startup``.
    * - 10
      - Vos and VSEN leave their nominal windows at the corners (Vos 0.94 V at slow_cold,
-       0.58 V at fast_hot with the tap held).
+       0.58 V at fast_hot with tap 3 held, in ``signoff sim signoff/pamtri.toml ctat`` at
+       each corner, schematic; the review estimated 0.64 V at fast_hot).
      - minor
      - The loop and linearity benches take the measured Vos of each corner; the loop
        bench spans VIN 0.64 to 1.27 V.
@@ -109,7 +112,8 @@ schematic unless a row says otherwise.
    * - 16
      - Tap steps did not fit 0.7 to 0.9 V because a tap scales level and slope together.
      - minor
-     - Eight equal taps over 0.7 to 0.9 V and a stack ratio of 3.41 ‰/K at tt.
+     - Eight equal taps over 0.7 to 0.9 V and a stack ratio of 3.41 ‰/K at tt
+       (``signoff sim signoff/pamtri.toml ctat --corner tt``, schematic).
      - ``bench/block_ctat.spice`` (``make tap``).
    * - 17
      - The supply budget counted Imul twice.

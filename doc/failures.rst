@@ -2,7 +2,13 @@ Design failures
 ===============
 
 Each entry is a failure met while the blocks were designed, with its cause and the
-fix that is now in the design. Figures are from the schematic.
+fix that is now in the design. Every figure is from the schematic (none from a layout or
+the model), in a run of the revision of its time, not run again on this one. Where an entry
+names its run, the figure is from that run; the others are from the section's block bench
+(``bench/block_vi.spice``, ``bench/loop.spice`` for phase margins, ``bench/block_cdm.spice``,
+``bench/block_ctat.spice``, the sequencer's Icarus bench) or from a whole-circuit bench of
+``signoff/pamtri.toml`` at the corner given, and the exact run was not recorded. The figures
+of this revision are in the README.
 
 Multiple-input and sensor V-I converters
 ----------------------------------------
