@@ -37,7 +37,7 @@ and `signoff/pending` lists them.
 
 All figures are from the schematic (transistor level, with junction areas and estimated
 wire loads); no block is drawn yet, and no figure comes from the model. Each figure is from
-`signoff run` on `signoff/pamtri.toml` in the CI run of a clean clone of commit 299a8cd
+`signoff run` on `signoff/pamtri.toml` in the CI run of a clean clone of commit 785052f
 (`.ci/run`), read from `build/signoff/pamtri/spec/values.csv`.
 
 | Row | Limit | tt | slow_cold | fast_hot |
@@ -133,13 +133,13 @@ logic edges (`doc/failures.rst`). In `signoff sim signoff/pamtri.toml conversion
 (schematic) the three frames take 54 s on one core with the breakpoints and 41 s without,
 and the error is -0.21466 % FS with them and -0.21464 % FS without.
 
-The whole CI run on a clean clone of commit 299a8cd on 8 cores took 1290 s of wall time
-and 89 minutes of CPU time (88.6 minutes user, 0.8 minutes system, measured with
+The whole CI run on a clean clone of commit 785052f on 8 cores took 1303 s of wall time
+and 91 minutes of CPU time (90.5 minutes user, 0.8 minutes system, measured with
 the shell's `time` around `bash .ci/run`; `.ci/run` prints both). In an earlier CI run of
 commit 86036bd, whose circuits and benches are the same, by the times of the run folders,
 the ripple bench took about 48 of those minutes (twelve frames at each corner, ten of them
 rippled), drift 11, startup 10, linearity 8, offset 4.5, supply_dc 4 and conversion 3.
-On a 2-core machine the same run should take about 45 minutes of wall time, an estimate from
+On a 2-core machine the same run should take about 46 minutes of wall time, an estimate from
 the CPU time that has not been measured.
 
 ## Not done yet
