@@ -36,5 +36,15 @@ tap: all
 	mv bench/tap.spice.new bench/tap.spice
 	cat bench/tap.spice
 
+# the drawn charge-discharge module, from the kit's PCells
+PYTHON_EXE ?= python3
+LAYOUT_GDS := build/gds/pamtri_cdm.gds
+
+.PHONY: layout
+layout: $(LAYOUT_GDS)
+
+$(LAYOUT_GDS): layout/cdm.py
+	$(PYTHON_EXE) layout/cdm.py
+
 clean:
 	rm -rf build

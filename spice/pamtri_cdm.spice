@@ -30,13 +30,14 @@ xchgcas chgout casp chgmid VDDA sg13_hv_pmos w=2u l=2u m=1
 * discharge mirror, 200:1
 * long units for the 10 nA output and its ratio, short cascodes
 xd3 dsgbot dsgin VSSA VSSA sg13_hv_nmos w=1u l=20u m=200
-xd3cas dsgin casn dsgbot VSSA sg13_hv_nmos w=1u l=5u m=200
+* the same 200 um drawn as 40 fingers of 5 um, since 200 fingers of 1 um make a row 1 mm long
+xd3cas dsgin casn dsgbot VSSA sg13_hv_nmos w=5u l=5u m=40
 xdsgunit dsgmid dsgin VSSA VSSA sg13_hv_nmos w=1u l=20u m=1
 xdsgcas dsgout casn dsgmid VSSA sg13_hv_nmos w=1u l=5u m=1
 
 * sampling capacitor
-* 13320 um2 at 1.5 fF/um2 for 20 pF
-xcp CP VSSA cap_cmim w=115.4u l=115.4u
+* 13320 um2 at 1.5 fF/um2 for 20 pF, in four plates since the kit allows 5625 um2 a mim
+xcp CP VSSA cap_cmim w=57.7u l=57.7u m=4
 
 * steering and precharge gates
 * minimum width keeps junction leakage and charge injection on cp small, long channels for the hv gate rating
@@ -98,17 +99,5 @@ xdrivep discharge dischargeb VDDA VDDA sg13_hv_pmos w=2u l=0.5u
 xoutn QOUT_HV dischargeb VSSA VSSA sg13_hv_nmos w=1u l=0.6u
 xoutp QOUT_HV dischargeb VDDA VDDA sg13_hv_pmos w=2u l=0.5u
 
-* wire loads
-xwireisen ISEN VSSA cparasitic c=60f
-xwireimul IMUL VSSA cparasitic c=40f
-xwiredsgin dsgin VSSA cparasitic c=60f
-xwirechg chgout VSSA cparasitic c=10f
-xwiredsg dsgout VSSA cparasitic c=10f
-xwirecp CP VSSA cparasitic c=30f
-xwirearmed armed VSSA cparasitic c=3f
-xwirearmedb armedb VSSA cparasitic c=3f
-xwirereset reset VSSA cparasitic c=3f
-xwiredischargeb dischargeb VSSA cparasitic c=3f
-xwiredischarge discharge VSSA cparasitic c=3f
 
 .ends pamtri_cdm

@@ -34,12 +34,5 @@ xbufp1 sharp stage VDDA VDDA sg13_hv_pmos w=1u l=0.5u
 xbufn2 OUT sharp VSSA VSSA sg13_hv_nmos w=1u l=0.6u
 xbufp2 OUT sharp VDDA VDDA sg13_hv_pmos w=2u l=0.5u
 
-* wire loads
-xwireleft left VSSA cparasitic c=5f
-xwireright right VSSA cparasitic c=5f
-xwiretail tail VSSA cparasitic c=5f
-xwiremirror mirror VSSA cparasitic c=5f
-xwiresharp sharp VSSA cparasitic c=5f
-xwireout OUT VSSA cparasitic c=5f
 
 .ends pamtri_comparator

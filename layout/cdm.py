@@ -1,0 +1,539 @@
+"""Layout of pamtri_cdm (spice/pamtri_cdm.spice) from the IHP SG13G2 PCells.
+
+Writes build/gds/pamtri_cdm.gds and the generated picture doc/cdm_layout.png.
+Run with $PYTHON_EXE, which has the klayout module, from the project's root.
+"""
+
+import os
+import sys
+
+kit = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout")
+sys.path.append(os.path.join(kit, "python"))
+sys.path.append(os.path.join(kit, "python/pycell4klayout-api/source/python"))
+
+import klayout.db as db
+
+sys.modules.setdefault("pya", db)
+import sg13g2_pycell_lib  # noqa: E402,F401  registers the SG13_dev library
+
+GDS = "build/gds/pamtri_cdm.gds"
+PNG = "doc/cdm_layout.png"
+
+layout = db.Layout()
+layout.dbu = 0.001
+top = layout.create_cell("pamtri_cdm")
+
+LAYERS = {
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0),
+    "NWell": (31, 0), "ThickGateOx": (44, 0),
+    "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0),
+    "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0),
+    "Metal5": (67, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0),
+    "Metal4.pin": (50, 2), "Metal4.text": (50, 25),
+}
+layer = {name: layout.layer(*number) for name, number in LAYERS.items()}
+
+GRID = 0.005
+TRACK_PITCH = 0.6
+SPINE_PITCH = 0.8
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+def rect(name, x1, y1, x2, y2):
+    top.shapes(layer[name]).insert(db.DBox(snap(min(x1, x2)), snap(min(y1, y2)),
+                                           snap(max(x1, x2)), snap(max(y1, y2))))
+
+
+def square(name, x, y, size):
+    rect(name, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+
+def place(pcell, params, x, y, rotation=0):
+    cell = layout.create_cell(pcell, "SG13_dev", params)
+    if cell is None:
+        raise SystemExit(f"no PCell {pcell} with {params}")
+    top.insert(db.DCellInstArray(cell.cell_index(),
+                                 db.DCplxTrans(1, rotation, False, snap(x), snap(y))))
+    return cell
+
+
+# via stacks: 0.19 um cuts with 0.05 um of metal round them
+def via1(x, y):
+    square("Metal1", x, y, 0.29)
+    square("Via1", x, y, 0.19)
+    square("Metal2", x, y, 0.29)
+
+
+def via2(x, y):
+    square("Metal2", x, y, 0.29)
+    square("Via2", x, y, 0.19)
+    square("Metal3", x, y, 0.29)
+
+
+def via3(x, y):
+    square("Metal3", x, y, 0.29)
+    square("Via3", x, y, 0.19)
+    square("Metal4", x, y, 0.29)
+
+
+def poly_contact(x, y):
+    square("Cont", x, y, 0.16)
+    square("Metal1", x, y, 0.36)
+
+
+def contact_row(x1, x2, y):
+    count = int((x2 - x1 - 0.16) / 0.36) + 1
+    start = (x1 + x2) / 2 - (count - 1) * 0.36 / 2
+    for index in range(count):
+        square("Cont", start + index * 0.36, y, 0.16)
+
+
+class Channel:
+    """Metal3 tracks, one a net, under a row; Metal2 drops come down into them."""
+
+    def __init__(self):
+        self.top_y = None
+        self.drops = []
+
+    def drop(self, x, y, net):
+        self.drops.append((x, y, net))
+
+    def nets(self):
+        return sorted({net for _, _, net in self.drops})
+
+    def bottom(self):
+        return self.top_y - TRACK_PITCH * (len(self.nets()) - 1)
+
+    def draw(self, spines):
+        for index, net in enumerate(self.nets()):
+            track_y = self.top_y - index * TRACK_PITCH
+            xs = [x for x, _, name in self.drops if name == net]
+            for x, y, name in self.drops:
+                if name == net:
+                    rect("Metal2", x - 0.1, y, x + 0.1, track_y)
+                    via2(x, track_y)
+            right = max(xs)
+            if net in spines.nets:
+                spine_x = spines.x(net)
+                right = max(right, spine_x)
+                via3(spine_x, track_y)
+                spines.reach(net, track_y)
+            rect("Metal3", min(xs), track_y - 0.1, right, track_y + 0.1)
+
+
+class Spines:
+    """Metal4 verticals, one a net, that join the channels, caps and ports."""
+
+    def __init__(self, x0, nets):
+        self.x0 = x0
+        self.nets = list(nets)
+        self.ends = {}
+
+    def x(self, net):
+        return self.x0 + SPINE_PITCH * self.nets.index(net)
+
+    def reach(self, net, y):
+        low, high = self.ends.get(net, (y, y))
+        self.ends[net] = (min(low, y), max(high, y))
+
+    def draw(self):
+        for net, (low, high) in self.ends.items():
+            x = self.x(net)
+            rect("Metal4", x - 0.1, min(low - 0.145, high - 0.6), x + 0.1, high + 0.145)
+
+
+def mos_geometry(l, ng):
+    pitch = l + 0.38
+    columns = [0.15 + index * pitch for index in range(ng + 1)]
+    fingers = [(0.34 + index * pitch, 0.34 + index * pitch + l) for index in range(ng)]
+    return columns, fingers, ng * pitch + 0.3
+
+
+def mos(channel, model, x, y, w, l, ng=1, d=None, g=None, s=None, columns=None,
+        dummies=None):
+    """One kit MOS at (x, y) with its terminals dropped into the channel.
+
+    Columns alternate s, d unless a net is given for each. Gates of the fingers not
+    in dummies are joined by a poly bar under the device; a dummy finger is contacted
+    above it.
+    """
+    pcell = "pmosHV" if model == "pmos" else "nmosHV"
+    finger = snap(w / ng)
+    place(pcell, {"w": f"{finger * ng:.3f}u", "l": f"{l}u", "ng": ng}, x, y)
+    column_x, fingers, length = mos_geometry(l, ng)
+    if columns is None:
+        columns = [s if index % 2 == 0 else d for index in range(ng + 1)]
+    dummies = dummies or {}
+
+    for cx, net in zip(column_x, columns):
+        via1(x + cx, y + finger / 2)
+        rect("Metal1", x + cx - 0.145, y + finger / 2 - 0.2, x + cx + 0.145, y + finger / 2 + 0.2)
+        channel.drop(x + cx, y + finger / 2, net)
+
+    main = [span for index, span in enumerate(fingers) if index not in dummies]
+    if dummies:
+        gate_x = x + (main[0][0] + main[0][1]) / 2
+        bar_left = x + main[0][0]
+    else:
+        gate_x = x - 0.75
+        bar_left = gate_x - 0.2
+    rect("GatPoly", bar_left, y - 0.62, x + main[-1][1], y - 0.18)
+    for left, right in main:
+        rect("GatPoly", x + left, y - 0.62, x + right, y)
+    poly_contact(gate_x, y - 0.40)
+    via1(gate_x, y - 0.40)
+    channel.drop(gate_x, y - 0.40, g)
+
+    for index, net in dummies.items():
+        left, right = fingers[index]
+        center = x + (left + right) / 2
+        rect("GatPoly", center - 0.25, y + finger, center + 0.25, y + finger + 0.62)
+        poly_contact(center, y + finger + 0.40)
+        via1(center, y + finger + 0.40)
+        channel.drop(center, y + finger + 0.40, net)
+    return x + length
+
+
+def tap_strip(channel, kind, x1, x2, y, net):
+    """A substrate (ptap1) or well (drawn n+) tie along y, dropped at its left end."""
+    if kind == "ptap":
+        place("ptap1", {"w": "0.78u", "l": f"{snap(x2 - x1):.3f}u"}, x2, y, rotation=90)
+        tie_y = y + 0.39
+    else:
+        rect("Activ", x1, y, x2, y + 0.5)
+        contact_row(x1 + 0.1, x2 - 0.1, y + 0.25)
+        rect("Metal1", x1 + 0.05, y + 0.1, x2 - 0.05, y + 0.4)
+        tie_y = y + 0.25
+    via1(x1 + 0.5, tie_y)
+    channel.drop(x1 + 0.5, tie_y, net)
+
+
+def unit_array(channel, model, x0, y0, w, l, grid, drains, gate, source):
+    """Single-finger units in columns, top row first; '.' is a dummy tied to source.
+
+    Sources and dummies join a Metal1 strap over a tie stripe on the left of each
+    column, gates a Metal2 strap over the middle of the units, drains one Metal2
+    strap a net on the right.
+    """
+    pcell = "pmosHV" if model == "pmos" else "nmosHV"
+    column_x, fingers, length = mos_geometry(l, 1)
+    gate_x = (fingers[0][0] + fingers[0][1]) / 2
+    pitch_x = length + 0.8 + SPINE_PITCH * 3 + 2.6
+    pitch_y = w + 1.0
+    rows, columns = len(grid), len(grid[0])
+    bottom = y0 - (rows - 1) * pitch_y
+
+    for column in range(columns + 1):
+        xc = x0 + column * pitch_x
+        if model == "pmos":
+            rect("Activ", xc - 1.9, bottom - 1.0, xc - 1.1, y0 + w + 0.5)
+            for row in range(rows + 1):
+                square("Cont", xc - 1.5, bottom - 0.75 + row * pitch_y, 0.16)
+        else:
+            place("ptap1", {"w": "0.78u", "l": f"{snap(y0 + w + 0.5 - bottom + 1.0):.3f}u"},
+                  xc - 1.89, bottom - 1.0)
+        rect("Metal1", xc - 1.9, bottom - 1.0, xc - 1.1, y0 + w + 0.5)
+        if column == columns:
+            break
+        rect("Metal1", xc - 1.1, bottom - 0.9, xc + 0.23, y0 + w)
+        via1(xc - 1.5, bottom - 0.75)
+        channel.drop(xc - 1.5, bottom - 0.75, source)
+        if model == "pmos":
+            rect("pSD", xc - 0.18, bottom - 0.8, xc + length + 0.18, y0 + w + 0.4)
+
+        nets = sorted({drains[role] for line in grid for role in line[column:column + 1]
+                       if role != "."}) + [source]
+        strap_x = {net: xc + column_x[1] + 0.8 + SPINE_PITCH * index
+                   for index, net in enumerate(nets)}
+        highest = {}
+        for row, line in enumerate(grid):
+            role = line[column]
+            y = y0 - row * pitch_y
+            place(pcell, {"w": f"{w}u", "l": f"{l}u", "ng": 1}, xc, y)
+            net = source if role == "." else drains[role]
+            rect("Metal1", xc + column_x[1] - 0.08, y + w / 2 - 0.145,
+                 strap_x[net] + 0.145, y + w / 2 + 0.145)
+            via1(strap_x[net], y + w / 2)
+            highest.setdefault(net, y + w / 2)
+            if role == ".":
+                rect("GatPoly", xc + fingers[0][0], y - 0.62, xc + fingers[0][0] + 0.5, y)
+                poly_contact(xc + fingers[0][0] + 0.25, y - 0.40)
+                rect("Metal1", xc, y - 0.58, xc + fingers[0][0] + 0.43, y - 0.22)
+            else:
+                rect("GatPoly", xc + gate_x - 0.25, y - 0.62, xc + gate_x + 0.25, y)
+                poly_contact(xc + gate_x, y - 0.40)
+                via1(xc + gate_x, y - 0.40)
+                highest.setdefault(gate, y - 0.40)
+        for net, y in highest.items():
+            x = xc + gate_x if net == gate and net not in strap_x else strap_x[net]
+            channel.drop(x, y, net)
+
+    right = x0 + columns * pitch_x
+    if model == "pmos":
+        rect("NWell", x0 - 3.0, bottom - 2.0, right, y0 + w + 1.5)
+    return right, bottom
+
+
+def mim(x, y, side):
+    place("cmim", {"w": f"{side}u", "l": f"{side}u"}, x, y)
+
+
+def top_stack(x, y):
+    """TopMetal1 down to Metal4 at (x, y)."""
+    square("TopMetal1", x, y, 2.0)
+    square("TopVia1", x, y, 0.42)
+    square("Metal5", x, y, 1.0)
+    square("Via4", x, y, 0.19)
+    square("Metal4", x, y, 0.29)
+
+
+def fet(w, l, d, g, s, ng=1, **extra):
+    return dict(w=w, l=l, d=d, g=g, s=s, ng=ng, **extra)
+
+
+def row(channel, model, top_y, x0, devices, well="VDDA"):
+    """Devices side by side under a tie strip; returns the right end."""
+    height = max(device["w"] / device["ng"] for device in devices)
+    y = top_y - height - 2.7
+    x = x0
+    for device in devices:
+        x = mos(channel, model, x, y, **device) + 1.6
+    right = x - 1.1
+    if model == "pmos":
+        tap_strip(channel, "ntap", x0 - 2.5, right, y + height + 1.2, well)
+        rect("pSD", x0 - 1.2, y - 0.85, right - 0.2, y + height + 0.7)
+    else:
+        tap_strip(channel, "ptap", x0 - 2.5, right, y + height + 1.2, "VSSA")
+    channel.top_y = y - 1.5
+    if model == "pmos":
+        rect("NWell", x0 - 3.5, channel.bottom() - 2.0, right + 1.5, top_y)
+    return right
+
+
+def centroid_grid(columns, rows):
+    """Inner columns x rows with the single unit B at the centre and dummies at the
+    inner corners and all round."""
+    grid = []
+    for row_index in range(rows + 2):
+        line = ""
+        for column in range(columns + 2):
+            inner_row, inner_column = row_index - 1, column - 1
+            if not (0 <= inner_row < rows and 0 <= inner_column < columns):
+                line += "."
+            elif (inner_row, inner_column) == (rows // 2, columns // 2):
+                line += "B"
+            elif inner_row in (0, rows - 1) and inner_column in (0, columns - 1):
+                line += "."
+            else:
+                line += "A"
+        grid.append(line)
+    return grid
+
+
+# floorplan, top to bottom
+channels = []
+rights = []
+PORTS = ["VDDA", "VSSA", "ISEN", "IMUL", "VR", "CHG", "CHGB", "DIS", "DISB",
+         "PRE", "PREB", "CMP", "QOUT_HV", "BIAS", "CP"]
+
+# charge mirror, 100:1
+charge = Channel()
+right, bottom = unit_array(charge, "pmos", 3.0, -3.0, 0.5, 30, centroid_grid(3, 35),
+                           {"A": "chgtop", "B": "chgmid"}, "ISEN", "VDDA")
+charge.top_y = bottom - 1.8
+channels.append(charge)
+rights.append(right)
+cursor = charge.bottom() - 1.5
+
+# imul diode and copies, interdigitated as A B C C B A between dummies
+diodes = Channel()
+columns = ["VDDA", "VDDA", "IMUL", "VDDA", "ISEN", "VDDA", "dsgin", "VDDA",
+           "dsgin", "VDDA", "ISEN", "VDDA", "IMUL", "VDDA", "VDDA"]
+rights.append(row(diodes, "pmos", cursor, 3.0, [
+    fet(105, 10, None, "IMUL", None, ng=14, columns=columns,
+        dummies={0: "VDDA", 13: "VDDA"}),
+    fet(4, 4, "BIAS", "BIAS", "VDDA"),
+    fet(2, 4, "casn", "BIAS", "VDDA"),
+    fet(2, 4, "casp", "casp", "VDDA"),
+]))
+channels.append(diodes)
+cursor = diodes.bottom() - 1.5
+
+# charge cascodes and steering gates
+steering = Channel()
+rights.append(row(steering, "pmos", cursor, 3.0, [
+    fet(50, 2, "ISEN", "casp", "chgtop", ng=25),
+    fet(50, 2, "ISEN", "casp", "chgtop", ng=25),
+    fet(50, 2, "ISEN", "casp", "chgtop", ng=25),
+    fet(50, 2, "ISEN", "casp", "chgtop", ng=25),
+    fet(2, 2, "chgout", "casp", "chgmid"),
+    fet(0.3, 0.5, "CP", "chargeb", "chgout"),
+    fet(0.3, 0.5, "VR", "charge", "chgout"),
+    fet(0.3, 0.5, "CP", "dischargeb", "dsgout"),
+    fet(0.3, 0.5, "VR", "discharge", "dsgout"),
+    fet(0.3, 0.5, "CP", "PREB", "VR"),
+]))
+channels.append(steering)
+cursor = steering.bottom() - 1.5
+
+# comparator and logic, p side
+logic_p = Channel()
+rights.append(row(logic_p, "pmos", cursor, 3.0, [
+    fet(8, 4, "tail", "BIAS", "VDDA", ng=2),
+    fet(4, 2, "mirror", "mirror", "VDDA"),
+    fet(4, 2, "stage", "mirror", "VDDA"),
+    fet(1, 0.5, "sharp", "stage", "VDDA"),
+    fet(2, 0.5, "CMP", "sharp", "VDDA"),
+    fet(1, 0.5, "chgbar", "CHG", "VDDA"),
+    fet(1, 0.5, "enablemid", "CHGB", "VDDA"),
+    fet(1, 0.5, "charge", "chgbar", "enablemid"),
+    fet(1, 0.5, "chargeb", "charge", "VDDA"),
+    fet(1, 0.5, "resetmid", "DISB", "VDDA"),
+    fet(1, 0.5, "reset", "CMP", "resetmid"),
+    fet(1, 0.5, "armedmid", "reset", "VDDA"),
+    fet(1, 0.5, "armed", "armedb", "armedmid"),
+    fet(1, 0.5, "armedbmid", "DISB", "VDDA"),
+    fet(1, 0.5, "armedb", "armed", "armedbmid"),
+    fet(0.5, 0.5, "dischargeb", "DIS", "VDDA"),
+    fet(0.5, 0.5, "dischargeb", "armed", "VDDA"),
+    fet(0.5, 0.5, "dischargeb", "CMP", "VDDA"),
+    fet(2, 0.5, "discharge", "dischargeb", "VDDA"),
+    fet(2, 0.5, "QOUT_HV", "dischargeb", "VDDA"),
+]))
+channels.append(logic_p)
+cursor = logic_p.bottom() - 3.0
+
+# comparator input pair in its own well on the tail
+pair = Channel()
+rights.append(row(pair, "pmos", cursor, 3.0, [
+    fet(20, 1, "left", "CP", "tail", ng=4),
+    fet(20, 1, "right", "VR", "tail", ng=4),
+], well="tail"))
+channels.append(pair)
+cursor = pair.bottom() - 4.0
+
+# comparator and logic, n side
+logic_n = Channel()
+rights.append(row(logic_n, "nmos", cursor, 3.0, [
+    fet(1, 4, "casn", "casn", "VSSA"),
+    fet(1, 4, "casp", "casn", "VSSA"),
+    fet(2, 4, "left", "left", "VSSA"),
+    fet(2, 4, "right", "right", "VSSA"),
+    fet(2.1, 4, "left", "right", "VSSA"),
+    fet(2.1, 4, "right", "left", "VSSA"),
+    fet(2, 4, "stage", "left", "VSSA"),
+    fet(2, 4, "mirror", "right", "VSSA"),
+    fet(0.5, 0.6, "sharp", "stage", "VSSA"),
+    fet(1, 0.6, "CMP", "sharp", "VSSA"),
+    fet(0.5, 0.6, "chgbar", "CHG", "VSSA"),
+    fet(0.5, 0.6, "charge", "CHGB", "VSSA"),
+    fet(0.5, 0.6, "charge", "chgbar", "VSSA"),
+    fet(0.5, 0.6, "chargeb", "charge", "VSSA"),
+    fet(0.5, 0.6, "reset", "DISB", "VSSA"),
+    fet(0.5, 0.6, "reset", "CMP", "VSSA"),
+    fet(0.5, 0.6, "armed", "reset", "VSSA"),
+    fet(0.5, 0.6, "armed", "armedb", "VSSA"),
+    fet(0.5, 0.6, "armedb", "DISB", "VSSA"),
+    fet(0.5, 0.6, "armedb", "armed", "VSSA"),
+    fet(1, 0.6, "dischargeb", "DIS", "gatemid1"),
+    fet(1, 0.6, "gatemid1", "armed", "gatemid2"),
+    fet(1, 0.6, "gatemid2", "CMP", "VSSA"),
+    fet(1, 0.6, "discharge", "dischargeb", "VSSA"),
+    fet(1, 0.6, "QOUT_HV", "dischargeb", "VSSA"),
+]))
+channels.append(logic_n)
+cursor = logic_n.bottom() - 1.5
+
+# steering gates, n side, and discharge cascodes
+cascode_n = Channel()
+rights.append(row(cascode_n, "nmos", cursor, 3.0, [
+    fet(100, 5, "dsgin", "casn", "dsgbot", ng=20),
+    fet(100, 5, "dsgin", "casn", "dsgbot", ng=20),
+    fet(1, 5, "dsgout", "casn", "dsgmid"),
+    fet(0.3, 0.6, "CP", "charge", "chgout"),
+    fet(0.3, 0.6, "VR", "chargeb", "chgout"),
+    fet(0.3, 0.6, "CP", "discharge", "dsgout"),
+    fet(0.3, 0.6, "VR", "dischargeb", "dsgout"),
+    fet(0.3, 0.6, "CP", "PRE", "VR"),
+]))
+channels.append(cascode_n)
+cursor = cascode_n.bottom() - 1.5
+
+# discharge mirror, 200:1
+discharge = Channel()
+grid = centroid_grid(5, 41)
+right, bottom = unit_array(discharge, "nmos", 3.0, cursor - 2.0, 1, 20, grid,
+                           {"A": "dsgbot", "B": "dsgmid"}, "dsgin", "VSSA")
+discharge.top_y = bottom - 1.8
+channels.append(discharge)
+rights.append(right)
+floor = discharge.bottom() - 3.0
+
+# every transistor is hv
+rect("ThickGateOx", -1.0, floor, max(rights) + 1.0, 1.0)
+
+# spines for nets that leave their channel
+count = {}
+for channel in channels:
+    for net in channel.nets():
+        count[net] = count.get(net, 0) + 1
+spine_nets = PORTS + sorted(net for net in count if count[net] > 1 and net not in PORTS)
+spine_nets += ["stage"] if "stage" not in spine_nets else []
+spines = Spines(max(rights) + 4.0, spine_nets)
+for channel in channels:
+    channel.draw(spines)
+
+# sampling capacitor, four plates under the kit's largest mim
+PLATE = 57.7
+cap_x = spines.x(spine_nets[-1]) + 8.0
+cap_y = -3.0 - 2 * PLATE - 1.0
+for column in range(2):
+    for line in range(2):
+        mim(cap_x + column * (PLATE + 1.0), cap_y + line * (PLATE + 1.0), PLATE)
+inset = 0.55
+for line in range(2):
+    y = cap_y + line * (PLATE + 1.0) + PLATE / 2
+    rect("TopMetal1", cap_x + PLATE - inset - 1.0, y - 2.0, cap_x + PLATE + 1.0 + inset + 1.0, y + 2.0)
+x = cap_x + PLATE / 2
+rect("TopMetal1", x - 2.0, cap_y + PLATE - inset - 1.0, x + 2.0, cap_y + PLATE + 1.0 + inset + 1.0)
+
+cp_y = cap_y + PLATE / 2
+rect("TopMetal1", spines.x("CP") - 1.0, cp_y - 1.5, cap_x + inset + 1.0, cp_y + 1.5)
+top_stack(spines.x("CP"), cp_y)
+spines.reach("CP", cp_y)
+
+ground_y = cap_y + PLATE + 0.5
+rect("Metal5", spines.x("VSSA") - 0.6, ground_y - 1.0, cap_x, ground_y + 1.0)
+for offset in (-0.5, 0.0, 0.5):
+    square("Via4", spines.x("VSSA"), ground_y + offset, 0.19)
+rect("Metal4", spines.x("VSSA") - 0.2, ground_y - 0.8, spines.x("VSSA") + 0.2, ground_y + 0.8)
+spines.reach("VSSA", ground_y)
+
+# second stage slew capacitor of the comparator
+stage_x, stage_y = cap_x, cap_y - 16.0
+mim(stage_x, stage_y, 6)
+rect("TopMetal1", spines.x("stage") - 1.0, stage_y + 2.0, stage_x + inset + 1.5, stage_y + 4.0)
+top_stack(spines.x("stage"), stage_y + 3.0)
+spines.reach("stage", stage_y + 3.0)
+rect("Metal5", spines.x("VSSA") - 0.6, stage_y - 0.6, stage_x, stage_y + 0.4)
+square("Via4", spines.x("VSSA"), stage_y - 0.1, 0.19)
+square("Metal4", spines.x("VSSA"), stage_y - 0.1, 0.4)
+spines.reach("VSSA", stage_y - 0.1)
+
+spines.draw()
+
+# port labels at the top of their spines
+for net in PORTS:
+    low, high = spines.ends[net]
+    x = spines.x(net)
+    rect("Metal4.pin", x - 0.1, high - 0.145, x + 0.1, high + 0.145)
+    top.shapes(layer["Metal4.text"]).insert(db.DText(net, db.DTrans(db.DVector(x, high))))
+    top.shapes(layer["Metal4.pin"]).insert(db.DText(net, db.DTrans(db.DVector(x, high))))
+
+os.makedirs(os.path.dirname(GDS), exist_ok=True)
+layout.write(GDS)
+box = top.dbbox()
+print(f"pamtri_cdm {box.width():.1f} x {box.height():.1f} um, {box.width() * box.height():.0f} um2")
