@@ -365,10 +365,7 @@ cursor = diodes.bottom() - 1.5
 # charge cascodes and steering gates
 steering = Channel()
 rights.append(row(steering, "pmos", cursor, 3.0, [
-    fet(50, 2, "ISEN", "casp", "chgtop", ng=25),
-    fet(50, 2, "ISEN", "casp", "chgtop", ng=25),
-    fet(50, 2, "ISEN", "casp", "chgtop", ng=25),
-    fet(50, 2, "ISEN", "casp", "chgtop", ng=25),
+    fet(200, 2, "ISEN", "casp", "chgtop", ng=20),
     fet(2, 2, "chgout", "casp", "chgmid"),
     fet(0.3, 0.5, "CP", "chargeb", "chgout"),
     fet(0.3, 0.5, "VR", "charge", "chgout"),
@@ -450,8 +447,7 @@ cursor = logic_n.bottom() - 1.5
 # steering gates, n side, and discharge cascodes
 cascode_n = Channel()
 rights.append(row(cascode_n, "nmos", cursor, 3.0, [
-    fet(100, 5, "dsgin", "casn", "dsgbot", ng=20),
-    fet(100, 5, "dsgin", "casn", "dsgbot", ng=20),
+    fet(200, 5, "dsgin", "casn", "dsgbot", ng=20),
     fet(1, 5, "dsgout", "casn", "dsgmid"),
     fet(0.3, 0.6, "CP", "charge", "chgout"),
     fet(0.3, 0.6, "VR", "chargeb", "chgout"),
@@ -537,3 +533,17 @@ os.makedirs(os.path.dirname(GDS), exist_ok=True)
 layout.write(GDS)
 box = top.dbbox()
 print(f"pamtri_cdm {box.width():.1f} x {box.height():.1f} um, {box.width() * box.height():.0f} um2")
+
+# picture for the documentation
+import klayout.lay as lay  # noqa: E402
+
+view = lay.LayoutView()
+view.load_layout(GDS)
+view.load_layer_props(os.path.join(kit, "tech/sg13g2.lyp"))
+view.max_hier()
+view.set_config("background-color", "#ffffff")
+view.set_config("grid-visible", "false")
+view.set_config("text-visible", "false")
+view.zoom_fit()
+os.makedirs(os.path.dirname(PNG), exist_ok=True)
+view.save_image(PNG, 1600, 1000)
