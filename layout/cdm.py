@@ -92,25 +92,42 @@ def contact_row(x1, x2, y):
 
 
 class Channel:
-    """Metal3 tracks, one a net, under a row; Metal2 drops come down into them."""
+    """Metal3 tracks, one a net, between a row above and an array below; Metal2 drops
+    come down or up into them."""
 
     def __init__(self):
         self.top_y = None
         self.drops = []
+        self.reserved = set()
 
     def drop(self, x, y, net):
         self.drops.append((x, y, net))
 
+    def reserve(self, nets):
+        self.reserved.update(nets)
+
     def nets(self):
-        return sorted({net for _, _, net in self.drops})
+        return sorted({net for _, _, net in self.drops} | self.reserved)
 
     def bottom(self):
         return self.top_y - TRACK_PITCH * (len(self.nets()) - 1)
 
+    def check(self):
+        tracks = {net: self.top_y - index * TRACK_PITCH for index, net in enumerate(self.nets())}
+        spans = [(x, min(y, tracks[net]), max(y, tracks[net]), net) for x, y, net in self.drops]
+        for x, low, high, net in spans:
+            for other_x, other_low, other_high, other in spans:
+                if net != other and abs(x - other_x) < 0.5 and low < other_high + 0.3 \
+                        and other_low < high + 0.3:
+                    raise SystemExit(f"drops of {net} and {other} meet at x {x:.2f}")
+
     def draw(self, spines):
+        self.check()
         for index, net in enumerate(self.nets()):
             track_y = self.top_y - index * TRACK_PITCH
             xs = [x for x, _, name in self.drops if name == net]
+            if not xs:
+                continue
             for x, y, name in self.drops:
                 if name == net:
                     rect("Metal2", x - 0.1, y, x + 0.1, track_y)
@@ -121,7 +138,7 @@ class Channel:
                 right = max(right, spine_x)
                 via3(spine_x, track_y)
                 spines.reach(net, track_y)
-            rect("Metal3", min(xs), track_y - 0.1, right, track_y + 0.1)
+            rect("Metal3", min(xs), track_y - 0.1, max(right, min(xs) + 0.8), track_y + 0.1)
 
 
 class Spines:
@@ -211,26 +228,60 @@ def tap_strip(channel, kind, x1, x2, y, net):
     channel.drop(x1 + 0.5, tie_y, net)
 
 
-def unit_array(channel, model, x0, y0, w, l, grid, drains, gate, source):
-    """Single-finger units in columns, top row first; '.' is a dummy tied to source.
+def column_pitch(l, cascode_l=None):
+    end = mos_geometry(l, 1)[2]
+    if cascode_l:
+        end += 2.2 + mos_geometry(cascode_l, 1)[2]
+    return end + 0.8 + SPINE_PITCH * 3 + 1.6
+
+
+def array_nets(drains, gate, source, cascode=None):
+    nets = {gate, source, *drains.values()}
+    if cascode:
+        nets |= {cascode["gate"], *cascode["drains"].values()}
+    return nets
+
+
+def unit_array(channel, model, x0, y0, w, l, grid, drains, gate, source, cascode=None):
+    """Single-finger units in columns, top row first, under their channel; '.' is a
+    dummy tied to source.
 
     Sources and dummies join a Metal1 strap over a tie stripe on the left of each
     column, gates a Metal2 strap over the middle of the units, drains one Metal2
-    strap a net on the right.
+    strap a net on the right. With a cascode, each unit drives the source of its own
+    cascode unit (l, w, gate, drains), and drains names the straps between the two,
+    which a lone unit does without.
     """
     pcell = "pmosHV" if model == "pmos" else "nmosHV"
     column_x, fingers, length = mos_geometry(l, 1)
     gate_x = (fingers[0][0] + fingers[0][1]) / 2
-    pitch_x = length + 0.8 + SPINE_PITCH * 3 + 2.6
-    pitch_y = w + 1.0
+    end = length
+    pitch_x = column_pitch(l, cascode and cascode["l"])
+    if cascode:
+        cascode_w = cascode.get("w", w)
+        cascode_columns, cascode_fingers, cascode_length = mos_geometry(cascode["l"], 1)
+        cascode_x = length + 2.2
+        cascode_gate = cascode_x + (cascode_fingers[0][0] + cascode_fingers[0][1]) / 2
+        end = cascode_x + cascode_length
+    outputs = cascode["drains"] if cascode else drains
+    pitch_y = max(w, cascode_w if cascode else w) + 1.0
     rows, columns = len(grid), len(grid[0])
     bottom = y0 - (rows - 1) * pitch_y
+
+    def gate_pad(x, y):
+        rect("GatPoly", x - 0.25, y - 0.62, x + 0.25, y)
+        poly_contact(x, y - 0.40)
+        via1(x, y - 0.40)
+
+    def stub(x1, x2, y):
+        rect("Metal1", x1, y - 0.145, x2 + 0.145, y + 0.145)
+        via1(x2, y)
 
     for column in range(columns + 1):
         xc = x0 + column * pitch_x
         if model == "pmos":
             rect("Activ", xc - 1.9, bottom - 1.0, xc - 1.1, y0 + w + 0.5)
-            for row in range(rows + 1):
+            for row in range(rows):
                 square("Cont", xc - 1.5, bottom - 0.75 + row * pitch_y, 0.16)
         else:
             place("ptap1", {"w": "0.78u", "l": f"{snap(y0 + w + 0.5 - bottom + 1.0):.3f}u"},
@@ -239,36 +290,47 @@ def unit_array(channel, model, x0, y0, w, l, grid, drains, gate, source):
         if column == columns:
             break
         rect("Metal1", xc - 1.1, bottom - 0.9, xc + 0.23, y0 + w)
-        via1(xc - 1.5, bottom - 0.75)
-        channel.drop(xc - 1.5, bottom - 0.75, source)
+        via1(xc - 1.5, y0 + w + 0.2)
+        channel.drop(xc - 1.5, y0 + w + 0.2, source)
         if model == "pmos":
-            rect("pSD", xc - 0.18, bottom - 0.8, xc + length + 0.18, y0 + w + 0.4)
+            rect("pSD", xc - 0.18, bottom - 0.8, xc + end + 0.18, y0 + w + 0.4)
 
-        nets = sorted({drains[role] for line in grid for role in line[column:column + 1]
-                       if role != "."}) + [source]
-        strap_x = {net: xc + column_x[1] + 0.8 + SPINE_PITCH * index
-                   for index, net in enumerate(nets)}
-        highest = {}
+        roles = sorted({line[column] for line in grid} - {"."})
+        lone = {role for role in roles if sum(line.count(role) for line in grid) == 1}
+        link_x = {drains[role]: xc + length + 0.7 + SPINE_PITCH * index
+                  for index, role in enumerate(roles)}
+        out_nets = [outputs[role] for role in roles] + [source]
+        out_x = {net: xc + end + 0.8 + SPINE_PITCH * index for index, net in enumerate(out_nets)}
+        lowest = {}
         for row, line in enumerate(grid):
             role = line[column]
             y = y0 - row * pitch_y
+            middle = y + w / 2
+            drain_x = xc + column_x[1] - 0.08
             place(pcell, {"w": f"{w}u", "l": f"{l}u", "ng": 1}, xc, y)
-            net = source if role == "." else drains[role]
-            rect("Metal1", xc + column_x[1] - 0.08, y + w / 2 - 0.145,
-                 strap_x[net] + 0.145, y + w / 2 + 0.145)
-            via1(strap_x[net], y + w / 2)
-            highest.setdefault(net, y + w / 2)
             if role == ".":
                 rect("GatPoly", xc + fingers[0][0], y - 0.62, xc + fingers[0][0] + 0.5, y)
                 poly_contact(xc + fingers[0][0] + 0.25, y - 0.40)
                 rect("Metal1", xc, y - 0.58, xc + fingers[0][0] + 0.43, y - 0.22)
-            else:
-                rect("GatPoly", xc + gate_x - 0.25, y - 0.62, xc + gate_x + 0.25, y)
-                poly_contact(xc + gate_x, y - 0.40)
-                via1(xc + gate_x, y - 0.40)
-                highest.setdefault(gate, y - 0.40)
-        for net, y in highest.items():
-            x = xc + gate_x if net == gate and net not in strap_x else strap_x[net]
+                stub(drain_x, out_x[source], middle)
+                lowest[out_x[source]] = (source, middle)
+                continue
+            gate_pad(xc + gate_x, y)
+            lowest[xc + gate_x] = (gate, y - 0.40)
+            if not cascode:
+                stub(drain_x, out_x[drains[role]], middle)
+                lowest[out_x[drains[role]]] = (drains[role], middle)
+                continue
+            place(pcell, {"w": f"{cascode_w}u", "l": f"{cascode['l']}u", "ng": 1}, xc + cascode_x, y)
+            rect("Metal1", drain_x, middle - 0.145, xc + cascode_x + 0.23, middle + 0.145)
+            if role not in lone:
+                via1(link_x[drains[role]], middle)
+                lowest[link_x[drains[role]]] = (drains[role], middle)
+            gate_pad(xc + cascode_gate, y)
+            lowest[xc + cascode_gate] = (cascode["gate"], y - 0.40)
+            stub(xc + cascode_x + cascode_columns[1] - 0.08, out_x[outputs[role]], middle)
+            lowest[out_x[outputs[role]]] = (outputs[role], middle)
+        for x, (net, y) in lowest.items():
             channel.drop(x, y, net)
 
     right = x0 + columns * pitch_x
@@ -339,16 +401,32 @@ rights = []
 PORTS = ["VDDA", "VSSA", "ISEN", "IMUL", "VR", "CHG", "CHGB", "DIS", "DISB",
          "PRE", "PREB", "CMP", "QOUT_HV", "BIAS", "CP"]
 
-# charge mirror, 100:1
+# charge steering gates over the centre column of the charge mirror, in one channel
+# with it, which keeps chgout short
+centre = 3.0 + 2 * column_pitch(30, 2)
 charge = Channel()
-right, bottom = unit_array(charge, "pmos", 3.0, -3.0, 0.5, 30, centroid_grid(3, 35),
-                           {"A": "chgtop", "B": "chgmid"}, "ISEN", "VDDA")
-charge.top_y = bottom - 1.8
+rights.append(row(charge, "pmos", 0.0, centre + 18.5, [
+    fet(0.3, 0.5, "CP", "chargeb", "chgout"),
+    fet(0.3, 0.5, "VR", "charge", "chgout"),
+    fet(0.3, 0.5, "CP", "PREB", "VR"),
+]))
+rights.append(row(charge, "nmos", 0.0, centre + 2.0, [
+    fet(0.3, 0.6, "CP", "charge", "chgout"),
+    fet(0.3, 0.6, "VR", "chargeb", "chgout"),
+    fet(0.3, 0.6, "CP", "PRE", "VR"),
+]))
 channels.append(charge)
-rights.append(right)
-cursor = charge.bottom() - 1.5
 
-# imul diode and copies, interdigitated as A B C C B A between dummies
+# charge mirror, 100:1, each unit with its own cascode
+mirror = ({"A": "chgtop", "B": "chgmid"}, "ISEN", "VDDA")
+cascode = {"l": 2, "w": 2, "gate": "casp", "drains": {"A": "ISEN", "B": "chgout"}}
+charge.reserve(array_nets(*mirror, cascode))
+right, bottom = unit_array(charge, "pmos", 3.0, charge.bottom() - 4.5, 0.5, 30,
+                           centroid_grid(3, 35), *mirror, cascode)
+rights.append(right)
+cursor = bottom - 1.5
+
+# imul diode and copies, interdigitated as A B C C B A between dummies, and the bias
 diodes = Channel()
 columns = ["VDDA", "VDDA", "IMUL", "VDDA", "ISEN", "VDDA", "dsgin", "VDDA",
            "dsgin", "VDDA", "ISEN", "VDDA", "IMUL", "VDDA", "VDDA"]
@@ -361,20 +439,6 @@ rights.append(row(diodes, "pmos", cursor, 3.0, [
 ]))
 channels.append(diodes)
 cursor = diodes.bottom() - 1.5
-
-# charge cascodes and steering gates
-steering = Channel()
-rights.append(row(steering, "pmos", cursor, 3.0, [
-    fet(200, 2, "ISEN", "casp", "chgtop", ng=20),
-    fet(2, 2, "chgout", "casp", "chgmid"),
-    fet(0.3, 0.5, "CP", "chargeb", "chgout"),
-    fet(0.3, 0.5, "VR", "charge", "chgout"),
-    fet(0.3, 0.5, "CP", "dischargeb", "dsgout"),
-    fet(0.3, 0.5, "VR", "discharge", "dsgout"),
-    fet(0.3, 0.5, "CP", "PREB", "VR"),
-]))
-channels.append(steering)
-cursor = steering.bottom() - 1.5
 
 # comparator and logic, p side
 logic_p = Channel()
@@ -444,29 +508,28 @@ rights.append(row(logic_n, "nmos", cursor, 3.0, [
 channels.append(logic_n)
 cursor = logic_n.bottom() - 1.5
 
-# steering gates, n side, and discharge cascodes
-cascode_n = Channel()
-rights.append(row(cascode_n, "nmos", cursor, 3.0, [
-    fet(200, 5, "dsgin", "casn", "dsgbot", ng=20),
-    fet(1, 5, "dsgout", "casn", "dsgmid"),
-    fet(0.3, 0.6, "CP", "charge", "chgout"),
-    fet(0.3, 0.6, "VR", "chargeb", "chgout"),
+# discharge steering gates over the centre column of the discharge mirror, in one
+# channel with it, which keeps dsgout short
+centre = 3.0 + 3 * column_pitch(20, 5)
+discharge = Channel()
+rights.append(row(discharge, "pmos", cursor, centre + 1.5, [
+    fet(0.3, 0.5, "CP", "dischargeb", "dsgout"),
+    fet(0.3, 0.5, "VR", "discharge", "dsgout"),
+]))
+rights.append(row(discharge, "nmos", cursor, centre + 13.0, [
     fet(0.3, 0.6, "CP", "discharge", "dsgout"),
     fet(0.3, 0.6, "VR", "dischargeb", "dsgout"),
-    fet(0.3, 0.6, "CP", "PRE", "VR"),
 ]))
-channels.append(cascode_n)
-cursor = cascode_n.bottom() - 1.5
-
-# discharge mirror, 200:1
-discharge = Channel()
-grid = centroid_grid(5, 41)
-right, bottom = unit_array(discharge, "nmos", 3.0, cursor - 2.0, 1, 20, grid,
-                           {"A": "dsgbot", "B": "dsgmid"}, "dsgin", "VSSA")
-discharge.top_y = bottom - 1.8
 channels.append(discharge)
+
+# discharge mirror, 200:1, each unit with its own cascode
+mirror = ({"A": "dsgbot", "B": "dsgmid"}, "dsgin", "VSSA")
+cascode = {"l": 5, "gate": "casn", "drains": {"A": "dsgin", "B": "dsgout"}}
+discharge.reserve(array_nets(*mirror, cascode))
+right, bottom = unit_array(discharge, "nmos", 3.0, discharge.bottom() - 3.0, 1, 20,
+                           centroid_grid(5, 41), *mirror, cascode)
 rights.append(right)
-floor = discharge.bottom() - 3.0
+floor = bottom - 3.0
 
 # every transistor is hv
 rect("ThickGateOx", -1.0, floor, max(rights) + 1.0, 1.0)
@@ -546,4 +609,4 @@ view.set_config("grid-visible", "false")
 view.set_config("text-visible", "false")
 view.zoom_fit()
 os.makedirs(os.path.dirname(PNG), exist_ok=True)
-view.save_image(PNG, 1600, 1000)
+view.save_image(PNG, 1000, round(1000 * box.height() / box.width()))

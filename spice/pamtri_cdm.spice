@@ -23,16 +23,14 @@ xcopydsg dsgin IMUL VDDA VDDA sg13_hv_pmos w=30u l=10u
 * narrow long units keep vsg above 0.6 v at 3 nA a unit, so the copy into isen stays saturated
 xd2 chgtop ISEN VDDA VDDA sg13_hv_pmos w=0.5u l=30u m=100
 * short wide cascodes leave the units saturated at 6.5 uA, so isen stays above 1.6 v
-* drawn as 20 fingers of 10 um, which keeps the extracted netlist 80 devices smaller than units of 2 um
-xd2cas ISEN casp chgtop VDDA sg13_hv_pmos w=10u l=2u m=20
+xd2cas ISEN casp chgtop VDDA sg13_hv_pmos w=2u l=2u m=100
 xchgunit chgmid ISEN VDDA VDDA sg13_hv_pmos w=0.5u l=30u m=1
 xchgcas chgout casp chgmid VDDA sg13_hv_pmos w=2u l=2u m=1
 
 * discharge mirror, 200:1
 * long units for the 10 nA output and its ratio, short cascodes
 xd3 dsgbot dsgin VSSA VSSA sg13_hv_nmos w=1u l=20u m=200
-* the same 200 um drawn as 20 fingers of 10 um, since 200 fingers of 1 um make a row 1 mm long
-xd3cas dsgin casn dsgbot VSSA sg13_hv_nmos w=10u l=5u m=20
+xd3cas dsgin casn dsgbot VSSA sg13_hv_nmos w=1u l=5u m=200
 xdsgunit dsgmid dsgin VSSA VSSA sg13_hv_nmos w=1u l=20u m=1
 xdsgcas dsgout casn dsgmid VSSA sg13_hv_nmos w=1u l=5u m=1
 
