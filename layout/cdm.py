@@ -545,26 +545,23 @@ spines = Spines(max(rights) + 4.0, spine_nets)
 for channel in channels:
     channel.draw(spines)
 
-# sampling capacitor, four plates under the kit's largest mim
+# sampling capacitor, four plates under the kit's largest mim, in a column
 PLATE = 57.7
 cap_x = spines.x(spine_nets[-1]) + 8.0
-cap_y = -3.0 - 2 * PLATE - 1.0
-for column in range(2):
-    for line in range(2):
-        mim(cap_x + column * (PLATE + 1.0), cap_y + line * (PLATE + 1.0), PLATE)
+plates = [-3.0 - (index + 1) * (PLATE + 1.0) + 1.0 for index in range(4)]
+for y in plates:
+    mim(cap_x, y, PLATE)
 inset = 0.55
-for line in range(2):
-    y = cap_y + line * (PLATE + 1.0) + PLATE / 2
-    rect("TopMetal1", cap_x + PLATE - inset - 1.0, y - 2.0, cap_x + PLATE + 1.0 + inset + 1.0, y + 2.0)
-x = cap_x + PLATE / 2
-rect("TopMetal1", x - 2.0, cap_y + PLATE - inset - 1.0, x + 2.0, cap_y + PLATE + 1.0 + inset + 1.0)
+for y in plates[1:]:
+    rect("TopMetal1", cap_x + PLATE / 2 - 2.0, y + PLATE - inset - 1.0,
+         cap_x + PLATE / 2 + 2.0, y + PLATE + 1.0 + inset + 1.0)
 
-cp_y = cap_y + PLATE / 2
+cp_y = plates[1] + PLATE / 2
 rect("TopMetal1", spines.x("CP") - 1.0, cp_y - 1.5, cap_x + inset + 1.0, cp_y + 1.5)
 top_stack(spines.x("CP"), cp_y)
 spines.reach("CP", cp_y)
 
-ground_y = cap_y + PLATE + 0.5
+ground_y = plates[2] + PLATE + 0.5
 rect("Metal5", spines.x("VSSA") - 0.6, ground_y - 1.0, cap_x, ground_y + 1.0)
 for offset in (-0.5, 0.0, 0.5):
     square("Via4", spines.x("VSSA"), ground_y + offset, 0.19)
@@ -572,7 +569,7 @@ rect("Metal4", spines.x("VSSA") - 0.2, ground_y - 0.8, spines.x("VSSA") + 0.2, g
 spines.reach("VSSA", ground_y)
 
 # second stage slew capacitor of the comparator
-stage_x, stage_y = cap_x, cap_y - 16.0
+stage_x, stage_y = cap_x, plates[-1] - 16.0
 mim(stage_x, stage_y, 6)
 rect("TopMetal1", spines.x("stage") - 1.0, stage_y + 2.0, stage_x + inset + 1.5, stage_y + 4.0)
 top_stack(spines.x("stage"), stage_y + 3.0)
