@@ -13,6 +13,7 @@ sys.path.append(os.path.join(kit, "python/pycell4klayout-api/source/python"))
 
 import klayout.db as db
 
+# the kit's PCell code imports pya, which the standalone module calls klayout.db
 sys.modules.setdefault("pya", db)
 import sg13g2_pycell_lib  # noqa: E402,F401  registers the SG13_dev library
 
@@ -60,7 +61,7 @@ def place(pcell, params, x, y, rotation=0):
     return cell
 
 
-# via stacks: 0.19 um cuts with 0.05 um of metal round them
+# vias with 0.05 um of metal round the cut
 def via1(x, y):
     square("Metal1", x, y, 0.29)
     square("Via1", x, y, 0.19)
@@ -113,6 +114,7 @@ class Channel:
         return self.top_y - TRACK_PITCH * (len(self.nets()) - 1)
 
     def check(self):
+        # drops up from an array and down from the row above may meet on one x
         tracks = {net: self.top_y - index * TRACK_PITCH for index, net in enumerate(self.nets())}
         spans = [(x, min(y, tracks[net]), max(y, tracks[net]), net) for x, y, net in self.drops]
         for x, low, high, net in spans:
@@ -162,6 +164,7 @@ class Spines:
             rect("Metal4", x - 0.1, min(low - 0.145, high - 0.6), x + 0.1, high + 0.145)
 
 
+# contact columns and gates where the kit's MOS PCells draw them
 def mos_geometry(l, ng):
     pitch = l + 0.38
     columns = [0.15 + index * pitch for index in range(ng + 1)]
@@ -215,7 +218,8 @@ def mos(channel, model, x, y, w, l, ng=1, d=None, g=None, s=None, columns=None,
 
 
 def tap_strip(channel, kind, x1, x2, y, net):
-    """A substrate (ptap1) or well (drawn n+) tie along y, dropped at its left end."""
+    """A substrate (ptap1) or well tie along y, dropped at its left end."""
+    # the kit's ntap1 brings nBuLay with it, so well ties are plain n+ in the well
     if kind == "ptap":
         place("ptap1", {"w": "0.78u", "l": f"{snap(x2 - x1):.3f}u"}, x2, y, rotation=90)
         tie_y = y + 0.39

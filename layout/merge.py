@@ -1,0 +1,71 @@
+"""Magic's netlist of a drawn block with parallel kit devices merged into one with m=.
+
+Devices whose terminals are all on one net (the dummies) are dropped, and every wiring
+capacitor is kept. Junction areas and perimeters are summed over a group and shared
+out evenly, so each net keeps its own junction.
+
+    python3 layout/merge.py build/extracted/pamtri_cdm.spice build/extracted/pamtri_cdm.merged.spice
+"""
+
+import re
+import sys
+
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
+JUNCTIONS = ("ad", "pd", "as", "ps")
+
+
+def number(text):
+    match = re.fullmatch(r"([-+0-9.eE]+?)([fpnum]?)", text)
+    return float(match.group(1)) * SCALE[match.group(2)]
+
+
+def merge(source, target):
+    header, footer, wiring = [], [], []
+    groups = {}
+    order = {}
+    for line in open(source):
+        fields = line.split()
+        if not fields or not fields[0].upper().startswith("X"):
+            (footer if line.startswith(".ends") else wiring if fields and fields[0][0] in "Cc"
+             else header).append(line)
+            continue
+        params = dict(field.split("=", 1) for field in fields if "=" in field)
+        terminals = [field for field in fields[1:] if "=" not in field]
+        model = terminals.pop()
+        if model.startswith("cap_"):
+            key = (model, tuple(terminals), params["w"], params["l"])
+            groups.setdefault(key, {"count": 0, "sums": {}, "rest": ""})["count"] += 1
+            continue
+        drain, gate, source_net, body = terminals
+        if len(set(terminals)) == 1:
+            continue
+        pair = frozenset((drain, source_net))
+        first = order.setdefault((model, gate, body, pair), (drain, source_net))
+        if (drain, source_net) != first:
+            drain, source_net = first
+            params["ad"], params["as"] = params["as"], params["ad"]
+            params["pd"], params["ps"] = params["ps"], params["pd"]
+        key = (model, (drain, gate, source_net, body), params["w"], params["l"])
+        rest = " ".join(f"{name}={value}" for name, value in params.items()
+                        if name not in JUNCTIONS + ("w", "l", "m"))
+        group = groups.setdefault(key, {"count": 0, "sums": dict.fromkeys(JUNCTIONS, 0.0),
+                                        "rest": rest})
+        group["count"] += 1
+        for name in JUNCTIONS:
+            group["sums"][name] += number(params[name])
+
+    with open(target, "w") as out:
+        out.writelines(header)
+        for index, ((model, terminals, width, length), group) in enumerate(groups.items()):
+            count = group["count"]
+            fields = [f"X{index}", *terminals, model]
+            fields += [f"{name}={value / count:.6g}" for name, value in group["sums"].items()]
+            fields += [f"w={width}", f"l={length}", f"m={count}"] + group["rest"].split()
+            out.write(" ".join(fields) + "\n")
+        out.writelines(wiring)
+        out.writelines(footer)
+    print(f"{target}: {len(groups)} devices, {len(wiring)} wiring capacitors")
+
+
+if __name__ == "__main__":
+    merge(sys.argv[1], sys.argv[2])
