@@ -360,6 +360,10 @@ def fet(w, l, d, g, s, ng=1, **extra):
     return dict(w=w, l=l, d=d, g=g, s=s, ng=ng, **extra)
 
 
+def row_length(devices):
+    return sum(mos_geometry(device["l"], device["ng"])[2] + 1.6 for device in devices) - 1.6
+
+
 def row(channel, model, top_y, x0, devices, well="VDDA"):
     """Devices side by side under a tie strip; returns the right end."""
     height = max(device["w"] / device["ng"] for device in devices)
@@ -443,10 +447,11 @@ rights.append(row(diodes, "pmos", cursor, 3.0, [
 ]))
 channels.append(diodes)
 cursor = diodes.bottom() - 1.5
+edge = rights[-1]
 
-# comparator and logic, p side
+# comparator and logic, p side, at the right so that their tracks to the spines are short
 logic_p = Channel()
-rights.append(row(logic_p, "pmos", cursor, 3.0, [
+logic_p_devices = [
     fet(8, 4, "tail", "BIAS", "VDDA", ng=2),
     fet(4, 2, "mirror", "mirror", "VDDA"),
     fet(4, 2, "stage", "mirror", "VDDA"),
@@ -467,22 +472,24 @@ rights.append(row(logic_p, "pmos", cursor, 3.0, [
     fet(0.5, 0.5, "dischargeb", "CMP", "VDDA"),
     fet(2, 0.5, "discharge", "dischargeb", "VDDA"),
     fet(2, 0.5, "QOUT_HV", "dischargeb", "VDDA"),
-]))
+]
+rights.append(row(logic_p, "pmos", cursor, edge - row_length(logic_p_devices), logic_p_devices))
 channels.append(logic_p)
 cursor = logic_p.bottom() - 3.0
 
 # comparator input pair in its own well on the tail
 pair = Channel()
-rights.append(row(pair, "pmos", cursor, 3.0, [
+pair_devices = [
     fet(20, 1, "left", "CP", "tail", ng=4),
     fet(20, 1, "right", "VR", "tail", ng=4),
-], well="tail"))
+]
+rights.append(row(pair, "pmos", cursor, edge - row_length(pair_devices), pair_devices, well="tail"))
 channels.append(pair)
 cursor = pair.bottom() - 4.0
 
 # comparator and logic, n side
 logic_n = Channel()
-rights.append(row(logic_n, "nmos", cursor, 3.0, [
+logic_n_devices = [
     fet(1, 4, "casn", "casn", "VSSA"),
     fet(1, 4, "casp", "casn", "VSSA"),
     fet(2, 4, "left", "left", "VSSA"),
@@ -508,7 +515,8 @@ rights.append(row(logic_n, "nmos", cursor, 3.0, [
     fet(1, 0.6, "gatemid2", "CMP", "VSSA"),
     fet(1, 0.6, "discharge", "dischargeb", "VSSA"),
     fet(1, 0.6, "QOUT_HV", "dischargeb", "VSSA"),
-]))
+]
+rights.append(row(logic_n, "nmos", cursor, edge - row_length(logic_n_devices), logic_n_devices))
 channels.append(logic_n)
 cursor = logic_n.bottom() - 1.5
 
