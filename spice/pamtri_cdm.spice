@@ -35,7 +35,7 @@ xdsgunit dsgmid dsgin VSSA VSSA sg13_hv_nmos w=1u l=20u m=1
 xdsgcas dsgout casn dsgmid VSSA sg13_hv_nmos w=1u l=5u m=1
 
 * sampling capacitor
-* 13320 um2 at 1.5 fF/um2 for 20 pF, in four plates since the kit allows 5625 um2 a mim
+* 13320 um2 at 1.5 fF/um2 for 20 pF, in four plates because a mim may be at most 5625 um2
 xcp CP VSSA cap_cmim w=57.7u l=57.7u m=4
 
 * steering and precharge gates
@@ -97,6 +97,5 @@ xdriven discharge dischargeb VSSA VSSA sg13_hv_nmos w=1u l=0.6u
 xdrivep discharge dischargeb VDDA VDDA sg13_hv_pmos w=2u l=0.5u
 xoutn QOUT_HV dischargeb VSSA VSSA sg13_hv_nmos w=1u l=0.6u
 xoutp QOUT_HV dischargeb VDDA VDDA sg13_hv_pmos w=2u l=0.5u
-
 
 .ends pamtri_cdm

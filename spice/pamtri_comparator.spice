@@ -34,5 +34,4 @@ xbufp1 sharp stage VDDA VDDA sg13_hv_pmos w=1u l=0.5u
 xbufn2 OUT sharp VSSA VSSA sg13_hv_nmos w=1u l=0.6u
 xbufp2 OUT sharp VDDA VDDA sg13_hv_pmos w=2u l=0.5u
 
-
 .ends pamtri_comparator
