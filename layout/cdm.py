@@ -173,12 +173,12 @@ def mos_geometry(l, ng):
 
 
 def mos(channel, model, x, y, w, l, ng=1, d=None, g=None, s=None, columns=None,
-        dummies=None):
+        others=None):
     """One kit MOS at (x, y) with its terminals dropped into the channel.
 
-    Columns alternate s, d unless a net is given for each. Gates of the fingers not
-    in dummies are joined by a poly bar under the device; a dummy finger is contacted
-    above it.
+    Columns alternate s, d unless a net is given for each. The fingers named in
+    others (finger: gate net) are contacted above the device, and each run of the
+    remaining fingers is joined to g by a poly bar under it.
     """
     pcell = "pmosHV" if model == "pmos" else "nmosHV"
     finger = snap(w / ng)
@@ -186,28 +186,37 @@ def mos(channel, model, x, y, w, l, ng=1, d=None, g=None, s=None, columns=None,
     column_x, fingers, length = mos_geometry(l, ng)
     if columns is None:
         columns = [s if index % 2 == 0 else d for index in range(ng + 1)]
-    dummies = dummies or {}
+    others = others or {}
 
     for cx, net in zip(column_x, columns):
         via1(x + cx, y + finger / 2)
         rect("Metal1", x + cx - 0.145, y + finger / 2 - 0.2, x + cx + 0.145, y + finger / 2 + 0.2)
         channel.drop(x + cx, y + finger / 2, net)
 
-    main = [span for index, span in enumerate(fingers) if index not in dummies]
-    if dummies:
-        gate_x = x + (main[0][0] + main[0][1]) / 2
-        bar_left = x + main[0][0]
-    else:
-        gate_x = x - 0.75
-        bar_left = gate_x - 0.2
-    rect("GatPoly", bar_left, y - 0.62, x + main[-1][1], y - 0.18)
-    for left, right in main:
-        rect("GatPoly", x + left, y - 0.62, x + right, y)
-    poly_contact(gate_x, y - 0.40)
-    via1(gate_x, y - 0.40)
-    channel.drop(gate_x, y - 0.40, g)
+    runs = []
+    for index, span in enumerate(fingers):
+        if index in others:
+            continue
+        if runs and runs[-1][-1][0] == index - 1:
+            runs[-1].append((index, span))
+        else:
+            runs.append([(index, span)])
+    for run in runs:
+        first, last = run[0][1], run[-1][1]
+        if others:
+            gate_x = x + (first[0] + first[1]) / 2
+            bar_left = x + first[0]
+        else:
+            gate_x = x - 0.75
+            bar_left = gate_x - 0.2
+        rect("GatPoly", bar_left, y - 0.62, x + last[1], y - 0.18)
+        for _, (left, right) in run:
+            rect("GatPoly", x + left, y - 0.62, x + right, y)
+        poly_contact(gate_x, y - 0.40)
+        via1(gate_x, y - 0.40)
+        channel.drop(gate_x, y - 0.40, g)
 
-    for index, net in dummies.items():
+    for index, net in others.items():
         left, right = fingers[index]
         center = x + (left + right) / 2
         rect("GatPoly", center - 0.25, y + finger, center + 0.25, y + finger + 0.62)
@@ -440,7 +449,7 @@ columns = ["VDDA", "VDDA", "IMUL", "VDDA", "ISEN", "VDDA", "dsgin", "VDDA",
            "dsgin", "VDDA", "ISEN", "VDDA", "IMUL", "VDDA", "VDDA"]
 rights.append(row(diodes, "pmos", cursor, 3.0, [
     fet(105, 10, None, "IMUL", None, ng=14, columns=columns,
-        dummies={0: "VDDA", 13: "VDDA"}),
+        others={0: "VDDA", 13: "VDDA"}),
     fet(4, 4, "BIAS", "BIAS", "VDDA"),
     fet(2, 4, "casn", "BIAS", "VDDA"),
     fet(2, 4, "casp", "casp", "VDDA"),
@@ -477,11 +486,12 @@ rights.append(row(logic_p, "pmos", cursor, edge - row_length(logic_p_devices), l
 channels.append(logic_p)
 cursor = logic_p.bottom() - 3.0
 
-# comparator input pair in its own well on the tail
+# comparator input pair in its own well on the tail, interdigitated as A B B A
 pair = Channel()
 pair_devices = [
-    fet(20, 1, "left", "CP", "tail", ng=4),
-    fet(20, 1, "right", "VR", "tail", ng=4),
+    fet(40, 1, None, "CP", None, ng=8,
+        columns=["tail", "left", "tail", "right", "tail", "right", "tail", "left", "tail"],
+        others={2: "VR", 3: "VR", 4: "VR", 5: "VR"}),
 ]
 rights.append(row(pair, "pmos", cursor, edge - row_length(pair_devices), pair_devices, well="tail"))
 channels.append(pair)
