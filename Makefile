@@ -24,7 +24,7 @@ test:
 	tclsh tests/test_pulse_width.tcl
 
 # every configuration in signoff/, each to its verdict, before the status is given
-check: all test
+check: all test extracted
 	status=0; \
 	for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; \
 	exit $$status
@@ -45,6 +45,17 @@ layout: $(LAYOUT_GDS)
 
 $(LAYOUT_GDS): layout/cdm.py
 	$(PYTHON_EXE) layout/cdm.py
+
+# Magic's netlist of the CDM with its parallel units and dummies merged, which every
+# pulse bench of signoff/pamtri.toml simulates; signoff/cdm.toml judges Magic's own
+EXTRACTED := build/extracted/pamtri_cdm.merged.spice
+
+.PHONY: extracted
+extracted: $(EXTRACTED)
+
+$(EXTRACTED): $(LAYOUT_GDS) spice/pamtri_cdm.spice spice/pamtri_comparator.spice layout/merge.py
+	$(SIGNOFF) extract signoff/cdm.toml pamtri_cdm
+	$(PYTHON_EXE) layout/merge.py build/extracted/pamtri_cdm.spice $@
 
 clean:
 	rm -rf build

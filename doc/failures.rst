@@ -2,13 +2,14 @@ Design failures
 ===============
 
 Each entry is a failure met while the blocks were designed, with its cause and the
-fix that is now in the design. Every figure is from the schematic (none from a layout or
-the model), in a run of the revision of its time, not run again on this one. Where an entry
-names its run, the figure is from that run; the others are from the section's block bench
-(``bench/block_vi.spice``, ``bench/loop.spice`` for phase margins, ``bench/block_cdm.spice``,
-``bench/block_ctat.spice``, the sequencer's Icarus bench) or from a whole-circuit bench of
-``signoff/pamtri.toml`` at the corner given, and the exact run was not recorded. The figures
-of this revision are in the README.
+fix that is now in the design. Every figure is from the schematic, except in the section
+on the CDM layout, which says where its figures come from; none is from the model. Each
+comes from a run of the revision of its time and was not run again on this one. Where an
+entry names its run, the figure is from that run; the others are from the section's block
+bench (``bench/block_vi.spice``, ``bench/loop.spice`` for phase margins,
+``bench/block_cdm.spice``, ``bench/block_ctat.spice``, the sequencer's Icarus bench) or from
+a whole-circuit bench of ``signoff/pamtri.toml`` at the corner given, and the exact run was
+not recorded. The figures of this revision are in the README.
 
 Multiple-input and sensor V-I converters
 ----------------------------------------
@@ -55,6 +56,34 @@ Overlapping CHG and CHGB shorted Cp to VR
    (1.27 V) was tied to VR for that time and lost about 8 mV, and the pulse came out
    -1.70 % FS short at tt. The charge gates now follow a local enable, CHG and not CHGB,
    which gives -0.23 % FS on the same bench.
+
+Charge-discharge module layout
+------------------------------
+
+Figures in this section come from the extracted CDM (Magic's netlist of ``layout/cdm.py``)
+in ``signoff sim signoff/cdm.toml cdm`` at tt, on the layout commits of their time.
+
+Comparator pair in the wrong well
+   The input pair has its body on its tail, but it was first placed in the n-well on VDDA,
+   so LVS did not match. The pair now sits in an n-well of its own, tied to the tail.
+
+Charge sharing on the steering nodes
+   chgout, dsgout and chgmid were first routed through the array spines, about 80 fF
+   each, and the block read 0.8 % FS below the schematic because that charge was shared
+   into Cp at each steering edge. Local routing brings them to 20, 14 and 0.5 fF.
+
+Cascodes drawn in wide fingers
+   Drawing the cascodes as 10 um fingers while each mirror unit stayed small moved the
+   error by about 0.6 % FS. Each mirror unit now has its own cascode unit at the
+   schematic's size beside it.
+
+Sampling capacitor over the MIM size limit
+   A single MIM may be at most 5625 um2, so Cp is four plates of 57.7 um square. LVS
+   compares perimeter as well as area, so the schematic carries ``m=4``.
+
+Latch-up spacing in the charge columns
+   LU.a failed once the charge columns grew past about 40 um between well ties. The
+   column pitch was tightened.
 
 CTAT generator
 --------------
