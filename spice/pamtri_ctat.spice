@@ -7,11 +7,15 @@ xp0 PBIAS PBIAS VDDA VDDA sg13_hv_pmos w=2u l=20u    ; long l for supply rejecti
 xp1 STACK PBIAS VDDA VDDA sg13_hv_pmos w=2u l=20u m=2    ; two units of xp0
 
 * subthreshold stack
-* Each device sits in its own isolated p-well with body tied to source, so
-* the three gate-source voltages are equal and free of body effect.
+* Each device has its body on its own source, so the three gate-source voltages are equal
+* and free of body effect. xs1 and xs2 need isolated p-wells for that.
 xs2 STACK STACK MID2 MID2 sg13_hv_nmos w=1500u l=1u ng=30    ; low current density sets 3.4 per mille per k
 xs1 MID2 MID2 MID1 MID1 sg13_hv_nmos w=1500u l=1u ng=30    ; as xs2
-xs0 MID1 MID1 VSSA VSSA sg13_hv_nmos w=1500u l=1u ng=30    ; as xs2
+xs0 MID1 MID1 VSSA VSSA sg13_hv_nmos w=1500u l=1u ng=30    ; as xs2, body is the substrate
+
+* isolated p-wells of xs2 and xs1, nbulay ring on vdda
+xiso2 MID2 VDDA VSSA isolbox w=50u l=60u    ; 30 fingers of 50 um by 1.38 um pitch with tap and ring clearances
+xiso1 MID1 VDDA VSSA isolbox w=50u l=60u    ; as xiso2
 
 * tap string
 xrtop STACK T7 VSSA rhigh w=0.5u l=190.98u    ; string near 1.8 meg keeps tap source below 0.45 meg
