@@ -6,10 +6,31 @@ XBIAS BIAS BIAS VDDA VDDA sg13_hv_pmos w=4u l=8u
 XTAIL TAIL BIAS VDDA VDDA sg13_hv_pmos w=4u l=8u m=2
 XSRC2 GATE BIAS VDDA VDDA sg13_hv_pmos w=4u l=8u m=3
 
-* tail steering
+* tail steering, make-before-break
+* The shifters hold SEL and SELB both high for about 13 ns at each edge. Each switch is
+* therefore opened only while its own pair is deselected by both inputs, so the tail always
+* has a path and does not rise to the rail between phases.
+* all gates: long channels for the hv gate rating
+XSELBARN SELBAR SEL VSSA VSSA sg13_hv_nmos w=0.5u l=0.6u
+XSELBARP SELBAR SEL VDDA VDDA sg13_hv_pmos w=1u l=0.5u
+XSELBBARN SELBBAR SELB VSSA VSSA sg13_hv_nmos w=0.5u l=0.6u
+XSELBBARP SELBBAR SELB VDDA VDDA sg13_hv_pmos w=1u l=0.5u
+
+* offset switch opens only for sel high and selb low
+XOFFOSN1 OFFOS SELBAR VSSA VSSA sg13_hv_nmos w=0.5u l=0.6u
+XOFFOSN2 OFFOS SELB VSSA VSSA sg13_hv_nmos w=0.5u l=0.6u
+XOFFOSP1 OFFOSMID SELBAR VDDA VDDA sg13_hv_pmos w=1u l=0.5u
+XOFFOSP2 OFFOS SELB OFFOSMID VDDA sg13_hv_pmos w=1u l=0.5u
+
+* discharge switch opens only for sel low and selb high
+XOFFDSGN1 OFFDSG SEL VSSA VSSA sg13_hv_nmos w=0.5u l=0.6u
+XOFFDSGN2 OFFDSG SELBBAR VSSA VSSA sg13_hv_nmos w=0.5u l=0.6u
+XOFFDSGP1 OFFDSGMID SEL VDDA VDDA sg13_hv_pmos w=1u l=0.5u
+XOFFDSGP2 OFFDSG SELBBAR OFFDSGMID VDDA sg13_hv_pmos w=1u l=0.5u
+
 * l 0.5 um because the gates swing rail to rail
-XSWOS TAILOS SEL TAIL VDDA sg13_hv_pmos w=2u l=0.5u
-XSWDSG TAILDSG SELB TAIL VDDA sg13_hv_pmos w=2u l=0.5u
+XSWOS TAILOS OFFOS TAIL VDDA sg13_hv_pmos w=2u l=0.5u
+XSWDSG TAILDSG OFFDSG TAIL VDDA sg13_hv_pmos w=2u l=0.5u
 
 * offset pair
 * 160 um2 a side for matching
