@@ -5,7 +5,7 @@ COSIM   := build/cosim/pamtri_sequencer.vvp
 RTL     := rtl/pamtri_sequencer.sv
 WRAPPER := bench/logic/pamtri_sequencer_cosim.sv
 
-.PHONY: all conversion conversion-clock check test tap clean
+.PHONY: all conversion conversion-clock check test tap crossings clean
 
 all: $(COSIM)
 
@@ -35,6 +35,25 @@ tap: all
 	tclsh tools/choose_tap.tcl build/signoff/pamtri.sim.ctat/spec/ctat/tt/run.log > bench/tap.spice.new
 	mv bench/tap.spice.new bench/tap.spice
 	cat bench/tap.spice
+
+# each block's short testbench at the crossings of the ranges, outside CI; figures in doc/crossings.rst
+CROSSINGS        := crossings/crossings.toml
+CROSSING_CORNERS := ss_cold ff_hot_low ss_fast_passives ff_slow_passives
+CROSSING_BENCHES := bias vi steering loop ctat level cdm
+crossings: all
+	mkdir -p build/crossings
+	status=0; \
+	for corner in $(CROSSING_CORNERS); do \
+	  for bench in $(CROSSING_BENCHES); do \
+	    $(SIGNOFF) sim $(CROSSINGS) $$bench --corner $$corner || status=1; \
+	    cp build/signoff/crossings.sim.$$bench/spec/$$bench/$$corner/run.log build/crossings/$$bench.$$corner.log || status=1; \
+	  done; \
+	done; \
+	for corner in sf_cold fs_cold; do \
+	  $(SIGNOFF) sim $(CROSSINGS) level --corner $$corner || status=1; \
+	  cp build/signoff/crossings.sim.level/spec/level/$$corner/run.log build/crossings/level.$$corner.log || status=1; \
+	done; \
+	exit $$status
 
 clean:
 	rm -rf build

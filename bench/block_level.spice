@@ -21,7 +21,8 @@ xcoutb outb 0 cap_cmim w=5.6u l=5.6u
 xdown vddl 0 out qout pamtri_level_down
 xload qload qout vddl 0 sg13g2_buf_1
 
-.save v(in) v(out) v(outb) v(qout) v(vdda_s) v(vddl_s) i(vdda) i(vddl)
+.save v(in) v(out) v(outb) v(qout) v(vdda_s) v(vddl_s) i(vdda) i(vddl) v(xup.xb)
+.save @n.xup.xdn1.nsg13_hv_nmos[ids] @n.xup.xup1.nsg13_hv_pmos[ids]
 
 .control
 tran 2n 5u
@@ -43,6 +44,9 @@ meas tran outb_high find v(outb) at=4.9u
 meas tran outb_low find v(outb) at=2.9u
 meas tran q_high find v(qout) at=2.9u
 meas tran q_low find v(qout) at=4.9u
+meas tran t_switch when v(xup.xb)=$&half fall=1
+meas tran i_pull find @n.xup.xdn1.nsg13_hv_nmos[ids] at=$&t_switch
+meas tran i_load find @n.xup.xup1.nsg13_hv_pmos[ids] at=$&t_switch
 meas tran idda_high avg i(vdda) from=2u to=2.9u
 meas tran idda_low avg i(vdda) from=4u to=4.9u
 meas tran iddl_high avg i(vddl) from=2u to=2.9u
@@ -57,6 +61,7 @@ let down_fall_ns = 1e9*(t_q_fall - t_in_fall)
 let high_ok = (out_high gt 0.9*analog) and (outb_high gt 0.9*analog) and (q_high gt 0.9*logic)
 let low_ok = (out_low lt 0.1*analog) and (outb_low lt 0.1*analog) and (q_low lt 0.1*logic)
 let ok = high_ok and low_ok
+let current_ratio = abs(i_pull/i_load)
 let idda_idle_na = 1e9*max(abs(idda_high), abs(idda_low))
 let iddl_idle_na = 1e9*max(abs(iddl_high), abs(iddl_low))
 echo "up_rise_ns = $&up_rise_ns"
@@ -65,6 +70,7 @@ echo "upb_rise_ns = $&upb_rise_ns"
 echo "upb_fall_ns = $&upb_fall_ns"
 echo "chain_rise_ns = $&down_rise_ns"
 echo "chain_fall_ns = $&down_fall_ns"
+echo "current_ratio = $&current_ratio"
 echo "ok = $&ok"
 echo "idda_idle_na = $&idda_idle_na"
 echo "iddl_idle_na = $&iddl_idle_na"
