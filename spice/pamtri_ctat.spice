@@ -7,8 +7,8 @@ xp0 PBIAS PBIAS VDDA VDDA sg13_hv_pmos w=2u l=20u    ; long l for supply rejecti
 xp1 STACK PBIAS VDDA VDDA sg13_hv_pmos w=2u l=20u m=2    ; two units of xp0
 
 * subthreshold stack
-* Each device has its body on its own source, so the three gate-source voltages are equal
-* and free of body effect. xs1 and xs2 need isolated p-wells for that.
+* each body is on its own source, so the three gate-source voltages are equal and free of
+* body effect, which puts xs1 and xs2 in isolated p-wells
 xs2 STACK STACK MID2 MID2 sg13_hv_nmos w=1500u l=1u ng=30    ; low current density sets 3.4 per mille per k
 xs1 MID2 MID2 MID1 MID1 sg13_hv_nmos w=1500u l=1u ng=30    ; as xs2
 xs0 MID1 MID1 VSSA VSSA sg13_hv_nmos w=1500u l=1u ng=30    ; as xs2, body is the substrate

@@ -7,9 +7,8 @@ XTAIL TAIL BIAS VDDA VDDA sg13_hv_pmos w=4u l=8u m=2
 XSRC2 GATE BIAS VDDA VDDA sg13_hv_pmos w=4u l=8u m=3
 
 * tail steering, make-before-break
-* The shifters hold SEL and SELB both high for about 13 ns at each edge. Each switch is
-* therefore opened only while its own pair is deselected by both inputs, so the tail always
-* has a path and does not rise to the rail between phases.
+* the shifters hold sel and selb both high for 13 to 18 ns at each edge, so each switch opens
+* only while both inputs deselect its pair, and the tail never floats up to the rail
 * all gates: long channels for the hv gate rating
 XSELBARN SELBAR SEL VSSA VSSA sg13_hv_nmos w=0.5u l=0.6u
 XSELBARP SELBAR SEL VDDA VDDA sg13_hv_pmos w=1u l=0.5u
