@@ -29,6 +29,21 @@ Load diodes reversed in the block bench
    The PMOS diodes standing for the charge-discharge module were wired with drain and
    source swapped, so Isen read zero. They now have drain and gate on IOUT.
 
+Tail steering broke before it made
+   A level shifter's rising output leads its falling one, so DIS and DISB were both high
+   for 13 to 17 ns at each MS2 edge, both PMOS tail switches were off, and TAIL rose to
+   3.25 V at tt and 3.51 V at fast_hot. Each switch now opens only when both inputs
+   deselect its pair, so both are on during the overlap, and TAIL stays within 4 mV
+   (``bench/block_steering.spice`` at tt and fast_hot).
+
+Supply ripple through the isolated wells of the CTAT stack
+   With xs1 and xs2 in isolated p-wells (the kit's isolbox) whose n-well ring is on VDDA,
+   the ring's junction capacitance couples VDDA into the stack's middle nodes. Under a
+   100 mVpp square ripple the mean of VOS moves by about -0.4 mV at every corner, and the
+   ripple row at tt went from 0.053 us to 1.52 us (``signoff sim signoff/pamtri.toml
+   ripple --corner tt``). With the rings on the top of the stack instead, the same run gave
+   0.055 us. The rings stay on VDDA, as the plan has them, and the row is still met.
+
 Charge-discharge module and comparator
 --------------------------------------
 
