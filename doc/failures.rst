@@ -36,14 +36,6 @@ Tail steering broke before it made
    deselect its pair, so both are on during the overlap, and TAIL stays within 4 mV
    (``bench/block_steering.spice`` at tt and fast_hot).
 
-Supply ripple through the isolated wells of the CTAT stack
-   With xs1 and xs2 in isolated p-wells (the kit's isolbox) whose n-well ring is on VDDA,
-   the ring's junction capacitance couples VDDA into the stack's middle nodes. Under a
-   100 mVpp square ripple the mean of VOS moves by about -0.4 mV at every corner, and the
-   ripple row at tt went from 0.053 us to 1.52 us (``signoff sim signoff/pamtri.toml
-   ripple --corner tt``). With the rings on the top of the stack instead, the same run gave
-   0.055 us. The rings stay on VDDA, as the plan has them, and the row is still met.
-
 Charge-discharge module and comparator
 --------------------------------------
 
@@ -114,6 +106,14 @@ Stack starved by the string
 Offset voltage moved with VDDA
    With mirror L of 4 um, Vos moved 1.7 mV/V, about 3.3 us of Tpw from 3.0 to 3.6 V.
    L of 20 um brings it to 0.28 mV/V.
+
+Supply ripple through the isolated wells of the CTAT stack
+   With xs1 and xs2 in isolated p-wells (the kit's isolbox) whose n-well ring is on VDDA,
+   the ring's junction capacitance couples VDDA into the stack's middle nodes. Under a
+   100 mVpp square ripple the mean of VOS moves by about -0.4 mV at every corner, and the
+   ripple row at tt went from 0.053 us to 1.52 us (``signoff sim signoff/pamtri.toml
+   ripple --corner tt``). With the rings on the top of the stack instead, the same run gave
+   0.055 us. The rings stay on VDDA, as the plan has them, and the row is still met.
 
 Sequencer
 ---------
