@@ -5,7 +5,7 @@ COSIM   := build/cosim/pamtri_sequencer.vvp
 RTL     := rtl/pamtri_sequencer.sv
 WRAPPER := bench/logic/pamtri_sequencer_cosim.sv
 
-.PHONY: all conversion conversion-clock check test tap clean
+.PHONY: all conversion clock-noise check test tap clean
 
 all: $(COSIM)
 
@@ -16,12 +16,18 @@ $(COSIM): $(RTL) $(WRAPPER)
 conversion: all
 	$(SIGNOFF) sim $(CONFIG) conversion --corner tt
 
-# the conversion with the kit's clock chain toggling on VDDL, about half an hour a corner
-conversion-clock: all
-	$(SIGNOFF) sim $(CONFIG) conversion_clock --corner tt
+# Tpw of the first valid frame with the stdcell clock chain toggling on VDDL, against the
+# same frame without it; both join VSSA and VSSL at the package
+CLOCK_RUNS := build/signoff/pamtri.sim.clock_quiet/spec/clock_quiet/tt build/signoff/pamtri.sim.clock_noise/spec/clock_noise/tt
+
+clock-noise: all
+	$(SIGNOFF) sim $(CONFIG) clock_quiet --corner tt
+	$(SIGNOFF) sim $(CONFIG) clock_noise --corner tt
+	tclsh tools/tpw_shift.tcl $(addsuffix /post.log,$(CLOCK_RUNS))
 
 test:
 	tclsh tests/test_pulse_width.tcl
+	tclsh tests/test_tpw_shift.tcl
 
 # every configuration in signoff/, each to its verdict, before the status is given
 check: all test

@@ -2,3 +2,6 @@
 
 * every bench powers up from zero, so no operating point of the whole circuit is needed
 .param up=5u ramp=10u
+
+* grounds through separate resistors; the logic bench sets 1 to join them at the package
+.param shared_return=0

@@ -19,16 +19,15 @@ etap0 tap0 0 vdda 0 {tap0}
 etap1 tap1 0 vdda 0 {tap1}
 etap2 tap2 0 vdda 0 {tap2}
 
-* input held above this corner's offset voltage
-evsen_base vsen_base 0 vos 0 1
-vdelta vsen_in vsen_base 0.03
+* input from a plain source, set from VOS in the control block
+vsen_src vsen_in 0 0.8
 rsen vsen_in vsen 1k
 
 * phase controls at VDDA levels; Cp held 0.3 V above VR so the comparator is decided
 vchg chg 0 0
 vchgb chgb 0 {vdd}
-vdis dis 0 pwl(0 0 10u 0 10.02u {vdd})
-vdisb disb 0 pwl(0 {vdd} 10u {vdd} 10.02u 0)
+vdis dis 0 0
+vdisb disb 0 {vdd}
 vpre pre 0 0
 vpreb preb 0 {vdd}
 vcp cp 0 1.3
@@ -40,34 +39,37 @@ xdual vdda 0 vos vdsg dis disb imul bdual src_dual src_dual pamtri_vi_dual
 xctat vdda 0 ictat tap0 tap1 tap2 vos pamtri_ctat
 xcdm vdda 0 isen imul vr chg chgb dis disb pre preb cmp qout bcdm cp pamtri_cdm
 
-
 .control
-* discharge after a rising DIS has set the latch
-tran 1u 60u
-meas tran discharge find i(vcp) at=55u
-let discharge = -discharge
-let discharge_na = discharge * 1e9
-meas tran latch_set find v(qout) at=55u
-let high = v(vdda_in)[0]
+* Each op starts a new plot, so values are carried in variables. VOS comes from a first
+* operating point and does not depend on VSEN or CHG.
+op
+let high = v(vdda_in)
+let vsen_low = v(vos) + 0.03
+let vsen_high = v(vos) + 0.3
 set high = $&high
-echo "discharge_na = $&discharge_na"
-
-* charge at two inputs
+set vsen_low = $&vsen_low
+set vsen_high = $&vsen_high
 alter vchg dc=$high
 alter vchgb dc=0
-alter vdelta dc=0.03
+
+* charge current at 30 and 300 mV above VOS
+alter vsen_src dc=$vsen_low
 op
+let input_low = v(vsen) - v(vos)
 let charge_low = i(vcp)
+set input_low = $&input_low
 set charge_low = $&charge_low
-alter vdelta dc=0.3
+alter vsen_src dc=$vsen_high
 op
+let input_high = v(vsen) - v(vos)
 let charge_high = i(vcp)
+set input_high = $&input_high
 set charge_high = $&charge_high
 
 let charge_low_na = $charge_low * 1e9
 let charge_high_na = $charge_high * 1e9
-let offset_mv = 1e3 * (0.03 - $charge_low * 0.27 / ($charge_high - $charge_low))
-let charge_gain_na_per_mv = ($charge_high - $charge_low) * 1e9 / 270
+let offset_mv = 1e3 * ($input_low - $charge_low * ($input_high - $input_low) / ($charge_high - $charge_low))
+let charge_gain_na_per_mv = ($charge_high - $charge_low) * 1e9 / (1e3 * ($input_high - $input_low))
 echo "charge_low_na = $&charge_low_na"
 echo "charge_high_na = $&charge_high_na"
 echo "charge_gain_na_per_mv = $&charge_gain_na_per_mv"

@@ -1,13 +1,5 @@
 Pamtri start-up from zero in both supply orders, reset mid-frame and overrange
-.include bench/defaults.spice
-.include bench/tap.spice
-.include bench/isfet.spice
-.include spice/pamtri_top.spice
-.include bench/harness.spice
-
-* sensor
-xisfet vre vsen isfet ph={ph}
-rre vre_in vre 1k
+.include bench/pulse.spice
 
 * VDDA first at power-up, then a power cycle at 15.05 ms with VDDL first
 .param up1=5u down=15.05m up2=15.2m ramp=10u
@@ -26,10 +18,16 @@ ibias_src vdda ibias pwl(0 0 {up1} 0 {up1 + ramp} {ibias} {down} {ibias} {down +
 ictat_src vdda ictat pwl(0 0 {up1} 0 {up1 + ramp} {ictat} {down} {ictat} {down + ramp} 0
 + {up2 + 2*ramp} 0 {up2 + 3*ramp} {ictat})
 
-* overrange input for the frame at 9.1 ms
-vre_src vre_in 0 pwl(0 0 {up1} 0 {up1 + ramp} {vre_mid} 9.05m {vre_mid}
+* sensor, with an overrange input for the frame at 9.1 ms; the trim found at 60 us
+* follows the power cycle
+xisfet vre vsen isfet ph={ph}
+rre vre_in vre 1k
+vre_src vre_base 0 pwl(0 0 {up1} 0 {up1 + ramp} {vre_mid} 9.05m {vre_mid}
 + 9.051m {vre_mid + 0.5} 9.65m {vre_mid + 0.5} 9.651m {vre_mid} {down} {vre_mid} {down + ramp} 0
 + {up2 + 2*ramp} 0 {up2 + 3*ramp} {vre_mid})
+etrim vre_in vre_base trim_profile 0 0
+vtrim_profile trim_profile 0 pwl(0 0 62u 0 72u 1 {down} 1 {down + ramp} 0
++ {up2 + 2*ramp} 0 {up2 + 3*ramp} 1)
 
 * reset with each power-up and once mid-frame at 4.4 ms
 vreset_src reset_in 0 pwl(0 0 {up1 + 2*ramp} 0 {up1 + 3*ramp} {vdd_logic} 60u {vdd_logic} 60.01u 0
@@ -37,18 +35,7 @@ vreset_src reset_in 0 pwl(0 0 {up1 + 2*ramp} 0 {up1 + 3*ramp} {vdd_logic} 60u {v
 + {up2} 0 {up2 + ramp} {vdd_logic} {up2 + 60u} {vdd_logic} {up2 + 60.01u} 0)
 
 .control
-save v(xtop.chg) v(xtop.dis) v(cmp) v(qout) v(vsen) v(vos) v(vdsg) v(vssa) v(valid)
-tran 1u 20.04m 0 1u
-let ms1 = v(xtop.chg)
-let ms2 = v(xtop.dis)
-let cmp = v(cmp)
-let qout = v(qout)
-let vsen = v(vsen) - v(vssa)
-let vos = v(vos) - v(vssa)
-let vdsg = v(vdsg) - v(vssa)
-let valid = v(valid)
-set wr_singlescale
-set wr_vecnames
-wrdata wave.txt ms1 ms2 cmp qout vsen vos vdsg valid
+set stop_time = 20.04m
+.include bench/pulse_run.spice
 .endc
 .end
