@@ -11,8 +11,9 @@
 rvdda vdda_in vdda 1
 rvddl vddl_in vddl 1
 
-* The logic bench joins VSSA and VSSL at the package: 0.3 ohm and 1 nH of ground lead and
-* board return, shared by both grounds, estimated for one wire-bonded ground lead.
+* The logic bench joins VSSA and VSSL at the package through 0.3 ohm and 1 nH shared by
+* both, an estimate for about 1 mm of bond wire (1 nH) and a package lead and board return
+* of a few hundred milliohm.
 .if (shared_return == 1)
 rvssa vssa ground_return 1
 rvssl vssl ground_return 1
