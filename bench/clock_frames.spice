@@ -6,7 +6,9 @@
 vdda_src vdda_in 0 pwl(0 0 {up} 0 {up + ramp} {vdd})
 
 .control
-set stop_time = 4.06m
+* the run ends between clock edges, because at a chain edge on the stop time the last
+* step fell to zero
+set stop_time = 4.041m
 save v(ground_return)
 .include bench/pulse_run.spice
 meas tran return_pp pp v(ground_return) from=2.1m to=4.1m
