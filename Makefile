@@ -13,14 +13,14 @@ $(COSIM): $(RTL) $(WRAPPER)
 	mkdir -p $(dir $@)
 	iverilog -g2012 -Wall -o $@ $(RTL) $(WRAPPER)
 
-conversion: all
+conversion: all extracted
 	$(SIGNOFF) sim $(CONFIG) conversion --corner tt
 
 # Tpw of the first valid frame with the stdcell clock chain toggling on VDDL, against the
 # same frame without it; both join VSSA and VSSL at the package
 CLOCK_RUNS := build/signoff/pamtri.sim.clock_quiet/spec/clock_quiet/tt build/signoff/pamtri.sim.clock_noise/spec/clock_noise/tt
 
-clock-noise: all
+clock-noise: all extracted
 	$(SIGNOFF) sim $(CONFIG) clock_quiet --corner tt
 	$(SIGNOFF) sim $(CONFIG) clock_noise --corner tt
 	tclsh tools/tpw_shift.tcl $(addsuffix /post.log,$(CLOCK_RUNS))
@@ -36,7 +36,7 @@ check: all test extracted
 	exit $$status
 
 # slope tap chosen once at the typical corner, then held by every bench
-tap: all
+tap: all extracted
 	$(SIGNOFF) sim $(CONFIG) ctat --corner tt
 	tclsh tools/choose_tap.tcl build/signoff/pamtri.sim.ctat/spec/ctat/tt/run.log > bench/tap.spice.new
 	mv bench/tap.spice.new bench/tap.spice

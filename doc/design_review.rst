@@ -23,8 +23,8 @@ no figure here comes from a layout or the model.
      - serious
      - Cross-coupled PMOS of L = 10 um act as the current limit, hv pull-downs of
        4 um / 0.45 um. The pull-down sinks 15.7 times the PMOS current at the crossing.
-     - ``bench/shifter_sf.spice`` at sf, 0 °C, 3.6 V / 1.08 V, run outside CI with
-       plain ngspice (recorded in the README), and every slow_cold row in CI.
+     - The level bench at sf and fs, 0 °C, in ``make crossings`` (ratio 15.6 at sf, 3.6 V /
+       1.08 V, ``doc/crossings.rst``), and every slow_cold row in CI.
    * - 2
      - QOUT came out inverted through a single hv inverter, so the sequencer saw an
        overrange after every frame.
@@ -61,7 +61,8 @@ no figure here comes from a layout or the model.
      - A second pulse after the trip while Cp sits within a millivolt of the threshold.
      - minor
      - Discharge latch in the CDM, armed while MS2 is low and cleared by the first CMP fall.
-     - ``tools/pulse_width.tcl`` counts the CMP falls in each window of every pulse bench.
+     - Row ``single_pulse`` of ``signoff/cdm.toml``: QOUT_HV stays low from 20 us after
+       the trip to the end of the frame, at every corner on the extracted CDM.
    * - 8
      - DC benches read the discharge current through the comparator, whose input sits
        inside the hysteresis at VR.
@@ -124,10 +125,10 @@ no figure here comes from a layout or the model.
      - The extracted CDM is never put back into the pulse benches, so a coupling from
        VDDA into Cp in the layout would pass the schematic rows.
      - serious
-     - Every specification bench is to use the extracted CDM once it is drawn, with
-       parallel units merged into one kit device with m=, and the CI time budgeted from
-       a measured extracted frame.
-     - Not built yet: listed in ``signoff/pending`` under ``layout``.
+     - Every pulse bench simulates Magic's netlist of the drawn CDM with parallel units
+       merged into one kit device with m= and shorted dummies dropped (``make extracted``,
+       ``layout/merge.py``); every wiring capacitor is kept.
+     - Every pulse row in CI, on the extracted CDM; the CI time in the README.
    * - 19
      - A ripple phase step of half a period repeats only two phases and can miss the
        worst one (an edge 5.5 us before the trip ends the pulse 5.5 us early at slow_cold).
