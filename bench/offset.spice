@@ -1,4 +1,4 @@
-Pamtri input-referred offset of the V-I chain from DC charge and discharge currents
+Pamtri input-referred offset of the V-I chain from DC charge currents
 .include bench/tap.spice
 .param tap0={tap_code - 2*floor(tap_code/2)}
 .param tap1={floor(tap_code/2) - 2*floor(tap_code/4)}

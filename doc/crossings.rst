@@ -62,7 +62,7 @@ read against the specification by hand.
      - typical
      - level shifters
 
-Every figure below is from the schematic. All come from one run of ``make crossings`` at
+Every figure below is from the schematic. All but the CDM table come from one run of ``make crossings`` at
 commit 894c567, which calls ``signoff sim crossings/crossings.toml BENCH --corner CORNER``
 for each testbench and corner and keeps each log in ``build/crossings/``. The whole run
 took 1.9 minutes of CPU time. Every block works at every crossing, and no limit of the
@@ -406,7 +406,11 @@ Charge-discharge module
 -----------------------
 
 ``bench/block_cdm.spice`` feeds the module with bench currents for two frames at mid-scale
-(1 uA of difference current, 2 uA of discharge current) and reads the second pulse.
+(1 uA of difference current, 2 uA of discharge current) and reads the second pulse. The
+module's schematic lost its estimated wire loads and took Cp as four plates when the CDM
+was drawn, so this table is from a later run of ``make crossings``, at commit 7a59036
+(schematic; the drawn CDM is judged in ``signoff/cdm.toml``). The other blocks did not
+change between the two runs except in comments.
 
 .. list-table::
    :header-rows: 1
@@ -417,20 +421,20 @@ Charge-discharge module
      - ss_fast_passives
      - ff_slow_passives
    * - Tpw (us, 500 expected)
-     - 498.11
-     - 498.13
-     - 498.10
-     - 497.81
+     - 498.36
+     - 498.39
+     - 498.35
+     - 498.07
    * - Error (% FS)
-     - -0.189
-     - -0.187
-     - -0.190
-     - -0.219
+     - -0.164
+     - -0.161
+     - -0.165
+     - -0.193
    * - Cp swing (mV)
      - 250
      - 250
-     - 277
-     - 227
+     - 278
+     - 228
    * - Lowest ISEN (V)
      - 1.83
      - 1.96

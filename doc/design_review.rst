@@ -133,9 +133,11 @@ no figure here comes from a layout or the model.
      - A ripple phase step of half a period repeats only two phases and can miss the
        worst one (an edge 5.5 us before the trip ends the pulse 5.5 us early at slow_cold).
      - serious
-     - The ripple period is (2 ms - 5.5 us)/200, so the phase moves by 5.5 us from frame
-       to frame over ten rippled frames.
-     - Row ``ripple`` at every corner (ten rippled frames after a clean one).
+     - The ripple period is (2 ms - 2.5 us)/200, so the phase moves by a quarter period
+       from frame to frame, and four rippled frames put the trip on both levels of the
+       square and within a quarter period after each of its edges. Ten frames at 1 us
+       steps gave at most 0.095 us (CI run of 785052f); they cost 48 CPU-minutes a run.
+     - Row ``ripple`` at every corner (four rippled frames after a clean one).
    * - 20
      - Whole-circuit transients stop with a timestep too small at logic edges: every
        pulse bench at fast_hot at an MS2 fall, the ripple bench at every corner, and
@@ -146,9 +148,69 @@ no figure here comes from a layout or the model.
        breakpoint 2 ns before each clock edge, and ``trtol=1`` in the sign-off options.
        The tt conversion gives -0.21466 % FS with them and -0.21464 % FS without
        (``signoff sim signoff/pamtri.toml conversion --corner tt``, schematic).
-     - Every transistor row has a figure at every corner in the CI run of the README.
+     - Every transistor row has a figure at every corner in the CI run of the README, with
+       no time reversal printed. The measures taken before the cause was known were each
+       removed once in the fast_hot conversion; those not needed are gone
+       (``doc/failures.rst``).
    * - 21
      - A waveform file was committed at the top of the tree.
      - minor
      - Removed; waveform files are ignored by git.
      - None needed.
+   * - 22
+     - DIS and DISB are both high for 13 to 17 ns at each MS2 edge, so both tail switches
+       of the multiple-input converter were off and TAIL rose from 1.77 V to 3.51 V at
+       fast_hot, which kicked Imul at the start of discharge.
+     - serious
+     - Each tail switch opens only when both select inputs deselect its pair
+       (make-before-break, as the charge enable of the CDM).
+     - ``bench/block_steering.spice`` with a real level shifter on MS2: TAIL moves by at
+       most 4.3 mV at tt and fast_hot against 1.11 and 1.54 V before
+       (``signoff sim signoff/pamtri.toml steering``, schematic, commit 3652106), and
+       at most 4 mV at every crossing (``doc/crossings.rst``).
+   * - 23
+     - Rows called mid-scale were not at mid-scale at the corners: the bias of the
+       reference electrode was the tt value, so the benches ran at about 84 mV of input at
+       slow_cold and 255 mV at fast_hot. The linearity and offset benches built VSEN from
+       an ideal copy of VOS, which also cancelled any disturbance on VOS.
+     - serious
+     - Every pulse bench stops at 60 us, sets the sensor input 165 mV above the VOS of the
+       same run and resumes. The drift bench holds the bias found at 27 °C. The linearity
+       and offset benches drive VSEN from a plain source through 1 kΩ.
+     - Rows ``conversion_*``, ``startup``, ``ripple``, ``supply_*``, ``inl`` and ``offset``
+       at every corner; each pulse window prints its input (165.0 mV at every corner in
+       the CI run of the README).
+   * - 24
+     - The CTAT stack relies on isolated p-wells that the schematic did not show. With the
+       stack bodies on VSSA the taps sit at 0.90 to 1.16 V and no pulse comes out at
+       pH 6.6.
+     - serious
+     - An ``isolbox`` for the wells of xs1 and xs2, ring on VDDA. The taps move by at most
+       1 uV. The ring couples VDDA ripple into the stack (see ``doc/failures.rst``).
+     - ``signoff sim signoff/pamtri.toml ctat`` at every corner (tap 3 at 0.7857, 0.9392
+       and 0.5780 V, schematic, commit 45e5034); row ``ripple``; the README states that
+       the drawn stack needs the wells.
+   * - 25
+     - The offset bench's transient fed no figure and stopped one sample at tt.
+     - minor
+     - Removed. The discharge latch state it set is not needed by the two charge-current
+       operating points.
+     - Row ``offset``, 30 samples at each corner, none voided.
+   * - 26
+     - Nothing showed that logic switching stays out of the pulse, and VSSA and VSSL
+       returned to ground through separate resistors.
+     - serious
+     - Benches ``clock_noise`` and ``clock_quiet``: the discarded frame and one valid frame
+       at tt, with and without the stdcell clock chain toggling on VDDL, VSSA and VSSL
+       joined through 0.3 Ω and 1 nH (about 1 mm of bond wire and a package and board
+       return).
+     - ``make clock-noise`` outside CI (70 CPU-minutes); its result is in the README.
+   * - 27
+     - Statements that were no longer true: the clock tree said to stay in the conversion
+       bench, rows 7 and 13 naming checks that judged nothing or gave no figure, Tsw
+       called exact, and two different run times a frame.
+     - minor
+     - Corrected. Row 7 is now judged by ``single_pulse``; row 13's row has a figure at
+       fast_hot.
+     - This document, ``doc/failures.rst`` and the README as of this revision.
+

@@ -135,10 +135,14 @@ No operating point for the whole circuit
    does the same.
 
 Clock tree at transistor level dominates the run time
-   The stdcell clock chain toggling at 250 kHz made a frame take about 6 minutes, so
-   no bench in CI has it. It runs only in ``conversion_clock`` (``make conversion-clock``),
-   which has not been run to its end. The ripple bench leaves it out as well: with it,
-   its twelve frames at tt had not finished after 47 minutes, when the run was stopped.
+   The stdcell clock chain toggling at 250 kHz made a frame take about 6 minutes, and
+   with it the ripple bench's twelve frames at tt had not finished after 47 minutes, so
+   no bench in CI has it. Its effect on the pulse is shown instead by the two-frame
+   benches ``clock_noise`` and ``clock_quiet`` (``make clock-noise``), run outside CI. The
+   run with the chain took 70 CPU-minutes at tt.
+
+   That run first stopped at its very last point with "timestep = 0", because the stop
+   time fell on an edge of the clock chain. The stop time is now placed between edges.
 
 Transient tolerance
    With ``reltol=1e-3`` the whole circuit stopped with a timestep too small within the
@@ -149,10 +153,14 @@ Discharge latch lost its state at the trip
    as the comparator began to regenerate, so QOUT fell before any CMP fall and the window
    read as an overrange (fast_hot, and at slow_cold even with a 2 us step). Runs with
    ``reltol=1e-5`` or a 0.5 us step did not show it, so the state was numerical. The
-   pulse benches now use a 2 us maximum step, the latch and comparator nodes carry wire
-   loads, and a 54 fF cap_cmim on the comparator's second stage limits how fast it
-   regenerates. The slow_cold case then gives the same pulse as the 0.5 us run to
-   0.02 us. The benches have since moved to a 1 us maximum step (see below).
+   pulse benches then took a 2 us maximum step, the latch and comparator nodes carried
+   wire loads, and a 54 fF cap_cmim on the comparator's second stage limits how fast it
+   regenerates. The slow_cold case then gave the same pulse as the 0.5 us run to
+   0.02 us. The estimated wire loads have since given way to the extracted CDM, and the
+   maximum step to the breakpoints of the next entry. The cap is still in. Without it the
+   conversion at fast_hot gives the same figure (-0.43871 against -0.43866 % FS, scratch
+   copy of the decks with the breakpoints), but the case that needed it was at slow_cold,
+   which was not run again without it.
 
 Timestep too small at logic edges
    With VDDA at 3.6 V the transient stopped at an MS2 fall ("timestep too small", with
@@ -167,12 +175,33 @@ Timestep too small at logic edges
    them the conversion at fast_hot runs through (-0.44 % FS), and the tt conversion moves
    from -0.21464 to -0.21466 % FS (``signoff sim signoff/pamtri.toml conversion``).
 
+   With the breakpoints in, each earlier measure was taken out once in the fast_hot
+   conversion (schematic, scratch copy of the decks of commit be185f8, baseline
+   -0.43866 % FS). The 1 us maximum step (-0.43866 % FS), the 20 ns logic delay
+   (-0.43866 % FS) and the 200 pF of damped decoupling on VDDA (-0.43869 % FS) were not
+   needed and are gone, and the ripple bench ran at every corner without them. The 5 ns
+   bridge edges stay, because with the default 1 ns the run stopped on a timestep too
+   small at the PRE fall after reset (40.03 us). ``rshunt`` stays, because without it the
+   figure moved (-0.42951 % FS).
+
 Time reversal in the co-simulation
    Under supply ripple ngspice rejected the timestep that ended on a clock edge, and
    Icarus, which had already taken that edge, reported a time reversal, which voids the
-   run. A breakpoint 2 ns before each clock edge keeps the step into the edge short, so
-   it is not rejected, and the 20 ns clock-to-output delay keeps the analog response out
-   of that step. A first version with four breakpoints a clock period, two of them 1 ns
-   apart, cost four times the run time of a frame; one point before each edge and points
-   only around the ramps that can move cost 1.3 times (54 s against 41 s in
-   ``signoff sim signoff/pamtri.toml conversion --corner tt``).
+   run. A breakpoint 2 ns before each rising clock edge keeps the step into the edge
+   short, so it is not rejected. The falling edges, at which the sequencer does nothing,
+   need none, which saves about 15 % of the run time. A first version with four
+   breakpoints a clock period, two of them 1 ns apart, cost four times the run time of a
+   frame. One point before each edge and points only around the ramps that can move cost
+   1.3 times (54 s against 41 s in ``signoff sim signoff/pamtri.toml conversion --corner
+   tt``, before the falling-edge points went).
+
+Offset bench lost its currents between operating points
+   Once its transient was gone, the offset bench read both charge currents from two
+   ``op`` runs, and every sample failed, because each ``op`` starts a new plot and the
+   first current was no longer there. The currents are now kept in control variables.
+
+Co-simulation cannot be reset
+   Setting the sensor input from the VOS of the same run by ``alterparam`` and ``reset``
+   failed, because the Icarus image cannot be started again ("This VVP simulation has
+   already run and can not be reused"). Each pulse bench now stops at 60 us, sets the gain
+   of the trim source with ``alter`` and resumes.
