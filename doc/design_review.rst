@@ -6,7 +6,8 @@ documents. Each finding below was worked as a concrete case, the plan was change
 and the table names the test or run that covers the case now. Figures in the failing
 case column are those of the design review of the plan (``design-review.md``) unless the
 row names a run of this project. Runs are on the schematic unless a row says otherwise;
-no figure here comes from a layout or the model.
+rows that name the CI run of the README simulate the extracted CDM, and no figure here
+comes from the model.
 
 .. list-table::
    :header-rows: 1
@@ -99,7 +100,8 @@ no figure here comes from a layout or the model.
        about 3 nA a unit.
      - minor
      - D2 units of 0.5 um / 30 um keep VSG above 0.6 V.
-     - Row ``inl`` at fast_hot.
+     - Row ``inl`` at fast_hot, whose end-point line starts at 30 mV: 0.084 % FS in the CI
+       run of the README (extracted CDM).
    * - 14
      - Phase margin read optimistic when the loop is broken at the OTA output.
      - minor
@@ -166,7 +168,8 @@ no figure here comes from a layout or the model.
        (make-before-break, as the charge enable of the CDM).
      - ``bench/block_steering.spice`` with a real level shifter on MS2: TAIL moves by at
        most 4.3 mV at tt and fast_hot against 1.11 and 1.54 V before
-       (``signoff sim signoff/pamtri.toml steering``, schematic, commit 3652106), and
+       (``bench/block_steering.spice`` through ``signoff sim``, schematic, commit
+       3652106), and
        at most 4 mV at every crossing (``doc/crossings.rst``).
    * - 23
      - Rows called mid-scale were not at mid-scale at the corners: the bias of the

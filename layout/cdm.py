@@ -62,22 +62,10 @@ def place(pcell, params, x, y, rotation=0):
 
 
 # vias with 0.05 um of metal round the cut
-def via1(x, y):
-    square("Metal1", x, y, 0.29)
-    square("Via1", x, y, 0.19)
-    square("Metal2", x, y, 0.29)
-
-
-def via2(x, y):
-    square("Metal2", x, y, 0.29)
-    square("Via2", x, y, 0.19)
-    square("Metal3", x, y, 0.29)
-
-
-def via3(x, y):
-    square("Metal3", x, y, 0.29)
-    square("Via3", x, y, 0.19)
-    square("Metal4", x, y, 0.29)
+def via(level, x, y):
+    square(f"Metal{level}", x, y, 0.29)
+    square(f"Via{level}", x, y, 0.19)
+    square(f"Metal{level + 1}", x, y, 0.29)
 
 
 def poly_contact(x, y):
@@ -133,12 +121,12 @@ class Channel:
             for x, y, name in self.drops:
                 if name == net:
                     rect("Metal2", x - 0.1, y, x + 0.1, track_y)
-                    via2(x, track_y)
+                    via(2, x, track_y)
             right = max(xs)
             if net in spines.nets:
                 spine_x = spines.x(net)
                 right = max(right, spine_x)
-                via3(spine_x, track_y)
+                via(3, spine_x, track_y)
                 spines.reach(net, track_y)
             rect("Metal3", min(xs), track_y - 0.1, max(right, min(xs) + 0.8), track_y + 0.1)
 
@@ -189,7 +177,7 @@ def mos(channel, model, x, y, w, l, ng=1, d=None, g=None, s=None, columns=None,
     others = others or {}
 
     for cx, net in zip(column_x, columns):
-        via1(x + cx, y + finger / 2)
+        via(1, x + cx, y + finger / 2)
         rect("Metal1", x + cx - 0.145, y + finger / 2 - 0.2, x + cx + 0.145, y + finger / 2 + 0.2)
         channel.drop(x + cx, y + finger / 2, net)
 
@@ -213,7 +201,7 @@ def mos(channel, model, x, y, w, l, ng=1, d=None, g=None, s=None, columns=None,
         for _, (left, right) in run:
             rect("GatPoly", x + left, y - 0.62, x + right, y)
         poly_contact(gate_x, y - 0.40)
-        via1(gate_x, y - 0.40)
+        via(1, gate_x, y - 0.40)
         channel.drop(gate_x, y - 0.40, g)
 
     for index, net in others.items():
@@ -221,7 +209,7 @@ def mos(channel, model, x, y, w, l, ng=1, d=None, g=None, s=None, columns=None,
         center = x + (left + right) / 2
         rect("GatPoly", center - 0.25, y + finger, center + 0.25, y + finger + 0.62)
         poly_contact(center, y + finger + 0.40)
-        via1(center, y + finger + 0.40)
+        via(1, center, y + finger + 0.40)
         channel.drop(center, y + finger + 0.40, net)
     return x + length
 
@@ -237,7 +225,7 @@ def tap_strip(channel, kind, x1, x2, y, net):
         contact_row(x1 + 0.1, x2 - 0.1, y + 0.25)
         rect("Metal1", x1 + 0.05, y + 0.1, x2 - 0.05, y + 0.4)
         tie_y = y + 0.25
-    via1(x1 + 0.5, tie_y)
+    via(1, x1 + 0.5, tie_y)
     channel.drop(x1 + 0.5, tie_y, net)
 
 
@@ -284,11 +272,11 @@ def unit_array(channel, model, x0, y0, w, l, grid, drains, gate, source, cascode
     def gate_pad(x, y):
         rect("GatPoly", x - 0.25, y - 0.62, x + 0.25, y)
         poly_contact(x, y - 0.40)
-        via1(x, y - 0.40)
+        via(1, x, y - 0.40)
 
     def stub(x1, x2, y):
         rect("Metal1", x1, y - 0.145, x2 + 0.145, y + 0.145)
-        via1(x2, y)
+        via(1, x2, y)
 
     for column in range(columns + 1):
         xc = x0 + column * pitch_x
@@ -303,7 +291,7 @@ def unit_array(channel, model, x0, y0, w, l, grid, drains, gate, source, cascode
         if column == columns:
             break
         rect("Metal1", xc - 1.1, bottom - 0.9, xc + 0.23, y0 + w)
-        via1(xc - 1.5, y0 + w + 0.2)
+        via(1, xc - 1.5, y0 + w + 0.2)
         channel.drop(xc - 1.5, y0 + w + 0.2, source)
         if model == "pmos":
             rect("pSD", xc - 0.18, bottom - 0.8, xc + end + 0.18, y0 + w + 0.4)
@@ -337,7 +325,7 @@ def unit_array(channel, model, x0, y0, w, l, grid, drains, gate, source, cascode
             place(pcell, {"w": f"{cascode_w}u", "l": f"{cascode['l']}u", "ng": 1}, xc + cascode_x, y)
             rect("Metal1", drain_x, middle - 0.145, xc + cascode_x + 0.23, middle + 0.145)
             if role not in lone:
-                via1(link_x[drains[role]], middle)
+                via(1, link_x[drains[role]], middle)
                 lowest[link_x[drains[role]]] = (drains[role], middle)
             gate_pad(xc + cascode_gate, y)
             lowest[xc + cascode_gate] = (cascode["gate"], y - 0.40)
