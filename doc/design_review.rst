@@ -207,7 +207,8 @@ comes from the model.
        at tt, with and without the stdcell clock chain toggling on VDDL, VSSA and VSSL
        joined through 0.3 Ω and 1 nH (about 1 mm of bond wire and a package and board
        return).
-     - ``make clock-noise`` outside CI (70 CPU-minutes); its result is in the README.
+     - ``make clock-noise`` outside CI: Tpw moves by 0.003 us with the chain (tree of
+       commit 7a59036, extracted CDM, 75 CPU-minutes).
    * - 27
      - Statements that were no longer true: the clock tree said to stay in the conversion
        bench, rows 7 and 13 naming checks that judged nothing or gave no figure, Tsw

@@ -35,47 +35,85 @@ and `signoff/pending` lists them.
 
 ## Results
 
-All figures are from the schematic (transistor level, with junction areas and estimated
-wire loads); no block is drawn yet, and no figure comes from the model. Each figure is from
-`signoff run` on `signoff/pamtri.toml` in the CI run of a clean clone of commit 785052f
-(`.ci/run`), read from `build/signoff/pamtri/spec/values.csv`.
+Every figure of the table is from `signoff run` in the CI run of a clean clone of commit
+7c79658 (`.ci/run`), read from `build/signoff/*/spec/values.csv`. The charge-discharge
+module (CDM, comparator included) is simulated from its drawn layout: Magic's netlist of
+`layout/cdm.py` with parallel units merged into one kit device with m= and shorted dummies
+dropped, every wiring capacitor kept (`make extracted`). Every other block is simulated
+from its schematic, with junction areas and estimated wire loads between the blocks.
+No figure comes from a model. Each pulse bench sets its sensor input 165 mV above the VOS
+of the same run (mid-scale), so every corner runs at 165.0 mV of input.
 
 | Row | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| conversion error at mid-scale, read at CMP and QOUT (1) | ±2 % FS (tt), ±3 % FS | -0.215 % FS | -0.112 % FS | -0.439 % FS |
-| start-up, first valid frame after each event (1) | ±3 % FS | -0.215 % FS | -0.113 % FS | -0.439 % FS |
-| INL over 30 to 300 mV, end-point line | 1 % FS | 0.041 % FS | 0.032 % FS | 0.099 % FS |
+| conversion error at mid-scale, read at CMP and QOUT | ±2 % FS (tt), ±3 % FS | -0.292 % FS | -0.311 % FS | -0.331 % FS |
+| start-up, first valid frame after each event | ±3 % FS | -0.292 % FS | -0.311 % FS | -0.331 % FS |
+| INL over 30 to 300 mV, end-point line | 1 % FS | 0.028 % FS | 0.018 % FS | 0.084 % FS |
 | compensated drift at pH 6.6, 10 to 50 °C | 2.5 us/°C (stretch 1.0) | 0.31 us/°C | 0.30 us/°C | 0.37 us/°C |
-| Tpw shift under 100 mVpp ripple (1) | 5 us | 0.053 us | 0.095 us | 0.084 us |
-| Tpw change from 3.0 to 3.6 V, stretch (1) | 2 us | 1.54 us | 0.97 us | 2.26 us (missed) |
+| Tpw shift under 100 mVpp ripple | 5 us | 1.70 us | 1.89 us | 1.55 us |
+| Tpw change from 3.0 to 3.6 V, stretch | 2 us | 1.56 us | 1.51 us | 1.65 us |
 | phase margin, sensor loop | 55° | 88.6° | 102.6° | 74.5° |
 | phase margin, multiple-input loop on Vos | 55° | 81.2° | 94.9° | 67.5° |
 | phase margin, multiple-input loop on Vdsg | 55° | 88.4° | 101.6° | 75.9° |
-| input-referred offset, 3σ of 30 samples (2) | ±15 mV | -8.95 to 8.50 mV | -10.60 to 10.46 mV | -7.23 to 5.92 mV |
-| VDDA current over a frame | 100 uA | 34.3 uA | | |
+| input-referred offset, 3σ of 30 samples | ±15 mV | -8.43 to 6.31 mV | -9.95 to 7.69 mV | -6.85 to 4.43 mV |
+| VDDA current over a frame | 100 uA | 34.4 uA | | |
+| CDM alone, Tpw error against its bench currents (`cdm.toml`) | ±3 % FS | -0.287 % FS | -0.251 % FS | -0.317 % FS |
+| CDM alone, QOUT_HV after the trip (`cdm.toml`, own row) | 0.3 V | 0.5 nV | 0.09 nV | 28 nV |
 
-(1) The reference-electrode bias is the one chosen at tt in every corner, so these benches
-run at about 84 mV of input at slow_cold and 255 mV at fast_hot rather than at mid-scale.
-(2) The offset bench builds VSEN from an ideal copy of VOS. Both stand in `signoff/pending`,
-as does the missed stretch row, which gates nothing.
+Every row is met at every corner it names, the stretch rows included. The ripple shift
+comes mostly from the isolated wells of the CTAT stack, whose n-well ring on VDDA couples
+the ripple into the stack (`doc/failures.rst`). The sequencer's reset test in Icarus finds
+no unknown output after reset and no timing error over seven frames (bench `sequencer`).
+At the crossings of the ranges (slow and cold, fast and hot at 3.0 V, passives against
+transistors, and sf and fs for the level shifters) every block works and meets the
+specification (`make crossings`, `doc/crossings.rst`, schematic).
 
-The sequencer's reset test in Icarus finds no unknown output after reset and no timing
-error over seven frames (bench `sequencer`). The level shifter was also run outside CI with
-plain ngspice at sf, 0 °C, VDDA 3.6 V and VDDL 1.08 V (`bench/shifter_sf.spice`): at the
-switching point the pull-down sinks 127 uA against 8.1 uA in the cross-coupled PMOS, a
-ratio of 15.7, and both shifters flip.
+With the clock chain toggling at transistor level on VDDL and VSSA and VSSL joined through
+0.3 Ω and 1 nH, the valid frame at tt moves by 0.003 us (547.179 against 547.176 us) against the same
+frame without the chain (`make clock-noise`, run outside CI on the tree of commit 7a59036,
+extracted CDM, 75 CPU-minutes). The shared ground return swings 20.5 mV peak to peak with
+the chain and 3.3 mV without it.
 
 The slope tap is code 3 (-2.68 mV/°C, 0.786 V at 27 °C in the ctat bench at tt), and the
-reference-electrode bias is 1.2045 V (`make tap`).
+reference-electrode bias at tt is 1.2045 V (`make tap`). The CTAT stack devices xs1 and
+xs2 each sit in an isolated p-well (the kit's isolbox, nBuLay under an n-well ring on VDDA)
+with the body on the source. When the generator is drawn each well must be drawn as an
+isolbox of about 50 um by 60 um, because with the bodies on VSSA the taps leave the 0.7 to
+0.9 V window.
+
+## Charge-discharge module layout
+
+`layout/cdm.py` places the kit's PCells and draws the CDM's wiring (`make layout`,
+`build/gds/pamtri_cdm.gds`); it also draws `doc/cdm_layout.png`.
+
+![CDM layout](doc/cdm_layout.png)
+
+| Item | Layout |
+|---|---|
+| charge mirror, 100:1 | 3 × 35 units in common centroid with the output unit at the centre, dummies all round, a cascode unit beside each unit |
+| discharge mirror, 200:1 | 5 × 41 units in the same way |
+| D1 and its two copies | one 14-finger device, A B C C B A, a dummy finger at each end |
+| comparator input pair | A B B A in an n-well of its own on the tail |
+| Cp | four MIM plates of 57.7 um square (a plate may not exceed 5625 um²) |
+| steering gates | over the centre column of their array, so the steering nodes stay short |
+| ports | all 15 labelled on Metal4 in the top cell |
+
+In the CI run above, `signoff run signoff/cdm.toml` gave SIGNOFF PASS: the kit's KLayout
+DRC deck finds no error (LU.a, LU.b and the wide-metal spacing among its rules), LVS
+matches 73 devices and 15 ports, the block is 332.6 um × 306.2 um (101,848 um²), and
+the planted layout fault is caught by LVS. Antenna rules are not run.
 
 ## Commands
 
 | Command | What it does |
 |---|---|
 | `make` | builds the sequencer's co-simulation image for ngspice from `rtl/` |
+| `make layout` | draws the CDM from the kit's PCells (`build/gds/pamtri_cdm.gds`, `doc/cdm_layout.png`) |
+| `make extracted` | extracts the CDM with Magic and merges its parallel units (`build/extracted/pamtri_cdm.merged.spice`) |
 | `make conversion` | one whole-circuit conversion at tt, printing Tpw and its error |
-| `make conversion-clock` | the same with the clock chain toggling at transistor level (slow) |
-| `make check` | the pulse-width tool's tests, then `signoff run signoff/pamtri.toml` |
+| `make clock-noise` | the valid frame at tt with and without the clock chain at transistor level, and the Tpw shift (about 70 CPU-minutes) |
+| `make crossings` | each block's short testbench at the crossings of the ranges (`doc/crossings.rst`) |
+| `make check` | the tools' tests, then `signoff run` on `signoff/cdm.toml` and `signoff/pamtri.toml` |
 | `make tap` | chooses the slope tap and the reference-electrode bias at tt (`bench/tap.spice`) |
 
 CI runs `.ci/run`, which installs what it needs, prints `signoff/pending` and runs
@@ -114,33 +152,44 @@ discards it.
 ## Verification
 
 The benches in `bench/` are plain ngspice decks run by `signoff`. Every pulse bench
-powers the circuit up from zero, resets it and discards the first frame. The sequencer
-runs in Icarus through d_cosim, and reaches the level shifters through kit stdcell
-buffers on VDDL. A second conversion bench, `conversion_clock` (`make conversion-clock`),
-also toggles a stdcell clock chain on VDDL at transistor level. Its three frames had taken
-35 minutes at each corner without finishing when the run was stopped, so CI leaves it out. Supplies come through
-1 Ω, VDDA has 200 pF of decoupling with 0.5 Ω in series, and bench voltages come through
-1 kΩ. The pulse
-is read by `tools/pulse_width.tcl` from the waveform that each deck writes, inside one
-MS2-high window from MS2 rising at the CDM to the first CMP fall, and at QOUT as well.
-Its tests are `tests/test_pulse_width.tcl`, on the cases in `tests/cases/`.
+powers the circuit up from zero, resets it and discards the first frame. At 60 us it
+stops, sets the reference-electrode bias so that VSEN is 165 mV above the VOS of the same
+run, and resumes; the drift bench holds the bias found at 27 °C over every temperature,
+and the linearity and offset benches drive VSEN from a plain source through 1 kΩ. The
+sequencer runs in Icarus through d_cosim, and reaches the level shifters through kit
+stdcell buffers on VDDL. Supplies come through 1 Ω with 10 pF of pad capacitance, and bench
+voltages through 1 kΩ. The pulse is read by `tools/pulse_width.tcl` from the waveform that
+each deck writes, inside one MS2-high window from MS2 rising at the CDM to the first CMP
+fall, and at QOUT as well. Its tests are `tests/test_pulse_width.tcl` and
+`tests/test_tpw_shift.tcl`, on the cases in `tests/cases/`. The ripple bench steps the
+ripple phase by a quarter period from frame to frame over four rippled frames.
 
 Every pulse bench places analog breakpoints around the logic's events (`bench/harness.spice`):
-one 2 ns before each clock edge, so that ngspice never rejects a step that ends on an
-edge which Icarus has already taken, and one at each end of the bridge ramps that move MS1
-and MS2. The signoff options add `trtol=1`. Without the breakpoints the runs stopped at
-logic edges (`doc/failures.rst`). In `signoff sim signoff/pamtri.toml conversion --corner tt`
-(schematic) the three frames take 54 s on one core with the breakpoints and 41 s without,
-and the error is -0.21466 % FS with them and -0.21464 % FS without.
+one 2 ns before each rising clock edge, so that ngspice never rejects a step that ends on
+an edge which Icarus has already taken, and one at each end of the bridge ramps that move
+MS1 and MS2. The signoff options add `trtol=1`. Without the breakpoints the runs stopped
+at logic edges (`doc/failures.rst`, which also lists the earlier measures that were taken
+out once the breakpoints were in).
 
-The whole CI run on a clean clone of commit 785052f on 8 cores took 1303 s of wall time
-and 91 minutes of CPU time (90.5 minutes user, 0.8 minutes system, measured with
-the shell's `time` around `bash .ci/run`; `.ci/run` prints both). In an earlier CI run of
-commit 86036bd, whose circuits and benches are the same, by the times of the run folders,
-the ripple bench took about 48 of those minutes (twelve frames at each corner, ten of them
-rippled), drift 11, startup 10, linearity 8, offset 4.5, supply_dc 4 and conversion 3.
-On a 2-core machine the same run should take about 46 minutes of wall time, an estimate from
-the CPU time that has not been measured.
+The stdcell clock chain at transistor level is left out of the benches in CI, because it
+costs about 70 CPU-minutes for two frames. The benches `clock_noise` and `clock_quiet`
+(`make clock-noise`) show its effect on the pulse, as given under Results.
+
+Two planted faults are caught in every `signoff run`. `tests/faults/layout_d1_finger_to_isen.patch`
+wires a finger pair of D1 to the ISEN copy in `layout/cdm.py`, which LVS finds.
+`tests/faults/circuit_miller_side.patch` draws the Miller capacitor of the multiple-input
+converter at 22 um a side instead of 44 um, which drops the phase margin on Vos below
+55° at tt and fast_hot (row `pm_offset`).
+
+The whole CI run on a clean clone of commit 7c79658 on 8 cores took 792 s of wall time and
+64 minutes of CPU time (63.8 minutes user, 0.6 minutes system, measured with the shell's
+`time` around `bash .ci/run`; `.ci/run` prints both). `make clock-noise`, on one core, ran
+on the machine at the same time. In the CI run of commit 7a59036 (same circuits, benches
+and GDS, 804 s and 62.8 CPU-minutes), by the times of its run folders, the ripple bench
+took about 24 minutes, drift 11, startup 10, linearity 8, supply_dc 4, conversion 3.3,
+offset (90 samples) 3 and supply 0.8. In that run the conversion bench (power-up and three
+frames) took 199 s for its three corners, about 20 s a frame on the extracted CDM. On a 2-core machine the same run should take about
+35 minutes of wall time, an estimate from the CPU time that has not been measured.
 
 ## Not done yet
 
@@ -148,19 +197,11 @@ These parts stand in `signoff/pending` with their reasons, and are still run and
 printed where a row exists:
 
 - the real-number model, the model row, the QOUT counter and the sequencer's bench
-  against the model;
+  against the model, with the two planted faults that go with them;
 - the OpenROAD flow of the sequencer and its rows;
-- the CDM layout, its extraction, the extracted CDM in every pulse bench, and the CDM's
-  own configuration `signoff/cdm.toml`, whose row has no bench yet;
-- repairs of the first transistor cut: make-before-break steering of the multiple-input
-  converter's tail, mid-scale inputs from each corner's own Vos, the CTAT stack's
-  isolated p-wells in the schematic, the offset bench's transient that feeds no figure,
-  the MS2 glitch while VDDL ramps, and a bench that shows the logic's switching stays
-  out of the pulse;
-- the four planted faults, the datasheet and the pH-by-temperature grid;
-- the block runs at the crossings of the specification's ranges (only the level shifter
-  has been run at sf, 0 °C, VDDA 3.6 V, VDDL 1.08 V);
-- a rule script of the project's own for LU.b and the wide-metal spacing. It is not
-  written because the kit's DRC deck, which `signoff` runs on every drawn block, checks
-  both rules; no block is drawn yet, so neither check has run.
+- the datasheet and the pH-by-temperature grid;
+- the MS2 glitch at the CDM while VDDL ramps at power-up, which RESET covers but which is
+  not designed out.
 
+The layout of the blocks other than the CDM is not drawn, and the wire loads between the
+blocks are estimates.
