@@ -111,7 +111,7 @@ the planted layout fault is caught by LVS. Antenna rules are not run.
 | `make layout` | draws the CDM from the kit's PCells (`build/gds/pamtri_cdm.gds`, `doc/cdm_layout.png`) |
 | `make extracted` | extracts the CDM with Magic and merges its parallel units (`build/extracted/pamtri_cdm.merged.spice`) |
 | `make conversion` | one whole-circuit conversion at tt, printing Tpw and its error |
-| `make clock-noise` | the valid frame at tt with and without the clock chain at transistor level, and the Tpw shift (about 70 CPU-minutes) |
+| `make clock-noise` | the valid frame at tt with and without the clock chain at transistor level, and the Tpw shift (about 75 CPU-minutes) |
 | `make crossings` | each block's short testbench at the crossings of the ranges (`doc/crossings.rst`) |
 | `make check` | the tools' tests, then `signoff run` on `signoff/cdm.toml` and `signoff/pamtri.toml` |
 | `make tap` | chooses the slope tap and the reference-electrode bias at tt (`bench/tap.spice`) |
@@ -172,7 +172,7 @@ at logic edges (`doc/failures.rst`, which also lists the earlier measures that w
 out once the breakpoints were in).
 
 The stdcell clock chain at transistor level is left out of the benches in CI, because it
-costs about 70 CPU-minutes for two frames. The benches `clock_noise` and `clock_quiet`
+costs about 75 CPU-minutes for two frames. The benches `clock_noise` and `clock_quiet`
 (`make clock-noise`) show its effect on the pulse, as given under Results.
 
 Two planted faults are caught in every `signoff run`. `tests/faults/layout_d1_finger_to_isen.patch`
