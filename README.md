@@ -74,7 +74,7 @@ frame without the chain (`make clock-noise`, run outside CI on the tree of commi
 extracted CDM, 75 CPU-minutes). The shared ground return swings 20.5 mV peak to peak with
 the chain and 3.3 mV without it.
 
-The slope tap is code 3 (-2.68 mV/°C, 0.786 V at 27 °C in the ctat bench at tt), and the
+The slope tap is code 3 (-2.68 mV/°C, 0.786 V at 27 °C in `signoff sim signoff/pamtri.toml ctat --corner tt`, schematic), and the
 reference-electrode bias at tt is 1.2045 V (`make tap`). The CTAT stack devices xs1 and
 xs2 each sit in an isolated p-well (the kit's isolbox, nBuLay under an n-well ring on VDDA)
 with the body on the source. When the generator is drawn each well must be drawn as an
