@@ -67,18 +67,15 @@ $(EXTRACTED): $(LAYOUT_GDS) spice/pamtri_cdm.spice spice/pamtri_comparator.spice
 CROSSINGS        := crossings/crossings.toml
 CROSSING_CORNERS := ss_cold ff_hot_low ss_fast_passives ff_slow_passives
 CROSSING_BENCHES := bias vi steering loop ctat level cdm
+CROSSING_RUNS    := $(foreach corner,$(CROSSING_CORNERS),$(addsuffix :$(corner),$(CROSSING_BENCHES))) \
+                    level:sf_cold level:fs_cold
 crossings: all
 	mkdir -p build/crossings
 	status=0; \
-	for corner in $(CROSSING_CORNERS); do \
-	  for bench in $(CROSSING_BENCHES); do \
-	    $(SIGNOFF) sim $(CROSSINGS) $$bench --corner $$corner || status=1; \
-	    cp build/signoff/crossings.sim.$$bench/spec/$$bench/$$corner/run.log build/crossings/$$bench.$$corner.log || status=1; \
-	  done; \
-	done; \
-	for corner in sf_cold fs_cold; do \
-	  $(SIGNOFF) sim $(CROSSINGS) level --corner $$corner || status=1; \
-	  cp build/signoff/crossings.sim.level/spec/level/$$corner/run.log build/crossings/level.$$corner.log || status=1; \
+	for run in $(CROSSING_RUNS); do \
+	  bench=$${run%%:*}; corner=$${run#*:}; \
+	  $(SIGNOFF) sim $(CROSSINGS) $$bench --corner $$corner || status=1; \
+	  cp build/signoff/crossings.sim.$$bench/spec/$$bench/$$corner/run.log build/crossings/$$bench.$$corner.log || status=1; \
 	done; \
 	exit $$status
 
