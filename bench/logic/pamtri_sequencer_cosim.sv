@@ -15,7 +15,8 @@ module pamtri_sequencer_cosim (
         .ms2        (pins_out[1]),
         .pre        (pins_out[2]),
         .frame_valid(pins_out[3]),
-        .overrange  (pins_out[4])
+        .overrange  (pins_out[4]),
+        .count      ()
     );
 
 endmodule
