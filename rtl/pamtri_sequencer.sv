@@ -41,6 +41,7 @@ module pamtri_sequencer #(
     logic                    precharge;
     logic                    after_precharge;
     logic [CLOCK_BITS-1:0]   clocks;
+    logic                    hold_end;
     logic                    window;
     logic [8:0]              pulse;
     logic [9:0]              pulse_total;
@@ -115,7 +116,7 @@ module pamtri_sequencer #(
                 end
 
                 COUNT: begin
-                    if (clocks == CLOCK_BITS'(HOLD_CLOCKS)) begin
+                    if (hold_end) begin
                         hold        <= 1'b0;
                         overrange   <= qout_sync;
                         frame_valid <= !qout_sync && !after_precharge;
@@ -151,21 +152,23 @@ module pamtri_sequencer #(
     end
 
     // qout counter
+    assign hold_end = state == COUNT && clocks == CLOCK_BITS'(HOLD_CLOCKS);
+
     // the first qout sample after sw falls is seen while the state is still CHARGE, so the window opens there
     assign window = hold || (state == CHARGE && !sw_sync);
 
     always_ff @(posedge clk or posedge reset) begin
         if (reset) begin
             pulse <= '0;
-        end else if (state == COUNT && clocks == CLOCK_BITS'(HOLD_CLOCKS)) begin
+        end else if (hold_end) begin
             pulse <= '0;
         end else if (window && qout_sync && pulse != 9'd511) begin
             pulse <= pulse + 1'b1;
         end
     end
 
-    // An overrange pulse stays high until ms2 falls, so when qout_sync is still high at the end
-    // of the hold, the samples still in the synchroniser are counted as high.
+    // an overrange pulse stays high until ms2 falls, so while qout_sync is high at the end of the
+    // hold the samples not yet through the synchroniser are counted as high
     assign pulse_total = {1'b0, pulse} + (qout_sync ? 10'(SYNC_STAGES + 1) : 10'd0);
 
     // phase outputs

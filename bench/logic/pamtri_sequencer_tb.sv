@@ -161,9 +161,10 @@ module pamtri_sequencer_tb;
         valid_expected = !overrange_expected && !after_event;
 
         failed = 1'b0;
-        if (count === 'x || count - expected_count > 1.0 || expected_count - count > 1.0) failed = 1'b1;
+        if ($isunknown(count) || count - expected_count > 1.0 || expected_count - count > 1.0) failed = 1'b1;
         if (frame_valid !== valid_expected) failed = 1'b1;
         if (overrange !== overrange_expected) failed = 1'b1;
+        if (pre !== overrange_expected) failed = 1'b1;
 
         // the plan must reach overrange exactly where the pulse outlasts the window
         if (overrange_expected != (ideal_us > (ms2_fall_time - ms2_rise_time) / 1.0e3)) failed = 1'b1;
