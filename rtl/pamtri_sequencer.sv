@@ -5,15 +5,16 @@ module pamtri_sequencer #(
     parameter int SYNC_STAGES      = 2,
     parameter int PRECHARGE_CLOCKS = 16
 ) (
-    input  logic clk,
-    input  logic reset,
-    input  logic sw,
-    input  logic qout,
-    output logic ms1,
-    output logic ms2,
-    output logic pre,
-    output logic frame_valid,
-    output logic overrange
+    input  logic       clk,
+    input  logic       reset,
+    input  logic       sw,
+    input  logic       qout,
+    output logic       ms1,
+    output logic       ms2,
+    output logic       pre,
+    output logic       frame_valid,
+    output logic       overrange,
+    output logic [8:0] count
 );
 
     typedef enum logic [2:0] {
@@ -27,7 +28,7 @@ module pamtri_sequencer #(
         PRECHARGE
     } state_t;
 
-    localparam int COUNT_BITS = $clog2(HOLD_CLOCKS + PRECHARGE_CLOCKS + 1);
+    localparam int CLOCK_BITS = $clog2(HOLD_CLOCKS + PRECHARGE_CLOCKS + 1);
 
     state_t                  state;
     logic [SYNC_STAGES-1:0]  sw_meta;
@@ -39,7 +40,10 @@ module pamtri_sequencer #(
     logic                    hold;
     logic                    precharge;
     logic                    after_precharge;
-    logic [COUNT_BITS-1:0]   count;
+    logic [CLOCK_BITS-1:0]   clocks;
+    logic                    window;
+    logic [8:0]              pulse;
+    logic [9:0]              pulse_total;
 
     // synchronisers
     always_ff @(posedge clk or posedge reset) begin
@@ -68,6 +72,7 @@ module pamtri_sequencer #(
             frame_valid     <= 1'b0;
             overrange       <= 1'b0;
             count           <= '0;
+            clocks          <= '0;
         end else begin
             case (state)
                 WAIT_LOW: begin
@@ -104,17 +109,18 @@ module pamtri_sequencer #(
 
                 SECOND_LOW: begin
                     if (!sw_sync) begin
-                        count <= COUNT_BITS'(SYNC_STAGES + 2);
+                        clocks <= CLOCK_BITS'(SYNC_STAGES + 2);
                         state <= COUNT;
                     end
                 end
 
                 COUNT: begin
-                    if (count == COUNT_BITS'(HOLD_CLOCKS)) begin
+                    if (clocks == CLOCK_BITS'(HOLD_CLOCKS)) begin
                         hold        <= 1'b0;
                         overrange   <= qout_sync;
                         frame_valid <= !qout_sync && !after_precharge;
-                        count       <= '0;
+                        clocks      <= '0;
+                        count       <= pulse_total[9] ? 9'd511 : pulse_total[8:0];
                         if (qout_sync) begin
                             precharge <= 1'b1;
                             state     <= PRECHARGE;
@@ -124,18 +130,18 @@ module pamtri_sequencer #(
                             state           <= ARMED;
                         end
                     end else begin
-                        count <= count + 1'b1;
+                        clocks <= clocks + 1'b1;
                     end
                 end
 
                 PRECHARGE: begin
-                    if (count == COUNT_BITS'(PRECHARGE_CLOCKS - 1)) begin
+                    if (clocks == CLOCK_BITS'(PRECHARGE_CLOCKS - 1)) begin
                         precharge       <= 1'b0;
                         after_precharge <= 1'b1;
-                        count           <= '0;
+                        clocks          <= '0;
                         state           <= WAIT_LOW;
                     end else begin
-                        count <= count + 1'b1;
+                        clocks <= clocks + 1'b1;
                     end
                 end
 
@@ -143,6 +149,24 @@ module pamtri_sequencer #(
             endcase
         end
     end
+
+    // qout counter
+    // the first qout sample after sw falls is seen while the state is still CHARGE, so the window opens there
+    assign window = hold || (state == CHARGE && !sw_sync);
+
+    always_ff @(posedge clk or posedge reset) begin
+        if (reset) begin
+            pulse <= '0;
+        end else if (state == COUNT && clocks == CLOCK_BITS'(HOLD_CLOCKS)) begin
+            pulse <= '0;
+        end else if (window && qout_sync && pulse != 9'd511) begin
+            pulse <= pulse + 1'b1;
+        end
+    end
+
+    // An overrange pulse stays high until ms2 falls, so when qout_sync is still high at the end
+    // of the hold, the samples still in the synchroniser are counted as high.
+    assign pulse_total = {1'b0, pulse} + (qout_sync ? 10'(SYNC_STAGES + 1) : 10'd0);
 
     // phase outputs
     // ms1 and the rising edge of ms2 follow sw directly, so the charge time is exactly the sw high time
