@@ -28,6 +28,7 @@ clock-noise: all extracted
 test:
 	tclsh tests/test_pulse_width.tcl
 	tclsh tests/test_tpw_shift.tcl
+	tclsh tests/test_flow_figures.tcl
 
 # every configuration in signoff/, each to its verdict, before the status is given
 check: all test extracted
@@ -81,6 +82,34 @@ crossings: all
 	  cp build/signoff/crossings.sim.level/spec/level/$$corner/run.log build/crossings/level.$$corner.log || status=1; \
 	done; \
 	exit $$status
+
+# the sequencer through the stock OpenROAD flow, and the reset testbench on its routed netlist
+# with the kit's cell models (zero delay; Icarus ignores their specify blocks and says so in
+# build/gate/iverilog.log)
+FLOW_WORK    := build/flow
+FLOW_RESULTS := $(FLOW_WORK)/results/ihp-sg13g2/pamtri_sequencer/base
+FLOW_NETLIST := $(FLOW_RESULTS)/6_final.v
+CELL_MODELS  := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
+RESET_TB     := bench/logic/pamtri_sequencer_reset_tb.sv
+
+.PHONY: flow gate-reset sequencer-layout
+
+flow: $(FLOW_NETLIST)
+
+$(FLOW_NETLIST): $(RTL) $(wildcard flow/*.tcl flow/*.mk flow/*.sdc) tools/flow_figures.tcl
+	tclsh flow/run.tcl $(FLOW_WORK) || { rm -f $@; exit 1; }
+
+gate-reset: $(FLOW_NETLIST) $(RESET_TB)
+	mkdir -p build/gate
+	iverilog -g2012 -o build/gate/pamtri_sequencer_reset.vvp $(FLOW_NETLIST) $(CELL_MODELS)/sg13g2_stdcell.v \
+	  $(CELL_MODELS)/sg13g2_udp.v $(RESET_TB) 2> build/gate/iverilog.log || { cat build/gate/iverilog.log; exit 1; }
+	vvp -n build/gate/pamtri_sequencer_reset.vvp > build/gate/reset.log; status=$$?; cat build/gate/reset.log; exit $$status
+	grep -qx 'unknown_outputs = 0' build/gate/reset.log
+
+sequencer-layout: doc/sequencer_layout.png
+
+doc/sequencer_layout.png: $(FLOW_NETLIST) flow/layout_png.py
+	$(PYTHON_EXE) flow/layout_png.py $(FLOW_RESULTS)/6_final.gds $@
 
 clean:
 	rm -rf build
