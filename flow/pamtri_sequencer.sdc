@@ -2,7 +2,7 @@ set clk_period 4000.0
 create_clock -name CLK -period $clk_period [get_ports clk]
 
 # SW, RESET and QOUT are asynchronous to CLK and are taken through the synchronisers
-# (RESET clears the registers directly), so their budgets are a fraction of the period
+# (RESET through its own synchroniser), so their budgets are a fraction of the period
 set inputs  [get_ports {reset sw qout}]
 set outputs [all_outputs]
 
@@ -15,9 +15,8 @@ set_load 0.003 $outputs
 set_output_delay -clock CLK -max [expr {0.2 * $clk_period}] $outputs
 set_output_delay -clock CLK -min 0.0 $outputs
 
-# MS1 and MS2 follow SW through gates only, so the charge time equals the SW high time,
-# and PRE follows RESET. These port-to-port paths are timed within the budgets above and
-# need no exception.
+# MS1 and MS2 follow SW through gates only, so the charge time equals the SW high time.
+# These port-to-port paths are timed within the budgets above and need no exception.
 
 # 5% derate, early and late
 set_timing_derate -early 0.95

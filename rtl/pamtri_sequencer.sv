@@ -31,6 +31,8 @@ module pamtri_sequencer #(
     localparam int CLOCK_BITS = $clog2(HOLD_CLOCKS + PRECHARGE_CLOCKS + 1);
 
     state_t                  state;
+    logic [1:0]              reset_meta;
+    logic                    reset_sync;
     logic [SYNC_STAGES-1:0]  sw_meta;
     logic [SYNC_STAGES-1:0]  qout_meta;
     logic                    sw_sync;
@@ -46,10 +48,20 @@ module pamtri_sequencer #(
     logic [8:0]              pulse;
     logic [9:0]              pulse_total;
 
-    // synchronisers
+    // reset synchroniser
+    // RESET is asserted asynchronously and released on a clock edge, so no register leaves
+    // reset inside its recovery window
     always_ff @(posedge clk or posedge reset) begin
+        if (reset) reset_meta <= '1;
+        else       reset_meta <= {reset_meta[0], 1'b0};
+    end
+
+    assign reset_sync = reset_meta[1];
+
+    // synchronisers
+    always_ff @(posedge clk or posedge reset_sync) begin
         // sw is taken as high out of reset, so a frame can only start at a genuine rising edge
-        if (reset) begin
+        if (reset_sync) begin
             sw_meta   <= '1;
             qout_meta <= '0;
         end else begin
@@ -62,8 +74,8 @@ module pamtri_sequencer #(
     assign qout_sync = qout_meta[SYNC_STAGES-1];
 
     // frame state
-    always_ff @(posedge clk or posedge reset) begin
-        if (reset) begin
+    always_ff @(posedge clk or posedge reset_sync) begin
+        if (reset_sync) begin
             state           <= WAIT_LOW;
             armed           <= 1'b0;
             charging        <= 1'b0;
@@ -157,8 +169,8 @@ module pamtri_sequencer #(
     // the first qout sample after sw falls is seen while the state is still CHARGE, so the window opens there
     assign window = hold || (state == CHARGE && !sw_sync);
 
-    always_ff @(posedge clk or posedge reset) begin
-        if (reset) begin
+    always_ff @(posedge clk or posedge reset_sync) begin
+        if (reset_sync) begin
             pulse <= '0;
         end else if (hold_end) begin
             pulse <= '0;
@@ -175,6 +187,6 @@ module pamtri_sequencer #(
     // ms1 and the rising edge of ms2 follow sw directly, so the charge time is exactly the sw high time
     assign ms1 = sw & armed;
     assign ms2 = ~sw & charging | hold;
-    assign pre = reset | precharge;
+    assign pre = reset_sync | precharge;
 
 endmodule
