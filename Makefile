@@ -31,7 +31,7 @@ test:
 	tclsh tests/test_flow_figures.tcl
 
 # every configuration in signoff/, each to its verdict, before the status is given
-check: all test extracted
+check: all test extracted gate-reset
 	status=0; \
 	for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; \
 	exit $$status
