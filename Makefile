@@ -28,6 +28,7 @@ clock-noise: all extracted
 test:
 	tclsh tests/test_pulse_width.tcl
 	tclsh tests/test_tpw_shift.tcl
+	tclsh tests/test_model_tools.tcl
 
 # every configuration in signoff/, each to its verdict, before the status is given
 check: all test extracted

@@ -154,6 +154,12 @@ if {[llength $frames] != 6 || [llength $valid] != 5 || [dict get [lindex $frames
     fail "whole-circuit run: [llength $frames] frames and [llength $valid] valid, the discarded one and five expected"
 }
 
+foreach record $frames {
+    if {[dict get $record vsen] eq {}} {
+        fail "whole-circuit run: window [dict get $record index] has no charge phase"
+    }
+}
+
 # model at the same frames, driven with the circuit's charge-phase VSEN
 set stimulus [file join $folder stimulus.txt]
 set output [open $stimulus w]

@@ -21,23 +21,25 @@ proc model_compare::circuit_frames {path options} {
     set result {}
     foreach record [pulse_width::frames $path $options] {
         set start [dict get $record start]
+        set width [dict get $record width,$edge]
+        set frame [dict create index [dict get $record index] valid [dict get $record valid] \
+            overrange [dict get $record overrange] tpw $width vsen {} vos {}]
+
+        # an invalid frame may lack its charge phase (after reset), and then has no input
         set charge_start {}
         foreach rise $rises {
             if {$rise < $start} {set charge_start $rise}
         }
-        if {$charge_start eq {}} {
-            error "$path: window [dict get $record index] has no charge phase"
-        }
         set charge_end [pulse_width::first_after $falls $charge_start inf]
-        if {$charge_end eq {} || $charge_end > $start + 1e-6} {
-            error "$path: window [dict get $record index]: charge phase does not end at the window"
+        if {$charge_start eq {} || $charge_end eq {} || $charge_end > $start + 1e-6} {
+            if {[dict get $record valid]} {
+                error "$path: window [dict get $record index] has no charge phase that ends at the window"
+            }
+        } else {
+            dict set frame vsen [pulse_width::average $times $sensor $charge_start $charge_end]
+            dict set frame vos [pulse_width::average $times $offset $charge_start $charge_end]
         }
-        set width [dict get $record width,$edge]
-        lappend result [dict create index [dict get $record index] valid [dict get $record valid] \
-            overrange [dict get $record overrange] \
-            vsen [pulse_width::average $times $sensor $charge_start $charge_end] \
-            vos [pulse_width::average $times $offset $charge_start $charge_end] \
-            tpw [expr {$width eq {} ? {} : $width}]]
+        lappend result $frame
     }
     return $result
 }

@@ -104,6 +104,7 @@ proc model_fit::read_table {path columns} {
     set header 1
     foreach line [split [string trim $text] \n] {
         set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} continue
         if {$header} {
             if {[llength $line] != $columns} {
                 error "$path: header has [llength $line] columns, $columns expected"
