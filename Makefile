@@ -85,3 +85,19 @@ crossings: all
 
 clean:
 	rm -rf build
+
+# the model with the parameters of the model bench at tt, swept in Icarus
+MODEL_RUN := build/signoff/pamtri.sim.model/spec/model/tt
+
+.PHONY: model-parameters grid linearity-full temperature-curve
+model-parameters: all extracted
+	$(SIGNOFF) sim $(CONFIG) model --corner tt
+
+grid: model-parameters
+	tclsh tools/model_grid.tcl grid $(MODEL_RUN) doc/grid.csv doc/grid.png
+
+linearity-full: model-parameters
+	tclsh tools/model_grid.tcl linearity $(MODEL_RUN) doc/linearity_full.csv doc/linearity_full.png
+
+temperature-curve: model-parameters
+	tclsh tools/model_grid.tcl temperature $(MODEL_RUN) doc/temperature_curve.csv doc/temperature_curve.png

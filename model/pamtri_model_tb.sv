@@ -50,8 +50,9 @@ module pamtri_model_tb;
     always @(negedge qout) fall_time = $realtime;
     always @(posedge clk) if (qout) count++;
 
-    // each stimulus line is one frame: KIND VALUE SENSOR_TEMPERATURE DIE_TEMPERATURE,
-    // KIND being vsen (VALUE in V) or ph (VALUE in pH, VSEN from the ISFET on +vre)
+    // each stimulus line is one frame: KIND VALUE SENSOR_TEMPERATURE DIE_TEMPERATURE, KIND
+    // being vsen (VALUE in V), input (VALUE in V above the model's own Vos) or ph (VALUE in
+    // pH, VSEN from the ISFET on +vre)
     string path;
     string kind;
     real value;
@@ -73,14 +74,14 @@ module pamtri_model_tb;
         while (!$feof(file)) begin
             fields = $fscanf(file, "%s %f %f %f\n", kind, value, sensor_temperature, die_temperature);
             if (fields == -1) break;
-            if (fields != 4 || (kind != "vsen" && kind != "ph")) $fatal(1, "%s: frame %0d is not KIND VALUE TEMPERATURE TEMPERATURE", path, frame);
-            if (kind == "vsen") begin
-                ph = 7.0;
-                vsen = value;
-            end else begin
-                ph = value;
-                #1 vsen = vg;
+            if (fields != 4 || (kind != "vsen" && kind != "input" && kind != "ph")) begin
+                $fatal(1, "%s: frame %0d is not KIND VALUE TEMPERATURE TEMPERATURE", path, frame);
             end
+            if (kind == "ph") ph = value;
+            #1;
+            if (kind == "vsen") vsen = value;
+            else if (kind == "input") vsen = vos + value;
+            else vsen = vg;
 
             // charge for the SW high phase, discharge to 100 clocks after the second SW fall
             if ($realtime > SW_START + 2.0 * SW_PERIOD * frame) $fatal(1, "frame %0d starts late", frame);

@@ -48,6 +48,9 @@ proc model_compare::circuit_frames {path options} {
 proc model_compare::model_frames {text} {
     set result {}
     foreach line [split $text \n] {
+        if {[regexp {ERROR|FATAL|Error} $line]} {
+            error "model output: $line"
+        }
         if {![string match "frame *" $line]} continue
         set record [dict create index [lindex $line 1]]
         foreach field [lrange $line 2 end] {
@@ -89,4 +92,49 @@ proc model_compare::differences {model_widths circuit_widths} {
         if {abs($difference) > $worst} {set worst [expr {abs($difference)}]}
     }
     return [list $worst $each]
+}
+
+# end-point INL of pulse width against input, each point in % FS, and the worst magnitude
+proc model_compare::inl {inputs widths} {
+    variable full_scale
+    if {[llength $inputs] < 3 || [llength $inputs] != [llength $widths]} {
+        error "INL needs three or more points, as many inputs as widths"
+    }
+    foreach value [concat $inputs $widths] {
+        if {![string is double -strict $value]} {
+            error "INL: not a number: $value"
+        }
+    }
+    set points [lsort -real -index 0 [lmap x $inputs y $widths {list $x $y}]]
+    lassign [lindex $points 0] x0 y0
+    lassign [lindex $points end] x1 y1
+    if {$x1 <= $x0} {
+        error "INL needs two different inputs"
+    }
+    set slope [expr {double($y1 - $y0) / ($x1 - $x0)}]
+    set worst 0.0
+    set each {}
+    foreach x $inputs y $widths {
+        set deviation [expr {100.0 * ($y - ($y0 + $slope * ($x - $x0))) / $full_scale}]
+        lappend each $deviation
+        if {abs($deviation) > $worst} {set worst [expr {abs($deviation)}]}
+    }
+    return [list $worst $each]
+}
+
+# the largest |dy/dx| between neighbouring points, x in order
+proc model_compare::largest_slope {xs ys} {
+    if {[llength $xs] < 2 || [llength $xs] != [llength $ys]} {
+        error "a slope needs two or more points, as many x as y"
+    }
+    set worst 0.0
+    for {set index 1} {$index < [llength $xs]} {incr index} {
+        set step [expr {[lindex $xs $index] - [lindex $xs $index-1]}]
+        if {$step <= 0} {
+            error "the points are not in rising order"
+        }
+        set slope [expr {abs(double([lindex $ys $index] - [lindex $ys $index-1]) / $step)}]
+        if {$slope > $worst} {set worst $slope}
+    }
+    return $worst
 }

@@ -219,7 +219,7 @@ proc model_fit::capacitor {figures} {
         error "Cp does not charge faster with the known current in than out"
     }
     set capacitance [expr {2.0 * $known / ($plus - $minus)}]
-    return [dict create capacitance $capacitance leakage [expr {-$capacitance * $none}]]
+    return [dict create capacitance $capacitance leakage [expr {0.0 - $capacitance * $none}]]
 }
 
 # comparator: trip points from the slow ramps, delay from the Cp level at the CMP fall
