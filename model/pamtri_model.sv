@@ -1,35 +1,36 @@
 `timescale 1ns / 1ps
 
 module pamtri_model #(
-    // sensor converter, Isen = (Vsen - Vos_sensor) / R
-    parameter real R_SENSOR           = 150.0e3,
-    parameter real OFFSET_SENSOR      = 0.0,
-    // multiple-input converter, offset input (MS2 low) and discharge input (MS2 high)
-    parameter real R_OFFSET           = 150.0e3,
-    parameter real OFFSET_OFFSET      = 0.0,
-    parameter real R_DISCHARGE        = 150.0e3,
-    parameter real OFFSET_DISCHARGE   = 0.0,
-    parameter real VDSG               = 0.3,
-    // CTAT offset voltage of the held tap, Vos = VOS_REF + VOS_SLOPE dT + VOS_CURVATURE dT^2
-    parameter real VOS_REF            = 0.7857,
-    parameter real VOS_SLOPE          = -2.68e-3,
-    parameter real VOS_CURVATURE      = 0.0,
-    parameter real VOS_TEMPERATURE    = 27.0,
-    // charge-discharge module; each ratio is Iin / Icp at VR and changes by its slope per volt of Cp above VR
-    parameter real COPY               = 1.0,
-    parameter real CHARGE_RATIO       = 100.0,
-    parameter real CHARGE_RATIO_SLOPE = 0.0,
-    parameter real DISCHARGE_RATIO    = 200.0,
+    // sensor converter
+    parameter real R_SENSOR              = 150.0e3,
+    parameter real OFFSET_SENSOR         = 0.0,
+    // multiple-input converter, Vos input (MS2 low) and Vdsg input (MS2 high)
+    parameter real R_VOS                 = 150.0e3,
+    parameter real OFFSET_VOS            = 0.0,
+    parameter real R_VDSG                = 150.0e3,
+    parameter real OFFSET_VDSG           = 0.0,
+    parameter real VDSG                  = 0.3,
+    // CTAT offset voltage of the held tap about VOS_TEMPERATURE
+    parameter real VOS_REF               = 0.7857,
+    parameter real VOS_SLOPE             = -2.68e-3,
+    parameter real VOS_CURVATURE         = 0.0,
+    parameter real VOS_TEMPERATURE       = 27.0,
+    // charge-discharge module; each ratio is input over output current at VR and
+    // changes by its slope per volt of Cp above VR
+    parameter real COPY                  = 1.0,
+    parameter real CHARGE_RATIO          = 100.0,
+    parameter real CHARGE_RATIO_SLOPE    = 0.0,
+    parameter real DISCHARGE_RATIO       = 200.0,
     parameter real DISCHARGE_RATIO_SLOPE = 0.0,
-    parameter real CP                 = 20.0e-12,
-    parameter real LEAKAGE            = 0.0,
-    // comparator against VR; it falls below VR + TRIP_OFFSET and rises above that plus HYSTERESIS
-    parameter real VR                 = 1.0,
-    parameter real TRIP_OFFSET        = 0.0,
-    parameter real HYSTERESIS         = 0.0,
-    parameter real COMPARATOR_DELAY   = 0.0,
+    parameter real CP                    = 20.0e-12,
+    parameter real LEAKAGE               = 0.0,
+    // comparator; it falls below VR + TRIP_OFFSET and rises above that plus HYSTERESIS
+    parameter real VR                    = 1.0,
+    parameter real TRIP_OFFSET           = 0.0,
+    parameter real HYSTERESIS            = 0.0,
+    parameter real COMPARATOR_DELAY      = 0.0,
     // integration step, s
-    parameter real TIME_STEP          = 10.0e-9
+    parameter real TIME_STEP             = 10.0e-9
 ) (
     input  logic ms1,
     input  logic ms2,
@@ -52,13 +53,13 @@ module pamtri_model #(
     assign vos = VOS_REF + VOS_SLOPE * (temperature - VOS_TEMPERATURE)
                + VOS_CURVATURE * (temperature - VOS_TEMPERATURE) ** 2;
 
-    // V-I converters and the select
+    // V-I converters, the multiple-input one selected by MS2
     assign isen = (vsen - OFFSET_SENSOR) / R_SENSOR;
-    assign ios  = (vos - OFFSET_OFFSET) / R_OFFSET;
-    assign idsg = (VDSG - OFFSET_DISCHARGE) / R_DISCHARGE;
+    assign ios  = (vos - OFFSET_VOS) / R_VOS;
+    assign idsg = (VDSG - OFFSET_VDSG) / R_VDSG;
     assign imul = ms2 ? idsg : ios;
 
-    // mirrors; neither can reverse its current
+    // mirrors into Cp; neither can reverse its current
     function automatic real charge_current(real difference, real v);
         real current = difference / (CHARGE_RATIO + CHARGE_RATIO_SLOPE * (v - VR));
         return current > 0.0 ? current : 0.0;
