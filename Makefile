@@ -29,6 +29,7 @@ test:
 	tclsh tests/test_pulse_width.tcl
 	tclsh tests/test_tpw_shift.tcl
 	tclsh tests/test_flow_figures.tcl
+	tclsh tests/test_model_tools.tcl
 
 # every configuration in signoff/, each to its verdict, before the status is given
 check: all test extracted gate-reset
@@ -107,6 +108,22 @@ sequencer-layout: doc/sequencer_layout.png
 
 doc/sequencer_layout.png: $(FLOW_NETLIST) flow/layout_png.py
 	$(PYTHON_EXE) flow/layout_png.py $(FLOW_RESULTS)/6_final.gds $@
+
+# the model with the parameters of the model bench at tt, swept in Icarus
+MODEL_RUN := build/signoff/pamtri.sim.model/spec/model/tt
+
+.PHONY: model-parameters grid linearity-full temperature-curve
+model-parameters: all extracted
+	$(SIGNOFF) sim $(CONFIG) model --corner tt
+
+grid: model-parameters
+	tclsh tools/model_grid.tcl grid $(MODEL_RUN) doc/grid.csv doc/grid.png
+
+linearity-full: model-parameters
+	tclsh tools/model_grid.tcl linearity $(MODEL_RUN) doc/linearity_full.csv doc/linearity_full.png
+
+temperature-curve: model-parameters
+	tclsh tools/model_grid.tcl temperature $(MODEL_RUN) doc/temperature_curve.csv doc/temperature_curve.png
 
 clean:
 	rm -rf build
