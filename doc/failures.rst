@@ -2,8 +2,9 @@ Design failures
 ===============
 
 Each entry is a failure met while the blocks were designed, with its cause and the
-fix that is now in the design. Every figure is from the schematic, except in the section
-on the CDM layout, which says where its figures come from; none is from the model. Each
+fix that is now in the design. Every figure is from the schematic, except in the sections
+on the CDM layout and on the model and logic testbenches, which say where their figures
+come from. Each
 comes from a run of the revision of its time and was not run again on this one. Where an
 entry names its run, the figure is from that run; the others are from the section's block
 bench (``bench/block_vi.spice``, ``bench/loop.spice`` for phase margins,
@@ -124,6 +125,62 @@ A frame started part-way through a charge phase after reset
    charged for 0.19 ms instead of 0.5 ms. The synchroniser now takes SW as high out of
    reset, so a frame starts only at a genuine rising edge. The Icarus bench checks that
    MS1 rises only with SW.
+
+Overrange count two short
+   When the hold ends, the last QOUT samples are still in the synchroniser, so an
+   overrange frame read 348 counts against Tpw / 4 us = 349.18. Because an overrange QOUT
+   stays high until MS2 falls, the samples still in the synchroniser are now counted as
+   high when the synchronised QOUT is high at the end of the hold. The logic bench checks
+   every count within one of the model's Tpw.
+
+Reset released asynchronously
+   RESET cleared every register directly, so a release close to a clock edge could break
+   recovery in silicon, although the port budget of the flow passed. A two-stage reset
+   synchroniser now releases the registers on a clock edge, and PRE follows the
+   synchronised reset. The conversion at tt gave the same figure before and after
+   (-0.292 % FS, ``signoff sim signoff/pamtri.toml conversion --corner tt``, extracted CDM).
+
+Model and logic testbenches
+---------------------------
+
+These entries are from the Icarus testbenches of the model and the sequencer, and from
+the model bench (``signoff sim signoff/pamtri.toml model --corner tt``).
+
+Discharge ratio read after DIS fell
+   The model bench averaged the discharge current with Cp high over 100 to 110 us, after
+   DIS had fallen at 100 us, so the ratio came out as 8.8 and every frame of the model
+   overran. The current is now averaged over 90 to 100 us.
+
+Icarus constructs that compile but do not run
+   ``wait ($realtime >= t)`` never wakes, because ``$realtime`` is not an event, so the
+   testbenches delay by the difference and stop if it is negative. A ``case`` on a string
+   compiles, then vvp prints "VVP ERROR" and still exits 0, so the model's testbench uses
+   if and else, and its output reader fails on any such line. ``always @*`` on reals does
+   not run at time 0, so Vos stayed at 0 V until continuous assignments replaced it.
+   Unpacked array parameters and ``automatic`` variables in an ``initial`` block are
+   refused, so the logic bench keeps its frame plan in module variables.
+
+Hold timed from the wrong SW edge
+   The model's testbench started the 100-clock hold at the first SW fall of the frame,
+   which gave 2.5 ms frames. It now counts from the second SW fall, as the sequencer does.
+
+Sequencer flow
+--------------
+
+These entries are from the stock OpenROAD flow (``signoff sim signoff/pamtri.toml flow``).
+
+Clock ideal after the constraints were read again
+   The post-tree step reads the SDC again, and ``create_clock`` then makes a new, ideal
+   clock. The SDC sets ``set_propagated_clock`` once the tree is built.
+
+Synthesis clock period of zero
+   The platform reads the clock period from the SDC with sed, so ``-period $variable``
+   gave 0 for ABC. ``ABC_CLOCK_PERIOD_IN_PS`` is set in ``flow/config.mk``, and the SDC
+   names its period ``clk_period``.
+
+``check_setup`` returns 1 when clean
+   OpenROAD's ``check_setup`` returns 1 when nothing is missing and 0 when it warns, the
+   reverse of an exit status, so ``flow/final_check.tcl`` stops on 0.
 
 Whole circuit
 -------------
