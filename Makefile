@@ -30,6 +30,7 @@ test:
 	tclsh tests/test_tpw_shift.tcl
 	tclsh tests/test_flow_figures.tcl
 	tclsh tests/test_model_tools.tcl
+	tclsh tests/test_datasheet_plots.tcl
 
 # every configuration in signoff/, each to its verdict, before the status is given
 check: all test extracted gate-reset
@@ -124,6 +125,14 @@ linearity-full: model-parameters
 
 temperature-curve: model-parameters
 	tclsh tools/model_grid.tcl temperature $(MODEL_RUN) doc/temperature_curve.csv doc/temperature_curve.png
+
+# the datasheet's transistor-level curves from the run folders of the last `make check`
+DATASHEET_PLOTS := tpw_error.png tpw_temperature_transistors.png
+
+.PHONY: datasheet-plots
+datasheet-plots:
+	tclsh tools/datasheet_plots.tcl build/signoff/pamtri/spec build/plots
+	cp $(addprefix build/plots/,$(DATASHEET_PLOTS)) doc/
 
 clean:
 	rm -rf build
