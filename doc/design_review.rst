@@ -4,7 +4,7 @@ Design review
 The plan was read against the specification by reviewers who had only those two
 documents. Each finding below was worked as a concrete case, the plan was changed,
 and the table names the test or run that covers the case now. Figures in the failing
-case column are those of the design review of the plan (``design-review.md``) unless the
+case column are those of the design review of the plan unless the
 row names a run of this project. Runs are on the schematic unless a row says otherwise;
 rows that name the CI run of the README simulate the extracted CDM, and no figure here
 comes from the model.

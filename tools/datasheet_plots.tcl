@@ -85,7 +85,7 @@ proc datasheet_plots::main {spec output} {
     set handle [open $script w]
     puts $handle "set terminal pngcairo size 640,420 font ',10'
 set grid
-set key top left
+set key bottom left
 set output '[file join $output tpw_error.png]'
 set xlabel 'Vsen - Vos (mV)'
 set ylabel 'Tpw - 2 (Vsen - Vos) Tsw / Vdsg (us)'

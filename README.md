@@ -29,19 +29,24 @@ The analog part is sg13_hv on VDDA (3.0 to 3.6 V); the sequencer runs on VDDL
 ```
 
 Only `SIGNOFF PASS` from the sign-off tool `signoff` is signed off. The project needs
-that tool, ngspice 45 with d_cosim and Icarus Verilog 13 with libvvp, and the IHP SG13G2
-PDK under `$PDK_ROOT`. Any other verdict, `SIGNOFF OPEN` included, leaves items open,
-and `signoff/pending` lists them.
+that tool, ngspice 45 with d_cosim, Icarus Verilog 13 with libvvp, KLayout with its Python
+module, Magic, Netgen, OpenROAD and Yosys with the stock OpenROAD flow under `$FLOW_HOME`,
+and the IHP SG13G2 PDK under `$PDK_ROOT`. The model's sweeps and the datasheet's curves
+also need gnuplot, which CI does not use. Any other verdict, `SIGNOFF OPEN` included,
+leaves items open, and `signoff/pending` lists them.
+
+The datasheet is `doc/datasheet.rst`: pins, operating conditions, the electrical table
+with every figure's source and run, the curves, the tap table and application notes.
 
 ## Results
 
 Every figure of the table is from `signoff run` in the CI run of a clean clone of commit
-7c79658 (`.ci/run`), read from `build/signoff/*/spec/values.csv`. The charge-discharge
+992995e (`.ci/run`), which ended with `SIGNOFF PASS` for both configurations, read from `build/signoff/*/spec/values.csv`. The charge-discharge
 module (CDM, comparator included) is simulated from its drawn layout: Magic's netlist of
 `layout/cdm.py` with parallel units merged into one kit device with m= and shorted dummies
 dropped, every wiring capacitor kept (`make extracted`). Every other block is simulated
 from its schematic, with junction areas and estimated wire loads between the blocks.
-No figure comes from a model. Each pulse bench sets its sensor input 165 mV above the VOS
+Only the model row compares the model with the transistors. Each pulse bench sets its sensor input 165 mV above the VOS
 of the same run (mid-scale), so every corner runs at 165.0 mV of input.
 
 | Row | Limit | tt | slow_cold | fast_hot |
@@ -59,11 +64,21 @@ of the same run (mid-scale), so every corner runs at 165.0 mV of input.
 | VDDA current over a frame | 100 uA | 34.4 uA | | |
 | CDM alone, Tpw error against its bench currents (`cdm.toml`) | ±3 % FS | -0.287 % FS | -0.251 % FS | -0.317 % FS |
 | CDM alone, QOUT_HV after the trip (`cdm.toml`, own row) | 0.3 V | 0.5 nV | 0.09 nV | 28 nV |
+| model against transistors, five inputs over 30 to 300 mV | 1 % FS | 0.173 % FS | | |
+| sequencer counts against the model, mismatches (Icarus) | 0 | 0 | | |
+| unknown outputs after reset (Icarus) | 0 | 0 | | |
+| routed sequencer, DRC and unrouted nets | 0 | 0 | | |
+| routed sequencer, worst setup slack, slow and fast, 5 % derate | 0 ns | 2398.97 ns | | |
+| routed sequencer, worst hold slack, slow and fast, 5 % derate | 0 ns | 0.113 ns | | |
 
 Every row is met at every corner it names, the stretch rows included. The ripple shift
 comes mostly from the isolated wells of the CTAT stack, whose n-well ring on VDDA couples
-the ripple into the stack (`doc/failures.rst`). The sequencer's reset test in Icarus finds
-no unknown output after reset and no timing error over seven frames (bench `sequencer`).
+the ripple into the stack (`doc/failures.rst`). The sequencer's logic bench runs 17 frames with
+the model over the input range, overrange, and RESET in the charge and the discharge phase,
+and finds every count within one of the model's Tpw / 4 us and every flag right; its reset
+test finds no unknown output over 9967 clock edges (bench `sequencer`). The routed
+netlist passes the same reset test with the PDK's cell models (`make gate-reset`, run in
+`make check`, zero delay).
 At the crossings of the ranges (slow and cold, fast and hot at 3.0 V, passives against
 transistors, and sf and fs for the level shifters) every block works and meets the
 specification (`make crossings`, `doc/crossings.rst`, schematic).
@@ -113,8 +128,16 @@ the planted layout fault is caught by LVS. Antenna rules are not run.
 | `make conversion` | one whole-circuit conversion at tt, printing Tpw and its error |
 | `make clock-noise` | the valid frame at tt with and without the clock chain at transistor level, and the Tpw shift (about 75 CPU-minutes) |
 | `make crossings` | each block's short testbench at the crossings of the ranges (`doc/crossings.rst`) |
-| `make check` | the tools' tests, then `signoff run` on `signoff/cdm.toml` and `signoff/pamtri.toml` |
+| `make check` | the tools' tests and the routed reset test, then `signoff run` on `signoff/cdm.toml` and `signoff/pamtri.toml` |
 | `make tap` | chooses the slope tap and the reference-electrode bias at tt (`bench/tap.spice`) |
+| `make flow` | the sequencer through the stock OpenROAD flow (`flow/run.tcl`) into `build/flow` |
+| `make gate-reset` | the reset test on the routed netlist with the PDK's cell models |
+| `make sequencer-layout` | draws `doc/sequencer_layout.png` from the routed GDS |
+| `make model-parameters` | the model bench at tt, whose run folder holds the fitted parameters |
+| `make grid` | the model over pH 4 to 9 and 0 to 70 °C (`doc/grid.csv`, `doc/grid.png`) |
+| `make linearity-full` | the model from 30 to 300 mV in 1 mV steps (`doc/linearity_full.*`) |
+| `make temperature-curve` | the model at pH 6.6 from 0 to 70 °C with the tap held and with VOS held (`doc/temperature_curve.*`) |
+| `make datasheet-plots` | the datasheet's transistor curves from the run folders of `make check` |
 
 CI runs `.ci/run`, which installs what it needs, prints `signoff/pending` and runs
 `make check`; its last line is the sign-off verdict.
@@ -141,7 +164,9 @@ Gates that swing rail to rail see up to 3.6 V against the PDK's 3.3 V rating of 
 devices, and have L of at least 0.6 um (NMOS) and 0.5 um (PMOS).
 
 The sequencer (`rtl/pamtri_sequencer.sv`) makes MS1 and MS2 from SW and RESET with the
-250 kHz clock. MS1 and the rising edge of MS2 follow SW without resynchronisation, so the
+250 kHz clock, and counts QOUT in 4 us steps into a 9-bit count with valid and overrange
+flags (`doc/datasheet.rst`). RESET is asserted asynchronously and released through a
+two-stage synchroniser. MS1 and the rising edge of MS2 follow SW without resynchronisation, so the
 clock does not quantise Tsw. The charge gates still open and close on the level
 shifters' edges, a few tens of nanoseconds after SW. MS2 falls 100 clocks after the
 second SW fall of the frame. PRE is asserted
@@ -175,33 +200,56 @@ The stdcell clock chain at transistor level is left out of the benches in CI, be
 costs about 75 CPU-minutes for two frames. The benches `clock_noise` and `clock_quiet`
 (`make clock-noise`) show its effect on the pulse, as given under Results.
 
-Two planted faults are caught in every `signoff run`. `tests/faults/layout_d1_finger_to_isen.patch`
+The model (`model/pamtri_model.sv`) integrates the charge and discharge currents on Cp
+with a 10 ns step. The model bench (`tools/model_bench.tcl`) runs the converters, the CTAT
+generator and the CDM as blocks at its corner, fits the model's parameters into its run
+folder, and then converts five inputs from 30 to 300 mV both with the whole circuit and
+with the model in Icarus, which is driven by the sensor voltage that the circuit had.
+Its fitting and comparison have their tests in `tests/test_model_tools.tcl`. The
+sequencer's logic bench (`bench/logic/pamtri_sequencer_tb.sv`) runs the RTL around the
+model with its default parameters. `flow/run.tcl` runs the stock OpenROAD flow with the
+slow and fast libraries of the PDK and a 5 % derate, and times the routed block one corner
+at a time (`tools/flow_figures.tcl`, tested by `tests/test_flow_figures.tcl`).
+
+Four planted faults are caught in every `signoff run`. `tests/faults/layout_d1_finger_to_isen.patch`
 wires a finger pair of D1 to the ISEN copy in `layout/cdm.py`, which LVS finds.
 `tests/faults/circuit_miller_side.patch` draws the Miller capacitor of the multiple-input
 converter at 22 um a side instead of 44 um, which drops the phase margin on Vos below
-55° at tt and fast_hot (row `pm_offset`).
+55° at tt and fast_hot (row `pm_offset`). `tests/faults/circuit_ctat_tap_order.patch`
+wires the CTAT generator's tap pins in reverse order in `spice/pamtri_top.spice`, so code 3
+selects code 6 and VOS is 0.871 V against the model's 0.786 V (28.3 % FS of error in the
+model row, `signoff sim` on a patched copy at tt). No other bench sees it, because every
+pulse bench sets its input from the VOS of its own run. `tests/faults/logic_counter_width.patch`
+declares the QOUT accumulator 8 bits wide, so counts above 255 wrap, and the logic bench
+finds three mismatches.
 
-The whole CI run on a clean clone of commit 7c79658 on 8 cores took 792 s of wall time and
-64 minutes of CPU time (63.8 minutes user, 0.6 minutes system, measured with the shell's
-`time` around `bash .ci/run`; `.ci/run` prints both). `make clock-noise`, on one core, ran
-on the machine at the same time. In the CI run of commit 7a59036 (same circuits, benches
+The whole CI run on a clean clone of commit 992995e on 8 cores took 872 s of wall time and
+64 minutes of CPU time (63.4 minutes user, 0.8 minutes system, measured with the shell's
+`time` around `bash .ci/run`; `.ci/run` prints both). The model sweeps, on one core, ran
+on the machine at the same time. The model bench took 2.2 CPU-minutes at tt, the flow
+bench about 1.4, the routed reset test about 1.2 and the three faults of `pamtri.toml`
+119 s, measured in single runs with `signoff sim` and `make` and in the CI log. In the CI run of commit 7a59036 (same circuits, benches
 and GDS, 804 s and 62.8 CPU-minutes), by the times of its run folders, the ripple bench
 took about 24 minutes, drift 11, startup 10, linearity 8, supply_dc 4, conversion 3.3,
 offset (90 samples) 3 and supply 0.8. In that run the conversion bench (power-up and three
 frames) took 199 s for its three corners, about 20 s a frame on the extracted CDM. On a 2-core machine the same run should take about
 35 minutes of wall time, an estimate from the CPU time that has not been measured.
 
+The model's sweeps are run outside CI: `make grid linearity-full temperature-curve` took
+5.6 minutes of wall time on the tree of commit 992995e, the model bench at tt included.
+Their results and plots are committed as generated files in `doc/`.
+
 ## Not done yet
 
-These parts stand in `signoff/pending` with their reasons, and are still run and
-printed where a row exists:
+These items stand in `signoff/pending` with their reasons:
 
-- the real-number model, the model row, the QOUT counter and the sequencer's bench
-  against the model, with the two planted faults that go with them;
-- the OpenROAD flow of the sequencer and its rows;
-- the datasheet and the pH-by-temperature grid;
 - the MS2 glitch at the CDM while VDDL ramps at power-up, which RESET covers but which is
-  not designed out.
+  not designed out;
+- the project's own script measuring LU.b and the wide-metal spacing, for the reason below.
 
-The layout of the blocks other than the CDM is not drawn, and the wire loads between the
-blocks are estimates.
+The layout of the blocks other than the CDM is not drawn, the wire loads between the
+blocks are estimates, and antenna rules are not run. The model holds its offsets, ratios
+and leakage at the bench temperature and varies only Vos with temperature. The kit's DRC
+deck, which signoff runs on the CDM, checks LU.b and the wide-metal spacing rules, so the
+project has no rule script of its own for them, because that would be a check that
+sign-off makes.
