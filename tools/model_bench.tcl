@@ -5,9 +5,15 @@
 # compared. Everything is written to $SIGNOFF_DIR.
 
 set root [pwd]
+source [file join [file dirname [info script]] deck_include.tcl]
 source [file join $root tools pulse_width.tcl]
 source [file join $root tools model_fit.tcl]
 source [file join $root tools model_compare.tcl]
+
+proc read_deck {path} {
+    if {[catch {inline_deck $path} text]} {fail $text}
+    return $text
+}
 
 proc fail {message} {
     puts stderr "model_bench: $message"
@@ -24,27 +30,12 @@ foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_TEMP PDK_ROOT} 
 set folder $::env(SIGNOFF_DIR)
 set temperature $::env(SIGNOFF_TEMP)
 
-# the project's own includes are read in, so that each run deck stands alone
-proc inline {path depth} {
-    if {$depth > 8} {fail "$path: includes nest too deep"}
-    if {[catch {open $path r} handle]} {fail "$path: cannot open"}
-    set result {}
-    foreach line [split [read $handle] \n] {
-        if {[regexp -nocase {^\.include\s+(\S+)} $line -> name] && [file pathtype $name] eq "relative"} {
-            append result [inline $name [expr {$depth + 1}]] \n
-        } else {
-            append result $line \n
-        }
-    }
-    close $handle
-    return $result
-}
 
 # one block run in its own ngspice session; overrides are .param lines placed after the
 # deck's own, since the last .param wins
 proc run_block {name deck overrides} {
     global folder root
-    set lines [split [inline $deck 0] \n]
+    set lines [split [read_deck $deck] \n]
     set text "[lindex $lines 0]\n.include $::env(SIGNOFF_HEADER)\n.include $::env(SIGNOFF_NETLIST)\n"
     set placed 0
     foreach line [lrange $lines 1 end] {

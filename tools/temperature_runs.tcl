@@ -6,6 +6,11 @@
 # With -trim, a short first run at that temperature finds the sensor trim of
 # bench/pulse_run.spice, and every later run holds it.
 
+proc read_deck {path} {
+    if {[catch {inline_deck $path} text]} {fail $text}
+    return $text
+}
+
 proc fail {message} {
     puts stderr "temperature_runs: $message"
     exit 1
@@ -26,25 +31,11 @@ foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST PDK_ROOT} {
     if {![info exists ::env($name)]} {fail "$name is not set"}
 }
 set root [pwd]
+source [file join [file dirname [info script]] deck_include.tcl]
 set folder $::env(SIGNOFF_DIR)
 
-# the project's own includes are read in, so that the co-simulation path below is found in all of them
-proc inline {path depth} {
-    if {$depth > 8} {fail "$path: includes nest too deep"}
-    set handle [open $path r]
-    set result {}
-    foreach line [split [read $handle] \n] {
-        if {[regexp -nocase {^\.include\s+(\S+)} $line -> name] && [file pathtype $name] eq "relative"} {
-            append result [inline $name [expr {$depth + 1}]] \n
-        } else {
-            append result $line \n
-        }
-    }
-    close $handle
-    return $result
-}
 
-set lines [split [inline $deck 0] \n]
+set lines [split [read_deck $deck] \n]
 set body [join [lrange $lines 1 end] \n]
 
 # ngspice lowers the case of a path in sim_args, so the logic is linked into the run folder

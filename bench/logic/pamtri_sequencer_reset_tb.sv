@@ -90,6 +90,20 @@ module pamtri_sequencer_reset_tb;
         end
     endtask
 
+    // reset 0.2 ms into a phase, checked once it has propagated
+    task automatic reset_mid_phase(input logic discharge);
+        if (discharge) @(posedge ms2);
+        else           @(posedge ms1);
+        #(0.2e6);
+        checking = 1'b0;
+        reset = 1'b1;
+        #(SETTLE);
+        checking = 1'b1;
+        #(30.0e3);
+        reset = 1'b0;
+        wait_frames(2);
+    endtask
+
     initial begin
         // every input unknown, then reset asserted while they still are
         #(1000.0);
@@ -110,27 +124,10 @@ module pamtri_sequencer_reset_tb;
         pulse_clocks = 100;
         wait_frames(2);
 
-        // reset in the middle of the discharge phase, checked once it has propagated
-        @(posedge ms2);
-        #(0.2e6);
-        checking = 1'b0;
-        reset = 1'b1;
-        #(SETTLE);
-        checking = 1'b1;
-        #(30.0e3);
-        reset = 1'b0;
-        wait_frames(2);
+        // reset in the middle of the discharge phase, then of the charge phase
+        reset_mid_phase(1'b1);
+        reset_mid_phase(1'b0);
 
-        // reset in the middle of the charge phase
-        @(posedge ms1);
-        #(0.2e6);
-        checking = 1'b0;
-        reset = 1'b1;
-        #(SETTLE);
-        checking = 1'b1;
-        #(30.0e3);
-        reset = 1'b0;
-        wait_frames(2);
 
         // a missing clock or frame leaves too few checked edges, which must not read as a pass
         if (checked_edges < 5000) begin
