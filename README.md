@@ -226,14 +226,17 @@ finds three mismatches.
 The whole CI run on a clean clone of commit 992995e on 8 cores took 872 s of wall time and
 64 minutes of CPU time (63.4 minutes user, 0.8 minutes system, measured with the shell's
 `time` around `bash .ci/run`; `.ci/run` prints both). The model sweeps, on one core, ran
-on the machine at the same time. The model bench took 2.2 CPU-minutes at tt, the flow
+on the machine at the same time. The CI run of commit 8b7bec7, which changes only the
+reset testbench's layout and the deck-include reader of two tools, gave the same
+`values.csv` and both verdicts `SIGNOFF PASS`, in 920 s of wall time and 72 minutes of CPU
+time (71.1 minutes user, 0.9 minutes system), with nothing else running. The model bench took 2.2 CPU-minutes at tt, the flow
 bench about 1.4, the routed reset test about 1.2 and the three faults of `pamtri.toml`
 119 s, measured in single runs with `signoff sim` and `make` and in the CI log. In the CI run of commit 7a59036 (same circuits, benches
 and GDS, 804 s and 62.8 CPU-minutes), by the times of its run folders, the ripple bench
 took about 24 minutes, drift 11, startup 10, linearity 8, supply_dc 4, conversion 3.3,
 offset (90 samples) 3 and supply 0.8. In that run the conversion bench (power-up and three
 frames) took 199 s for its three corners, about 20 s a frame on the extracted CDM. On a 2-core machine the same run should take about
-35 minutes of wall time, an estimate from the CPU time that has not been measured.
+40 minutes of wall time, an estimate from the CPU time that has not been measured.
 
 The model's sweeps are run outside CI: `make grid linearity-full temperature-curve` took
 5.6 minutes of wall time on the tree of commit 992995e, the model bench at tt included.
