@@ -318,7 +318,8 @@ LVS with 73 devices and 15 ports, takes 332.6 um × 306.2 um (101,848 um²), and
 its bench currents with -0.287, -0.251 and -0.317 % FS of error at tt, slow_cold and
 fast_hot.
 
-The model's parameters come from block runs inside the model bench at tt: R of
+The model's parameters come from block runs inside the model bench at tt, in the same CI
+run (schematic blocks and the extracted CDM): R of
 150.03 kΩ (sensor), 150.02 kΩ (Vos) and 150.07 kΩ (Vdsg), converter offsets under 0.1 mV,
 a copy ratio of 1.0003, charge and discharge ratios of 100.21 and 199.25, Cp of
 20.16 pF, a trip point 1.95 mV below VR with 3.90 mV of hysteresis and 2.98 us of delay,
@@ -330,8 +331,9 @@ Curves
 ======
 
 The first two curves are transistor runs of the CI run above (``make datasheet-plots``).
-The others come from the model with the parameters of the model bench at tt (``make grid``,
-``make linearity-full``, ``make temperature-curve``), whose data are in ``doc/grid.csv``,
+The others come from the model with the parameters of the model bench at tt, run on the
+tree of commit 992995e (``make grid``, ``make linearity-full``, ``make temperature-curve``),
+whose data are in ``doc/grid.csv``,
 ``doc/linearity_full.csv`` and ``doc/temperature_curve.csv``.
 
 .. figure:: tpw_error.png

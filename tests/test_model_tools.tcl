@@ -129,23 +129,23 @@ fails difference_garbled {model_compare::differences {100e-6 2O0e-6} {100e-6 200
 fails difference_missing_width {model_compare::differences {100e-6 200e-6} {100e-6 {}}} "*not a number*"
 
 # end-point INL: the middle point 10 us above the line through 30 mV, 100 us and 300 mV, 1000 us
-lassign [model_compare::inl {0.03 0.165 0.3} {100e-6 560e-6 1000e-6}] worst each
+lassign [pulse_width::inl {0.03 0.165 0.3} {100e-6 560e-6 1000e-6}] worst each
 check inl_known [near $worst 1.0 1e-9] $worst
 check inl_sign [near [lindex $each 1] 1.0 1e-9] $each
 check inl_ends [expr {[near [lindex $each 0] 0.0 1e-12] && [near [lindex $each 2] 0.0 1e-12]}] $each
-lassign [model_compare::inl {0.3 0.2 0.1 0.03} {1000e-6 660e-6 338e-6 100e-6}] worst each
+lassign [pulse_width::inl {0.3 0.2 0.1 0.03} {1000e-6 660e-6 338e-6 100e-6}] worst each
 check inl_worst_first [near $worst 0.666667 1e-6] $each
-lassign [model_compare::inl {0.03 0.1 0.2 0.3} {100e-6 338e-6 660e-6 1000e-6}] worst each
+lassign [pulse_width::inl {0.03 0.1 0.2 0.3} {100e-6 338e-6 660e-6 1000e-6}] worst each
 check inl_worst_last [near $worst 0.666667 1e-6] $each
-fails inl_two_points {model_compare::inl {0.03 0.3} {100e-6 1000e-6}} "*three or more*"
-fails inl_garbled {model_compare::inl {0.03 0.1 0.3} {100e-6 x 1000e-6}} "*not a number*"
+fails inl_two_points {pulse_width::inl {0.03 0.3} {100e-6 1000e-6}} "*three or more*"
+fails inl_garbled {pulse_width::inl {0.03 0.1 0.3} {100e-6 x 1000e-6}} "*not a number*"
 
 # drift: the steepest neighbour, rising or falling, first or last
-check slope_known [near [model_compare::largest_slope {10 20 30} {100 103 104}] 0.3 1e-12] ""
-check slope_falling_last [near [model_compare::largest_slope {10 20 30} {100 101 96}] 0.5 1e-12] ""
-check slope_falling_first [near [model_compare::largest_slope {10 20 30} {96 101 102}] 0.5 1e-12] ""
-fails slope_one_point {model_compare::largest_slope {10} {100}} "*two or more*"
-fails slope_unordered {model_compare::largest_slope {20 10} {100 101}} "*rising order*"
+check slope_known [near [pulse_width::largest_slope {10 20 30} {100 103 104}] 0.3 1e-12] ""
+check slope_falling_last [near [pulse_width::largest_slope {10 20 30} {100 101 96}] 0.5 1e-12] ""
+check slope_falling_first [near [pulse_width::largest_slope {10 20 30} {96 101 102}] 0.5 1e-12] ""
+fails slope_one_point {pulse_width::largest_slope {10} {100}} "*two or more*"
+fails slope_unordered {pulse_width::largest_slope {20 10} {100 101}} "*rising order*"
 
 puts ""
 puts "model tools: $passed passed, $failed failed"

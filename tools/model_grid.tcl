@@ -4,6 +4,7 @@
 # and writes the sweep as CSV and as a plot.
 
 set root [pwd]
+source [file join $root tools pulse_width.tcl]
 source [file join $root tools model_compare.tcl]
 
 proc fail {message} {
@@ -124,7 +125,7 @@ switch $sweep {
             if {[result $frame] ne "pulse"} {fail "linearity: [result $frame] at [dict get $frame value] V"}
             lappend widths [expr {1e-6 * [dict get $frame tpw_us]}]
         }
-        if {[catch {model_compare::inl $inputs $widths} inl]} {fail $inl}
+        if {[catch {pulse_width::inl $inputs $widths} inl]} {fail $inl}
         lassign $inl worst each
         puts $output "input_mv,vsen_v,tpw_us,count,inl_pct"
         foreach millivolts $inputs frame $frames deviation $each {
@@ -162,8 +163,8 @@ switch $sweep {
                 lappend free [dict get $other tpw_us]
             }
         }
-        set drift [model_compare::largest_slope $inside $held]
-        set uncompensated_drift [model_compare::largest_slope $inside $free]
+        set drift [pulse_width::largest_slope $inside $held]
+        set uncompensated_drift [pulse_width::largest_slope $inside $free]
         puts [format "drift_us_per_c = %.4f" $drift]
         puts [format "uncompensated_drift_us_per_c = %.4f" $uncompensated_drift]
         set title [format "Tpw at pH 6.6, model at tt (10 to 50 C: %.2f us/C with the tap, %.2f us/C without)" $drift $uncompensated_drift]

@@ -342,6 +342,51 @@ proc pulse_width::bench_conversion {bench files options} {
     figure $bench frames [llength $frames]
 }
 
+# end-point INL of pulse width against input, each point in % FS, and the worst magnitude
+proc pulse_width::inl {inputs widths} {
+    variable full_scale
+    if {[llength $inputs] < 3 || [llength $inputs] != [llength $widths]} {
+        error "INL needs three or more points, as many inputs as widths"
+    }
+    foreach value [concat $inputs $widths] {
+        if {![string is double -strict $value]} {
+            error "INL: not a number: $value"
+        }
+    }
+    set points [lsort -real -index 0 [lmap x $inputs y $widths {list $x $y}]]
+    lassign [lindex $points 0] x0 y0
+    lassign [lindex $points end] x1 y1
+    if {$x1 <= $x0} {
+        error "INL needs two different inputs"
+    }
+    set slope [expr {double($y1 - $y0) / ($x1 - $x0)}]
+    set worst 0.0
+    set each {}
+    foreach x $inputs y $widths {
+        set deviation [expr {100.0 * ($y - ($y0 + $slope * ($x - $x0))) / $full_scale}]
+        lappend each $deviation
+        if {abs($deviation) > $worst} {set worst [expr {abs($deviation)}]}
+    }
+    return [list $worst $each]
+}
+
+# the largest |dy/dx| between neighbouring points, x in order
+proc pulse_width::largest_slope {xs ys} {
+    if {[llength $xs] < 2 || [llength $xs] != [llength $ys]} {
+        error "a slope needs two or more points, as many x as y"
+    }
+    set worst 0.0
+    for {set index 1} {$index < [llength $xs]} {incr index} {
+        set step [expr {[lindex $xs $index] - [lindex $xs $index-1]}]
+        if {$step <= 0} {
+            error "the points are not in rising order"
+        }
+        set slope [expr {abs(double([lindex $ys $index] - [lindex $ys $index-1]) / $step)}]
+        if {$slope > $worst} {set worst $slope}
+    }
+    return $worst
+}
+
 proc pulse_width::bench_linearity {bench files options} {
     variable full_scale
     set frames [valid_frames [frames [lindex $files 0] $options]]
@@ -349,23 +394,12 @@ proc pulse_width::bench_linearity {bench files options} {
         error "[llength $frames] valid frames, 3 needed for a line"
     }
     set name [lindex [dict get $options edges] 0]
-    set points {}
-    foreach record $frames {
-        lappend points [list [dict get $record input] [dict get $record width,$name]]
-    }
-    set points [lsort -real -index 0 $points]
-    lassign [lindex $points 0] x0 y0
-    lassign [lindex $points end] x1 y1
-    if {$x1 <= $x0} {
-        error "linearity needs two different inputs"
-    }
-    set slope [expr {($y1 - $y0) / ($x1 - $x0)}]
-    set deviations {}
-    foreach point $points {
-        lassign $point x y
-        lappend deviations [expr {100.0 * ($y - ($y0 + $slope * ($x - $x0))) / $full_scale}]
-    }
-    figure $bench inl_pct [tcl::mathfunc::max {*}[lmap value $deviations {expr {abs($value)}}]]
+    set inputs [lmap record $frames {dict get $record input}]
+    set widths [lmap record $frames {dict get $record width,$name}]
+    lassign [inl $inputs $widths] worst
+    figure $bench inl_pct $worst
+    set points [lsort -real -index 0 [lmap x $inputs y $widths {list $x $y}]]
+    set slope [expr {([lindex $points end 1] - [lindex $points 0 1]) / ([lindex $points end 0] - [lindex $points 0 0])}]
     figure $bench gain_us_per_mv [expr {$slope * 1e3}]
     figure $bench frames [llength $frames]
 }
@@ -387,12 +421,7 @@ proc pulse_width::bench_drift {bench files options} {
         lappend widths $width
         figure $bench [format "tpw_%gc_us" $temperature] [us $width]
     }
-    set slopes {}
-    for {set index 1} {$index < [llength $widths]} {incr index} {
-        set step [expr {[lindex $temperatures $index] - [lindex $temperatures $index-1]}]
-        lappend slopes [expr {([us [lindex $widths $index]] - [us [lindex $widths $index-1]]) / $step}]
-    }
-    figure $bench drift_us_per_c [tcl::mathfunc::max {*}[lmap value $slopes {expr {abs($value)}}]]
+    figure $bench drift_us_per_c [largest_slope $temperatures [lmap width $widths {us $width}]]
 }
 
 # the first -clean valid frames have no ripple; every later valid frame has
