@@ -229,7 +229,10 @@ The whole CI run on a clean clone of commit 992995e on 8 cores took 872 s of wal
 on the machine at the same time. The CI run of commit 8b7bec7, which changes only the
 reset testbench's layout and the deck-include reader of two tools, gave the same
 `values.csv` and both verdicts `SIGNOFF PASS`, in 920 s of wall time and 72 minutes of CPU
-time (71.1 minutes user, 0.9 minutes system), with nothing else running. The model bench took 2.2 CPU-minutes at tt, the flow
+time (71.1 minutes user, 0.9 minutes system), with nothing else running. The CI run of
+commit 67b2e8f, which moves the end-point INL and the drift slope into one place in
+`tools/pulse_width.tcl`, again gave the same `values.csv` and `SIGNOFF PASS` twice, in 992 s
+of wall time and 75 minutes of CPU time (73.5 minutes user, 1.0 minute system). The model bench took 2.2 CPU-minutes at tt, the flow
 bench about 1.4, the routed reset test about 1.2 and the three faults of `pamtri.toml`
 119 s, measured in single runs with `signoff sim` and `make` and in the CI log. In the CI run of commit 7a59036 (same circuits, benches
 and GDS, 804 s and 62.8 CPU-minutes), by the times of its run folders, the ripple bench
