@@ -1,15 +1,15 @@
 pamtri v-i loop gain, broken at the follower source into the feedback gate
+.include bench/tap.spice
 
 * supplies
 vsup vsup 0 {vdd}
 rsup vsup vdda 1
 ibias vdda ibias dc 1u
+ictat vdda ictat dc 1u
 
-* inputs
-vsen vsen0 0 dc 0.64
+* inputs; the sensor input is set from this corner's own VOS in the control block
+vsen vsen0 0 dc 0.8
 rsen vsen0 vsen 1k
-vos vos0 0 dc 0.64
-ros vos0 vos 450k
 vdsg vdsg0 0 dc 0.3
 rdsg vdsg0 vdsg 1k
 vsel sel0 0 dc 0
@@ -17,10 +17,16 @@ rsel sel0 sel 100
 vselb selb0 0 dc {vdd}
 rselb selb0 selb 100
 
+* slope tap, held code unless the control block moves it
+vtap0 tap0 0 dc {vdd*(tap_code - 2*floor(tap_code/2))}
+vtap1 tap1 0 dc {vdd*(floor(tap_code/2) - 2*floor(tap_code/4))}
+vtap2 tap2 0 dc {vdd*floor(tap_code/4)}
+
 * blocks
 xbias vdda 0 ibias bsen bdual bcdm pamtri_bias
 xsen vdda 0 vsen isen bsen srcsen fbsen pamtri_vi_sensor
 xdual vdda 0 vos vdsg sel selb imul bdual srcmul fbmul pamtri_vi_dual
+xctat vdda 0 ictat tap0 tap1 tap2 vos pamtri_ctat
 
 * loop breaks, dc closed through the inductor
 lsen srcsen fbsen 1k
@@ -38,7 +44,7 @@ xdump copy copy 0 0 sg13_hv_nmos w=10u l=4u
 xcdmb bcdm bcdm vdda vdda sg13_hv_pmos w=4u l=8u
 
 .control
-save v(vsup) v(srcsen) v(fbsen) v(srcmul) v(fbmul)
+save v(vsup) v(vos) v(srcsen) v(fbsen) v(srcmul) v(fbmul)
 op
 let vd = v(vsup)
 set vdv = "$&vd"
@@ -52,18 +58,41 @@ set miss1 = 0
 set miss2 = 0
 set miss3 = 0
 
-foreach case 1 2 3
-  if $case = 1
-    alter vsen dc=0.64
-    alter vos dc=0.64
-  end
+* Cases: the sensor at 30 and 300 mV above this corner's VOS with the held tap, the
+* multiple-input loop on the held tap and on the lowest and highest taps, then on Vdsg.
+let vos_held = v(vos)
+let vsen_low = vos_held + 0.03
+let vsen_high = vos_held + 0.3
+echo "vos_held_v = $&vos_held"
+set vsen_low = "$&vsen_low"
+set vsen_high = "$&vsen_high"
+alter vsen dc=$vsen_low
+
+foreach case 1 2 3 4 5
   if $case = 2
-    alter vsen dc=1.27
-    alter vos dc=0.94
+    alter vsen dc=$vsen_high
   end
   if $case = 3
+    alter vtap0 dc=0
+    alter vtap1 dc=0
+    alter vtap2 dc=0
+  end
+  if $case = 4
+    alter vtap0 dc=$vdv
+    alter vtap1 dc=$vdv
+    alter vtap2 dc=$vdv
+  end
+  if $case = 5
     alter vsel dc=$vdv
     alter vselb dc=0
+  end
+  op
+  let vos_case = v(vos)
+  if $case = 3
+    echo "vos_lowest_tap_v = $&vos_case"
+  end
+  if $case = 4
+    echo "vos_highest_tap_v = $&vos_case"
   end
   ac dec 20 100 1g
 
@@ -95,12 +124,15 @@ foreach case 1 2 3
       let lp = 1
     else
       let lp = 2
-      if $case = 3
-        let lp = 3
-      end
     end
     let ugf_khz = ugf/1e3
-    if $side = 1 and $case = 3
+    if $case = 5
+      let lp = 3
+      if $side = 1
+        let lp = 0
+      end
+    end
+    if $side = 1 and $case > 2
       let lp = 0
     end
     if lp = 1

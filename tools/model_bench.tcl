@@ -1,8 +1,9 @@
 #!/usr/bin/env tclsh
-# usage: tclsh tools/model_bench.tcl
+# usage: tclsh tools/model_bench.tcl ?-blocks?
 # The model bench: block runs at the sign-off corner give the model's parameters, then the
 # whole circuit and the model convert the same five inputs and their pulse widths are
-# compared. Everything is written to $SIGNOFF_DIR.
+# compared. With -blocks it stops after the parameters, which is what a mismatch sample
+# needs. Everything is written to $SIGNOFF_DIR.
 
 set root [pwd]
 source [file join [file dirname [info script]] deck_include.tcl]
@@ -23,6 +24,9 @@ proc fail {message} {
 proc figure {name value} {
     puts [format "%s = %.6g" $name $value]
 }
+
+set blocks_only [expr {$argv eq "-blocks"}]
+if {!$blocks_only && [llength $argv] != 0} {fail "usage: tclsh tools/model_bench.tcl ?-blocks?"}
 
 foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_TEMP PDK_ROOT} {
     if {![info exists ::env($name)]} {fail "$name is not set"}
@@ -53,14 +57,19 @@ proc run_block {name deck overrides} {
     puts -nonewline $output $text
     close $output
 
+    # ngspice's notes on stderr can land inside a figure's line, so stderr has a file of its own
     set log [file join $folder $name.log]
+    set notes [file join $folder $name.stderr]
     cd $folder
-    set status [catch {exec -ignorestderr ngspice -b $path >& $log} message]
+    set status [catch {exec -ignorestderr ngspice -b $path > $log 2> $notes} message]
     cd $root
-    if {$status} {fail "ngspice, $name: $message (see $log)"}
-    set handle [open $log r]
-    set text [read $handle]
-    close $handle
+    if {$status} {fail "ngspice, $name: $message (see $log and $notes)"}
+    set text ""
+    foreach path [list $log $notes] {
+        set handle [open $path r]
+        append text [read $handle]
+        close $handle
+    }
     foreach line [split $text \n] {
         if {[regexp {^\s*(Error|ERROR|Fatal)|Timestep too small|simulation\(s\) aborted|failed!|Transient op finished|Message: .*(failed to|cannot open|mismatched)} $line]} {
             fail "ngspice, $name: [string trim $line] (see $log)"
@@ -139,6 +148,7 @@ close $output
 figure vos_fit_residual_mv [expr {1e3 * [dict get $offset_voltage residual_v]}]
 figure sensor_fit_residual_na [expr {1e9 * [dict get $sensor residual_a]}]
 figure offset_fit_residual_na [expr {1e9 * [dict get $offset residual_a]}]
+if {$blocks_only} exit
 
 # whole circuit at five inputs, one ngspice session
 if {[catch {exec tclsh [file join $root tools temperature_runs.tcl] bench/model_pulse.spice $temperature 2>@1} message]} {
