@@ -113,7 +113,7 @@ doc/sequencer_layout.png: $(FLOW_NETLIST) flow/layout_png.py
 # the model with the parameters of the model bench at tt, swept in Icarus
 MODEL_RUN := build/signoff/pamtri.sim.model/spec/model/tt
 
-.PHONY: model-parameters grid linearity-full temperature-curve
+.PHONY: model-parameters grid linearity-full temperature-curve model-mismatch
 model-parameters: all extracted
 	$(SIGNOFF) sim $(CONFIG) model --corner tt
 
@@ -125,6 +125,14 @@ linearity-full: model-parameters
 
 temperature-curve: model-parameters
 	tclsh tools/model_grid.tcl temperature $(MODEL_RUN) doc/temperature_curve.csv doc/temperature_curve.png
+
+# the model's offsets, resistors and ratios drawn 1000 times (seed 1) from the spread of 30
+# mismatch samples of its block runs at tt, converting 30, 165 and 300 mV each time
+MISMATCH_JOBS ?= 3
+model-mismatch: model-parameters
+	$(SIGNOFF) sim $(CONFIG) model_blocks --corner tt --samples 30 -j $(MISMATCH_JOBS)
+	tclsh tools/model_mismatch.tcl -j $(MISMATCH_JOBS) $(MODEL_RUN) build/signoff/pamtri.sim.model_blocks/spec/model_blocks \
+	  doc/mismatch_model.csv 1000 1
 
 # the datasheet's transistor-level curves from the run folders of the last `make check`
 DATASHEET_PLOTS := tpw_error.png tpw_temperature_transistors.png

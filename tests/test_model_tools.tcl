@@ -6,6 +6,7 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root tools pulse_width.tcl]
 source [file join $root tools model_fit.tcl]
 source [file join $root tools model_compare.tcl]
+source [file join $root tools model_mismatch.tcl]
 set cases [file join $root tests cases]
 set passed 0
 set failed 0
@@ -93,6 +94,50 @@ check model_frames_valid [expr {[dict get [lindex $model 0] valid] == 0 && [dict
 fails model_frames_garbled {model_compare::model_frames [read [open [file join $cases model_frames_garbled.txt]]]} "*tpw_us is not a number*"
 fails model_frames_vvp_error {model_compare::model_frames [read [open [file join $cases model_frames_vvp_error.txt]]]} "*VVP ERROR*"
 fails model_frames_cut {model_compare::model_frames [read [open [file join $cases model_frames_cut.txt]]]} "*frame count*"
+
+# mismatch draws of the model: parameters, sigmas, draws and the error of each frame
+set parameters [model_mismatch::read_parameters [file join $cases model_parameters.sv]]
+check parameters_read [expr {[dict get $parameters DISCHARGE_RATIO] == 200 && [dict get $parameters OFFSET_VOS] == -0.0002}] $parameters
+fails parameters_garbled {model_mismatch::read_parameters [file join $cases model_parameters_garbled.sv]} "*COPY is no number*"
+fails parameters_missing {model_mismatch::read_parameters [file join $cases no_such_parameters.sv]} "*no such file*"
+
+# ten samples stepping by 1 % of each ratio and 1 mV of each offset: sigma of 0..9 is 3.0277
+set samples {}
+for {set index 0} {$index < 10} {incr index} {
+    set sample $parameters
+    foreach {name kind} $model_mismatch::drawn {
+        set value [dict get $parameters $name]
+        dict set sample $name [expr {$kind eq "relative" ? $value * (1 + 0.01 * ($index - 4.5)) : $value + 0.001 * $index}]
+    }
+    lappend samples $sample
+}
+set spreads [model_mismatch::spreads $samples]
+check spread_relative [near [dict get $spreads DISCHARGE_RATIO] 0.030277 1e-6] $spreads
+check spread_absolute [near [dict get $spreads TRIP_OFFSET] 0.0030277 1e-7] $spreads
+fails spread_nine_samples {model_mismatch::spreads [lrange $samples 0 8]} "*at least 10 needed*"
+fails spread_missing_name {model_mismatch::spreads [lreplace $samples 3 3 [dict remove [lindex $samples 3] COPY]]} "*no COPY*"
+
+# a zero spread draws the nominal, and the resistor of Vdsg follows the draw of R_VOS
+set still [model_mismatch::draw $parameters [dict map {name sigma} $spreads {expr 0.0}]]
+check draw_zero_spread [expr {[lsort -unique [lmap name [dict keys $parameters] {
+    expr {[dict get $still $name] == [dict get $parameters $name]}}]] eq 1}] $still
+expr {srand(7)}
+set moved [model_mismatch::draw $parameters $spreads]
+check draw_vdsg_follows_vos [near [expr {[dict get $moved R_VDSG] / [dict get $moved R_VOS]}] 1.0 1e-12] $moved
+
+# the seeded generator: 4000 draws with mean near 0 and sigma near 1
+expr {srand(1)}
+set values {}
+for {set index 0} {$index < 4000} {incr index} {lappend values [model_mismatch::gaussian]}
+lassign [model_mismatch::statistics $values] mean sigma
+check gaussian_mean [near $mean 0.0 0.05] $mean
+check gaussian_sigma [near $sigma 1.0 0.05] $sigma
+
+set errors [model_mismatch::errors [read [open [file join $cases model_mismatch_frames.txt]]] 0.3]
+check mismatch_errors [expr {[near [lindex $errors 0] 0.1 1e-9] && [near [lindex $errors 1] 0.0 1e-9]
+    && [near [lindex $errors 2] -0.2 1e-9]}] $errors
+fails mismatch_overrange {model_mismatch::errors [read [open [file join $cases model_mismatch_overrange.txt]]] 0.3} "*not a valid pulse*"
+fails mismatch_cut {model_mismatch::errors [read [open [file join $cases model_frames_cut.txt]]] 0.3} "*frame count*"
 
 # circuit frames: 30, 150 and 300 mV give 100, 510 and 1000 us after a discarded frame
 # that starts with MS1 high
