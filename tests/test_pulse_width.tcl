@@ -84,6 +84,16 @@ foreach order {small_first large_first} {
     check ripple_${order} [near [figure $output shift_us] 50.0 1e-3] $output
 }
 
+# steps: the later frame against the first, in both orders, and a step too many
+foreach order {small_first large_first} shift {50.0 -50.0} {
+    lassign [run [list -bench steps -valid v(valid) -edges v(cmp) -steps later [file join $cases unequal_$order.txt]]] status output
+    check steps_${order} [expr {$status == 0 && [near [figure $output later_shift_us] $shift 1e-3]}] $output
+}
+lassign [run [list -bench steps -valid v(valid) -edges v(cmp) -steps {later last} [file join $cases unequal_small_first.txt]]] status output
+check steps_missing_frame [expr {$status != 0 && [string match "*3 needed*" $output]}] $output
+lassign [run [list -bench steps -valid v(valid) -edges v(cmp) [file join $cases unequal_small_first.txt]]] status output
+check steps_unnamed [expr {$status != 0 && [string match "*names no step*" $output]}] $output
+
 # linearity: three points, the middle one 10 us off the end-point line
 lassign [run [list -bench linearity -valid v(valid) -charge v(ms1) -edges v(cmp) [file join $cases linearity.txt]]] status output
 check linearity_inl [near [figure $output inl_pct] 1.0 1e-3] $output

@@ -325,6 +325,25 @@ proc pulse_width::report_frames {frames options} {
     }
 }
 
+# the first valid frame is the reference, and each later one was run with a step of its
+# own named in -steps; prints each frame's Tpw change at the first edge
+proc pulse_width::bench_steps {bench files options} {
+    set frames [valid_frames [frames [lindex $files 0] $options]]
+    set steps [dict get $options steps]
+    if {[llength $steps] == 0} {
+        error "-steps names no step"
+    }
+    if {[llength $frames] != [llength $steps] + 1} {
+        error "[llength $frames] valid frames, [expr {[llength $steps] + 1}] needed"
+    }
+    set name [lindex [dict get $options edges] 0]
+    set reference [dict get [lindex $frames 0] width,$name]
+    figure $bench reference_us [us $reference]
+    foreach step $steps record [lrange $frames 1 end] {
+        figure $bench ${step}_shift_us [us [expr {[dict get $record width,$name] - $reference}]]
+    }
+}
+
 proc pulse_width::bench_conversion {bench files options} {
     set frames [valid_frames [frames [lindex $files 0] $options]]
     if {[llength $frames] < [dict get $options min_frames]} {
@@ -520,7 +539,7 @@ proc pulse_width::bench_windows {bench files options} {
 proc pulse_width::main {arguments} {
     set options [dict create bench windows name "" window v(ms2) edges {v(cmp)} levels {} \
         valid "" valid_delay 20e-6 charge "" sensor v(vsen) offset v(vos) discharge v(vdsg) \
-        min_frames 1 temperatures {} clean 1 events {} split {}]
+        min_frames 1 temperatures {} clean 1 events {} split {} steps {}]
     set files {}
     while {[llength $arguments] > 0} {
         set arguments [lassign $arguments word]
@@ -540,6 +559,7 @@ proc pulse_width::main {arguments} {
             -clean        {set arguments [lassign $arguments value]; dict set options clean $value}
             -events       {set arguments [lassign $arguments value]; dict set options events $value}
             -split        {set arguments [lassign $arguments value]; dict set options split $value}
+            -steps        {set arguments [lassign $arguments value]; dict set options steps $value}
             default {
                 if {[string index $word 0] eq "-"} {
                     error "unknown option $word"
