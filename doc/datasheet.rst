@@ -499,6 +499,59 @@ flip-flops, and the routed block holds 4413 um² of cells at 38 % utilization in
 143.9 um square (``flow/run.tcl``, the stock OpenROAD flow with the slow and fast
 libraries and a 5 % derate).
 
+Bias sources
+============
+
+IBIAS and ICTAT are 1 uA currents into the pins, from the system's reference. ICTAT sets
+the current of the CTAT string, so it moves VOS and the pulse directly. IBIAS sets the
+bias of the converters, the CDM's cascodes and the comparator, whose errors cancel in the
+frame. The bench ``bias_sources`` steps each current by 1 % in the gap before a frame
+and reads the change of that frame's Tpw at mid-scale against the frame before
+(``signoff sim signoff/pamtri.toml bias_sources --corner C`` on commit 98e5487, schematic
+blocks and the extracted CDM).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Tpw change for 1 % more
+     - tt
+     - slow_cold
+     - fast_hot
+   * - ICTAT
+     - -2.93 us
+     - -2.57 us
+     - -3.44 us
+   * - IBIAS
+     - 0.006 us
+     - 0.015 us
+     - -0.002 us
+
+The bias sources must meet the following. Each limit of ICTAT is a tenth of the row that
+it feeds, scaled from the worst corner above. IBIAS moves the pulse so little that its
+limits are set by the blocks' bias range instead, and their effect on Tpw is the 1 % step
+scaled linearly, which has not been run at 10 %.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Property
+     - ICTAT
+     - IBIAS
+   * - accuracy, uncalibrated
+     - ±1.4 % (0.5 % FS)
+     - ±10 % (0.15 us)
+   * - change under 100 mVpp on VDDA
+     - at most 0.15 % (0.5 us), an output resistance of at least 70 MΩ
+     - at most 10 % (0.15 us)
+   * - temperature coefficient
+     - at most 720 ppm/K (0.25 us/°C)
+     - at most 1 %/K (0.015 us/°C)
+
+An error of ICTAT that is constant over temperature is an offset and a gain change of the
+pH scale, which the two-point calibration below removes. Its temperature coefficient and
+its supply rejection are not calibrated out. The benches of the readout drive both pins
+from ideal current sources on VDDA.
+
 Application notes
 =================
 
