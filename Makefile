@@ -69,9 +69,9 @@ $(EXTRACTED): $(LAYOUT_GDS) spice/pamtri_cdm.spice spice/pamtri_comparator.spice
 # each block's short testbench at the crossings of the ranges, outside CI; figures in doc/crossings.rst
 CROSSINGS        := crossings/crossings.toml
 CROSSING_CORNERS := ss_cold ff_hot_low ss_fast_passives ff_slow_passives
-CROSSING_BENCHES := bias vi steering loop ctat level cdm
+CROSSING_BENCHES := bias vi steering loop ctat level hold cdm
 CROSSING_RUNS    := $(foreach corner,$(CROSSING_CORNERS),$(addsuffix :$(corner),$(CROSSING_BENCHES))) \
-                    level:sf_cold level:fs_cold
+                    level:sf_cold level:fs_cold hold:sf_cold hold:fs_cold
 crossings: all
 	mkdir -p build/crossings
 	status=0; \

@@ -1,7 +1,11 @@
 * The run stops at 60 us, when VOS and VSEN have settled after power-up, and the sensor
 * bias is trimmed to 165 mV (mid-scale) above this run's own VOS. A command bench that
-* holds one bias over several runs sets fixed_trim, and trim_only ends the run there.
+* holds one bias over several runs sets fixed_trim, and trim_only ends the run there. A
+* bench that sets supply_columns also writes PRE_HV and both supplies.
 save v(xtop.chg) v(xtop.dis) v(cmp) v(qout) v(vsen) v(vos) v(vdsg) v(vssa) v(valid)
+if $?supply_columns
+  save v(xtop.pre_hv) v(vdda) v(vddl) v(vssl)
+end
 stop when time > 60u
 tran 1u $stop_time
 let last = length(time) - 1
@@ -29,5 +33,12 @@ else
   let valid = v(valid)
   set wr_singlescale
   set wr_vecnames
-  wrdata wave.txt ms1 ms2 cmp qout vsen vos vdsg valid
+  if $?supply_columns
+    let pre = v(xtop.pre_hv)
+    let vdda = v(vdda) - v(vssa)
+    let vddl = v(vddl) - v(vssl)
+    wrdata wave.txt ms1 ms2 cmp qout vsen vos vdsg valid pre vdda vddl
+  else
+    wrdata wave.txt ms1 ms2 cmp qout vsen vos vdsg valid
+  end
 end

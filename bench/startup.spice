@@ -36,6 +36,7 @@ vreset_src reset_in 0 pwl(0 0 {up1 + 2*ramp} 0 {up1 + 3*ramp} {vdd_logic} 60u {v
 
 .control
 set stop_time = 20.04m
+set supply_columns
 .include bench/pulse_run.spice
 .endc
 .end

@@ -13,7 +13,7 @@ xctat VDDA VSSA ICTAT TAP0 TAP1 TAP2 VOS pamtri_ctat
 * charge and discharge
 xcdm VDDA VSSA ISEN IMUL VR CHG CHGB DIS DISB PRE_HV PRE_HVB CMP QOUT_HV BCDM CP pamtri_cdm
 
-* phase controls up, pulse down
+* phase controls up, each held low until VDDL is up, pulse down
 xup_ms1 VDDL VSSL VDDA VSSA MS1 CHG CHGB pamtri_level_up
 xup_ms2 VDDL VSSL VDDA VSSA MS2 DIS DISB pamtri_level_up
 xup_pre VDDL VSSL VDDA VSSA PRE PRE_HV PRE_HVB pamtri_level_up

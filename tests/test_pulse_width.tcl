@@ -92,6 +92,24 @@ check linearity_inl [near [figure $output inl_pct] 1.0 1e-3] $output
 lassign [run [list -bench windows -edges v(cmp) [file join $cases overrange.txt]]] status output
 check falls_counted [string match "*window 3 * v(cmp)_falls=1*" $output] $output
 
+# hold: the highest output while VDDA is up and VDDL below 0.6 V, one window per ramp; PRE
+# rises only after VDDL passes 0.6 V and is left out
+set hold [list -bench windows -hold {v(ms1) v(ms2) v(pre)} -hold-supplies {v(vdda) v(vddl)} -hold-levels {1.0 0.6}]
+lassign [run [list {*}$hold -hold-windows 2 [file join $cases hold.txt]]] status output
+check hold_runs [expr {$status == 0}] $output
+check hold_up_ramp [near [figure $output hold1_v] 2.0 1e-6] $output
+check hold_down_ramp [near [figure $output hold2_v] 0.1 1e-6] $output
+check hold_worst [near [figure $output hold_v] 2.0 1e-6] $output
+check hold_window_ends [string match "*hold window 1 from_us=8.030 to_us=30.000 *" $output] $output
+lassign [run [list {*}$hold -hold-windows 3 [file join $cases hold.txt]]] status output
+check hold_missing_window_fails [expr {$status != 0 && [string match "*2 hold windows*" $output]}] $output
+lassign [run [list -bench windows -hold {v(ms1) v(nothing)} -hold-supplies {v(vdda) v(vddl)} -hold-levels {1.0 0.6} -hold-windows 2 [file join $cases hold.txt]]] status output
+check hold_missing_node_fails [expr {$status != 0 && [string match "*no column v(nothing)*" $output]}] $output
+lassign [run [list -bench windows -hold {v(ms1)} -hold-levels {1.0 0.6} -hold-windows 2 [file join $cases hold.txt]]] status output
+check hold_missing_supply_fails [expr {$status != 0 && [string match "*no column vdda*" $output]}] $output
+lassign [run [list -bench windows -hold {v(ms1)} -hold-supplies {v(vdda) v(vddl)} -hold-windows 2 [file join $cases hold.txt]]] status output
+check hold_missing_levels_fails [expr {$status != 0 && [string match "*-hold-levels*" $output]}] $output
+
 # inputs that must fail
 lassign [run [list {*}$conversion [file join $cases truncated.txt]]] status output
 check truncated_fails [expr {$status != 0 && [string match "*truncated*" $output]}] $output

@@ -509,6 +509,86 @@ proc pulse_width::bench_startup {bench files options} {
     figure $bench error_pct [worst $errors]
 }
 
+# spans, from the interpolated crossings, in which values lie above (or below) the threshold
+proc pulse_width::spans {times values threshold side} {
+    set inside [expr {([lindex $values 0] >= $threshold) == ($side eq "above")}]
+    set start [expr {$inside ? [lindex $times 0] : {}}]
+    set result {}
+    set edges [lsort -real -index 0 [concat \
+        [lmap time [crossings $times $values $threshold rise] {list $time rise}] \
+        [lmap time [crossings $times $values $threshold fall] {list $time fall}]]]
+    foreach edge $edges {
+        lassign $edge time direction
+        set entering [expr {($direction eq "rise") == ($side eq "above")}]
+        if {$entering} {
+            set start $time
+        } elseif {$start ne {}} {
+            lappend result [list $start $time]
+            set start {}
+        }
+    }
+    if {$start ne {}} {
+        lappend result [list $start [lindex $times end]]
+    }
+    return $result
+}
+
+proc pulse_width::overlaps {first second} {
+    set result {}
+    foreach a $first {
+        foreach b $second {
+            set from [expr {max([lindex $a 0], [lindex $b 0])}]
+            set to [expr {min([lindex $a 1], [lindex $b 1])}]
+            if {$to > $from} {lappend result [list $from $to]}
+        }
+    }
+    return [lsort -real -index 0 $result]
+}
+
+proc pulse_width::highest {times values from to} {
+    set result [expr {max([level_at $times $values $from], [level_at $times $values $to])}]
+    foreach time $times value $values {
+        if {$time > $from && $time < $to && $value > $result} {set result $value}
+    }
+    return $result
+}
+
+# Highest level of each -hold column while the analog supply is above its present level and
+# the logic supply below the level at which the logic is defined, one window for each ramp.
+proc pulse_width::hold_figures {bench path options} {
+    set wave [read_wave $path]
+    set times [times $wave]
+    lassign [dict get $options hold_supplies] analog logic
+    lassign [dict get $options hold_levels] present defined
+    if {$defined eq {} || ![string is double -strict $present] || ![string is double -strict $defined]} {
+        error "-hold-levels needs the analog present level and the logic defined level"
+    }
+    set windows [overlaps [spans $times [column $wave $analog] $present above] \
+        [spans $times [column $wave $logic] $defined below]]
+    set expected [dict get $options hold_windows]
+    if {[llength $windows] != $expected} {
+        error "$path: [llength $windows] hold windows ($analog above $present V, $logic below $defined V), $expected expected"
+    }
+    set columns [lmap name [dict get $options hold] {column $wave $name}]
+    set overall {}
+    set index 0
+    foreach window $windows {
+        lassign $window from to
+        incr index
+        set line [format "hold window %d from_us=%.3f to_us=%.3f" $index [us $from] [us $to]]
+        set worst {}
+        foreach name [dict get $options hold] values $columns {
+            set level [highest $times $values $from $to]
+            append line [format " %s_v=%.4f" $name $level]
+            if {$worst eq {} || $level > $worst} {set worst $level}
+        }
+        puts $line
+        figure $bench hold${index}_v $worst
+        if {$overall eq {} || $worst > $overall} {set overall $worst}
+    }
+    figure $bench hold_v $overall
+}
+
 proc pulse_width::bench_windows {bench files options} {
     foreach path $files {
         frames $path $options
@@ -520,7 +600,8 @@ proc pulse_width::bench_windows {bench files options} {
 proc pulse_width::main {arguments} {
     set options [dict create bench windows name "" window v(ms2) edges {v(cmp)} levels {} \
         valid "" valid_delay 20e-6 charge "" sensor v(vsen) offset v(vos) discharge v(vdsg) \
-        min_frames 1 temperatures {} clean 1 events {} split {}]
+        min_frames 1 temperatures {} clean 1 events {} split {} hold "" hold_supplies {vdda vddl} \
+        hold_levels {} hold_windows 1]
     set files {}
     while {[llength $arguments] > 0} {
         set arguments [lassign $arguments word]
@@ -540,6 +621,10 @@ proc pulse_width::main {arguments} {
             -clean        {set arguments [lassign $arguments value]; dict set options clean $value}
             -events       {set arguments [lassign $arguments value]; dict set options events $value}
             -split        {set arguments [lassign $arguments value]; dict set options split $value}
+            -hold         {set arguments [lassign $arguments value]; dict set options hold $value}
+            -hold-supplies {set arguments [lassign $arguments value]; dict set options hold_supplies $value}
+            -hold-levels  {set arguments [lassign $arguments value]; dict set options hold_levels $value}
+            -hold-windows {set arguments [lassign $arguments value]; dict set options hold_windows $value}
             default {
                 if {[string index $word 0] eq "-"} {
                     error "unknown option $word"
@@ -566,6 +651,11 @@ proc pulse_width::main {arguments} {
         report_frames [frames $path $options] $options
     }
     bench_$bench $name $files $options
+    if {[dict get $options hold] ne ""} {
+        foreach path $files {
+            hold_figures $name $path $options
+        }
+    }
 }
 
 if {[info exists ::argv0] && [file tail $::argv0] eq "pulse_width.tcl"} {
