@@ -62,7 +62,7 @@ read against the specification by hand.
      - typical
      - level shifters
 
-Every figure below is from the schematic. All but the CDM table come from one run of ``make crossings`` at
+Every figure below is from the schematic. All but the CDM and level shifter tables come from one run of ``make crossings`` at
 commit 894c567, which calls ``signoff sim crossings/crossings.toml BENCH --corner CORNER``
 for each testbench and corner and keeps each log in ``build/crossings/``. The whole run
 took 1.9 minutes of CPU time. Every block works at every crossing, and no limit of the
@@ -339,6 +339,17 @@ half of its rail. The current ratio
 is that of the pull-down to the cross-coupled PMOS at the moment the latch flips, which must
 be at least 3.
 
+Each up-shifter holds OUT low and OUTB high until VDDL is high enough to drive its latch.
+``bench/block_hold.spice`` ramps VDDA and then VDDL as the startup bench does, with one
+input asked high from the start and one low. The release is the VDDL at which the first
+one's OUT passes half of VDDA. The highest OUT while held is read while VDDA is above 1 V
+and VDDL below 0.6 V. The idle VDDA current is that of the hold's sense stage.
+
+The shifter gained the hold after the run of ``make crossings`` named above, so this table
+comes from ``signoff sim crossings/crossings.toml level`` and ``hold`` at each corner on
+commit 9dc8a37 (schematic). Before the hold, the delays were up to 0.3 ns shorter, the
+ratios up to 0.7 lower and the idle VDDA current under 0.01 nA.
+
 .. list-table::
    :header-rows: 1
 
@@ -350,40 +361,40 @@ be at least 3.
      - sf_cold
      - fs_cold
    * - OUT rising (ns)
-     - 1.08
-     - 0.77
-     - 1.05
+     - 1.09
+     - 0.78
+     - 1.06
      - 0.57
-     - 0.95
+     - 0.96
      - 0.80
    * - OUT falling (ns)
-     - 17.7
-     - 18.0
-     - 17.6
-     - 14.2
-     - 13.1
-     - 15.8
+     - 17.9
+     - 18.2
+     - 17.8
+     - 14.4
+     - 13.3
+     - 16.0
    * - Up and down, rising (ns)
-     - 1.16
+     - 1.17
      - 0.83
-     - 1.13
+     - 1.14
      - 0.60
      - 0.98
-     - 0.85
+     - 0.86
    * - Up and down, falling (ns)
-     - 19.7
+     - 19.9
+     - 20.1
      - 19.8
-     - 19.6
-     - 15.7
-     - 14.8
-     - 17.7
+     - 15.9
+     - 15.0
+     - 17.9
    * - Pull-down over PMOS current
      - 19.2
-     - 34.5
+     - 35.0
      - 19.2
-     - 45.7
-     - 15.6
-     - 30.5
+     - 46.4
+     - 15.8
+     - 30.3
    * - Levels within 10 % of the rails
      - yes
      - yes
@@ -398,6 +409,27 @@ be at least 3.
      - 10.4
      - 0.17
      - 0.09
+   * - Idle VDDA current (nA)
+     - 121
+     - 126
+     - 121
+     - 197
+     - 301
+     - 129
+   * - VDDL at release of the hold (V)
+     - 0.85
+     - 0.74
+     - 0.85
+     - 0.81
+     - 0.91
+     - 0.79
+   * - Highest OUT while held (mV)
+     - 1.0
+     - 0.02
+     - 1.1
+     - 1.0
+     - 1.1
+     - 0.8
 
 A falling output follows the slow flip of the current-limited latch, which is why SEL and
 SELB (and CHG and CHGB) are both high for 13 to 18 ns at each edge.

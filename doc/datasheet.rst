@@ -510,9 +510,11 @@ VR must not exceed VDDA + 0.3 V, also during power-up, because the precharge and
 gates would then forward-bias. Bring VR up with VDDA or after it.
 
 VDDA and VDDL can come up in either order. RESET must be held until both supplies and the
-bench voltages are stable. While VDDL ramps, the level shifters' outputs are not defined,
-and MS2 at the CDM can go high for up to about 2 us. RESET keeps the sequencer and PRE keeps Cp
-at VR during that time, and the first frame after RESET is flagged not valid.
+bench voltages are stable. Each up-shifter holds CHG, DIS and PRE_HV low until VDDL
+reaches 0.74 to 0.91 V (``bench/block_hold.spice`` at the locked and crossing corners,
+schematic), and follows the sequencer above that level, so RESET must be asserted before
+VDDL reaches 0.74 V. PRE then keeps Cp at VR, and the first frame after RESET is flagged
+not valid.
 
 The slope tap is chosen once at the typical corner and held. Rail-to-rail gates see up to
 3.6 V against the PDK's 3.3 V rating of hv devices, and their lengths are at least 0.6 um
@@ -521,11 +523,6 @@ The slope tap is chosen once at the typical corner and held. Rail-to-rail gates 
 Open items
 ==========
 
-- While VDDL ramps at power-up, MS2 at the CDM goes high for 1.3 to 2.2 us (27.8 to
-  30.0 us at fast_hot and 29.1 to 30.4 us at tt in the startup bench, none at
-  slow_cold), because the level shifters' inputs are undefined until VDDL is up. RESET
-  and PRE cover it, and the first frame after RESET is discarded, but the glitch is not
-  designed out.
 - Only the charge-discharge module is drawn. The other blocks are simulated from their
   schematics with estimated wire loads, and antenna rules are not run.
 - The model holds its converter offsets, ratios and leakage at their values at the bench
