@@ -63,7 +63,7 @@ EXTRACTED := build/extracted/pamtri_cdm.merged.spice
 extracted: $(EXTRACTED)
 
 $(EXTRACTED): $(LAYOUT_GDS) spice/pamtri_cdm.spice spice/pamtri_comparator.spice layout/merge.py
-	$(SIGNOFF) extract signoff/cdm.toml pamtri_cdm
+	$(SIGNOFF) extract -D merged= signoff/cdm.toml pamtri_cdm
 	$(PYTHON_EXE) layout/merge.py build/extracted/pamtri_cdm.spice $@
 
 # each block's short testbench at the crossings of the ranges, outside CI; figures in doc/crossings.rst

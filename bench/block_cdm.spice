@@ -1,9 +1,10 @@
-charge-discharge module, two frames at mid-scale
+charge-discharge module, one frame at mid-scale
 
 .param idiff=1u
 .param ioffset=5.333u
 .param idischarge=2u
 .param edge=20n
+.param start=0.24m
 
 * supplies and reference
 vsupply supply 0 {vdd}
@@ -23,17 +24,24 @@ ibias bias 0 1u
 isensor isen 0 {ioffset+idiff}
 rsensor isen 0 1g
 csensor isen 0 100f
-imultiple imul 0 pulse({ioffset} {idischarge} 0.5m 1u 1u {1.4m-1u} 2m)
+imultiple imul 0 pwl(0 {ioffset} 40u {ioffset} 41u {idischarge} 140u {idischarge} 141u {ioffset}
++ {start+0.5m} {ioffset} {start+0.5m+1u} {idischarge} {start+1.9m} {idischarge} {start+1.9m+1u} {ioffset})
 rmultiple imul 0 1g
 cmultiple imul 0 100f
 
 * phase controls at vdda level from the shifters
-vchg chgsrc 0 pulse(0 {vdd} 0 {edge} {edge} {0.5m-edge} 2m)
-vchgb chgbsrc 0 pulse({vdd} 0 0 {edge} {edge} {0.5m-edge} 2m)
-vdis dissrc 0 pulse(0 {vdd} 0.5m {edge} {edge} {1.4m-edge} 2m)
-vdisb disbsrc 0 pulse({vdd} 0 0.5m {edge} {edge} {1.4m-edge} 2m)
-vpre presrc 0 pwl(0 {vdd} 50u {vdd} {50u+edge} 0)
-vpreb prebsrc 0 pwl(0 0 50u 0 {50u+edge} {vdd})
+* A short frame after the precharge leaves cp at the comparator's trip, as a frame before
+* it would, and the frame that follows is measured.
+vchg chgsrc 0 pwl(0 0 20u 0 {20u+edge} {vdd} 40u {vdd} {40u+edge} 0
++ {start} 0 {start+edge} {vdd} {start+0.5m} {vdd} {start+0.5m+edge} 0)
+vchgb chgbsrc 0 pwl(0 {vdd} 20u {vdd} {20u+edge} 0 40u 0 {40u+edge} {vdd}
++ {start} {vdd} {start+edge} 0 {start+0.5m} 0 {start+0.5m+edge} {vdd})
+vdis dissrc 0 pwl(0 0 40u 0 {40u+edge} {vdd} 140u {vdd} {140u+edge} 0
++ {start+0.5m} 0 {start+0.5m+edge} {vdd} {start+1.9m} {vdd} {start+1.9m+edge} 0)
+vdisb disbsrc 0 pwl(0 {vdd} 40u {vdd} {40u+edge} 0 140u 0 {140u+edge} {vdd}
++ {start+0.5m} {vdd} {start+0.5m+edge} 0 {start+1.9m} 0 {start+1.9m+edge} {vdd})
+vpre presrc 0 pwl(0 {vdd} 15u {vdd} {15u+edge} 0)
+vpreb prebsrc 0 pwl(0 0 15u 0 {15u+edge} {vdd})
 rchg chgsrc chg 1k
 rchgb chgbsrc chgb 1k
 rdis dissrc dis 1k
@@ -49,29 +57,34 @@ xloadqp qoutl qout vddl vddl sg13_hv_pmos w=1u l=0.5u
 xloadcn cmpl cmp 0 0 sg13_hv_nmos w=0.5u l=0.6u
 xloadcp cmpl cmp vdda vdda sg13_hv_pmos w=1u l=0.5u
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 trtol=1
 .save v(cp) v(qout) v(cmp) v(isen) v(imul) v(vdda) i(vsupply) @isensor[current] @imultiple[current] v(expected)
 
 .control
-tran 0.2u 4m 0 1u
+tran 0.2u 2.24m 0 1u
+let begin = 0.24m
+let finish = 2.24m
 meas tran vsupply find v(vdda) at=1m
 let half = vsupply/2
-meas tran trise when v(qout)=$&half rise=1 td=2.1m
-meas tran tfall when v(qout)=$&half fall=1 td=2.1m
+let settled = begin + 0.1m
+meas tran trise when v(qout)=$&half rise=1 td=$&settled
+meas tran tfall when v(qout)=$&half fall=1 td=$&settled
 let tpw = (tfall - trise)*1e6
 meas tran tpwexp find v(expected) at=1m
 let err = (tpw - tpwexp)/1000*100
 let tafter = tfall + 20u
-meas tran qoutafter max v(qout) from=$&tafter to=3.88m
-meas tran cpmax max v(cp) from=2m to=4m
-meas tran cpmin min v(cp) from=2m to=4m
-meas tran isenmin min v(isen) from=2m to=4m
-meas tran imulmin min v(imul) from=2m to=4m
-meas tran isencharge find v(isen) at=2.4m
+let frameend = begin + 1.88m
+meas tran qoutafter max v(qout) from=$&tafter to=$&frameend
+meas tran cpmax max v(cp) from=$&begin to=$&finish
+meas tran cpmin min v(cp) from=$&begin to=$&finish
+meas tran isenmin min v(isen) from=$&begin to=$&finish
+meas tran imulmin min v(imul) from=$&begin to=$&finish
+let midcharge = begin + 0.4m
+meas tran isencharge find v(isen) at=$&midcharge
 let vsgd2 = vsupply - isencharge
-meas tran itotal avg i(vsupply) from=2m to=4m
-meas tran isinks avg @isensor[current] from=2m to=4m
-meas tran isinkm avg @imultiple[current] from=2m to=4m
+meas tran itotal avg i(vsupply) from=$&begin to=$&finish
+meas tran isinks avg @isensor[current] from=$&begin to=$&finish
+meas tran isinkm avg @imultiple[current] from=$&begin to=$&finish
 let swing = (cpmax - cpmin)*1000
 let idd = -itotal*1e6
 let iown = (-itotal - isinks - isinkm - 1u)*1e6

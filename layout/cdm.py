@@ -408,7 +408,7 @@ PORTS = ["VDDA", "VSSA", "ISEN", "IMUL", "VR", "CHG", "CHGB", "DIS", "DISB",
 
 # charge steering gates over the centre column of the charge mirror, in one channel
 # with it, which keeps chgout short
-centre = 3.0 + 2 * column_pitch(30, 2)
+centre = 3.0 + 2 * column_pitch(60, 2)
 charge = Channel()
 rights.append(row(charge, "pmos", 0.0, centre + 18.5, [
     fet(0.3, 0.5, "CP", "chargeb", "chgout"),
@@ -426,24 +426,42 @@ channels.append(charge)
 mirror = ({"A": "chgtop", "B": "chgmid"}, "ISEN", "VDDA")
 cascode = {"l": 2, "w": 2, "gate": "casp", "drains": {"A": "ISEN", "B": "chgout"}}
 charge.reserve(array_nets(*mirror, cascode))
-right, bottom = unit_array(charge, "pmos", 3.0, charge.bottom() - 4.5, 0.5, 30,
+right, bottom = unit_array(charge, "pmos", 3.0, charge.bottom() - 4.5, 1, 60,
                            centroid_grid(3, 35), *mirror, cascode)
 rights.append(right)
 cursor = bottom - 1.5
 
-# imul diode and copies, interdigitated as A B C C B A between dummies, and the bias
+# imul diode and the copy into isen in two rows of finger pairs, each row symmetric and
+# the second the first's complement, between dummies; the copy into dsgin beside them
+def diode_fingers(pairs):
+    columns = ["VDDA", "VDDA"]
+    for net in pairs:
+        columns += [net, "VDDA"]
+    return columns + ["VDDA"]
+
+
+FINGER_W, FINGER_L = 8.5, 28
 diodes = Channel()
-columns = ["VDDA", "VDDA", "IMUL", "VDDA", "ISEN", "VDDA", "dsgin", "VDDA",
-           "dsgin", "VDDA", "ISEN", "VDDA", "IMUL", "VDDA", "VDDA"]
 rights.append(row(diodes, "pmos", cursor, 3.0, [
-    fet(105, 10, None, "IMUL", None, ng=14, columns=columns,
-        others={0: "VDDA", 13: "VDDA"}),
+    fet(12 * FINGER_W, FINGER_L, None, "IMUL", None, ng=12,
+        columns=diode_fingers(["IMUL", "ISEN", "IMUL", "ISEN", "IMUL"]),
+        others={0: "VDDA", 11: "VDDA"}),
     fet(4, 4, "BIAS", "BIAS", "VDDA"),
     fet(2, 4, "casn", "BIAS", "VDDA"),
     fet(2, 4, "casp", "casp", "VDDA"),
 ]))
 channels.append(diodes)
 cursor = diodes.bottom() - 1.5
+
+copies = Channel()
+rights.append(row(copies, "pmos", cursor, 3.0, [
+    fet(12 * FINGER_W, FINGER_L, None, "IMUL", None, ng=12,
+        columns=diode_fingers(["ISEN", "IMUL", "ISEN", "IMUL", "ISEN"]),
+        others={0: "VDDA", 11: "VDDA"}),
+    fet(FINGER_W, FINGER_L, "dsgin", "IMUL", "VDDA"),
+]))
+channels.append(copies)
+cursor = copies.bottom() - 1.5
 edge = rights[-1]
 
 # comparator and logic, p side, at the right so that their tracks to the spines are short
@@ -520,7 +538,7 @@ cursor = logic_n.bottom() - 1.5
 
 # discharge steering gates over the centre column of the discharge mirror, in one
 # channel with it, which keeps dsgout short
-centre = 3.0 + 3 * column_pitch(20, 5)
+centre = 3.0 + 0.4 * column_pitch(100, 5)
 discharge = Channel()
 rights.append(row(discharge, "pmos", cursor, centre + 1.5, [
     fet(0.3, 0.5, "CP", "dischargeb", "dsgout"),
@@ -532,12 +550,12 @@ rights.append(row(discharge, "nmos", cursor, centre + 13.0, [
 ]))
 channels.append(discharge)
 
-# discharge mirror, 200:1, each unit with its own cascode
+# discharge mirror, 20:1, each unit with its own cascode
 mirror = ({"A": "dsgbot", "B": "dsgmid"}, "dsgin", "VSSA")
 cascode = {"l": 5, "gate": "casn", "drains": {"A": "dsgin", "B": "dsgout"}}
 discharge.reserve(array_nets(*mirror, cascode))
-right, bottom = unit_array(discharge, "nmos", 3.0, discharge.bottom() - 3.0, 1, 20,
-                           centroid_grid(5, 41), *mirror, cascode)
+right, bottom = unit_array(discharge, "nmos", 3.0, discharge.bottom() - 3.0, 1, 100,
+                           ["."] + ["A"] * 10 + ["B"] + ["A"] * 10 + ["."], *mirror, cascode)
 rights.append(right)
 floor = bottom - 3.0
 

@@ -14,24 +14,29 @@ xbiasn casp casn VSSA VSSA sg13_hv_nmos w=1u l=4u
 xcaspdiode casp casp VDDA VDDA sg13_hv_pmos w=2u l=4u
 
 * imul diode and its two copies
-* 300 um2 a device for 0.25 % matching of the copy into isen, wide for a low saturation voltage
-xd1 IMUL IMUL VDDA VDDA sg13_hv_pmos w=30u l=10u
-xcopysen ISEN IMUL VDDA VDDA sg13_hv_pmos w=30u l=10u
-xcopydsg dsgin IMUL VDDA VDDA sg13_hv_pmos w=30u l=10u
+* 2400 um2 on each side for 0.09 % sigma of the copy into isen, which counts 2.7 times at
+* mid-scale; w/l of 3 keeps the saturation voltage of the earlier 30 um / 10 um
+xd1 IMUL IMUL VDDA VDDA sg13_hv_pmos w=8.5u l=28u m=10
+xcopysen ISEN IMUL VDDA VDDA sg13_hv_pmos w=8.5u l=28u m=10
+* one finger of d1, so the discharge input gets imul/10 and 200:1 is made in two stages
+xcopydsg dsgin IMUL VDDA VDDA sg13_hv_pmos w=8.5u l=28u m=1
 
 * charge mirror, 100:1
-* narrow long units keep vsg above 0.6 v at 3 nA a unit, so the copy into isen stays saturated
-xd2 chgtop ISEN VDDA VDDA sg13_hv_pmos w=0.5u l=30u m=100
+* w/l of 1/60 as before, so vsg and the isen headroom stay; 1 um against the 3 nm width
+* spread and 60 um2 a unit give 0.6 % sigma of the ratio
+xd2 chgtop ISEN VDDA VDDA sg13_hv_pmos w=1u l=60u m=100
 * short wide cascodes leave the units saturated at 6.5 uA, so isen stays above 1.6 v
 xd2cas ISEN casp chgtop VDDA sg13_hv_pmos w=2u l=2u m=100
-xchgunit chgmid ISEN VDDA VDDA sg13_hv_pmos w=0.5u l=30u m=1
+xchgunit chgmid ISEN VDDA VDDA sg13_hv_pmos w=1u l=60u m=1
 xchgcas chgout casp chgmid VDDA sg13_hv_pmos w=2u l=2u m=1
 
-* discharge mirror, 200:1
-* long units for the 10 nA output and its ratio, short cascodes
-xd3 dsgbot dsgin VSSA VSSA sg13_hv_nmos w=1u l=20u m=200
-xd3cas dsgin casn dsgbot VSSA sg13_hv_nmos w=1u l=5u m=200
-xdsgunit dsgmid dsgin VSSA VSSA sg13_hv_nmos w=1u l=20u m=1
+* discharge mirror, 20:1 from imul/10
+* w/l of 1/100 lifts the 10 nA units out of weak inversion, for 0.9 % sigma of the ratio
+* against 2.8 % with the earlier 1 um / 20 um units; longer units settle too slowly when
+* imul steps down at the start of the discharge, about -0.1 % fs for every 10 um
+xd3 dsgbot dsgin VSSA VSSA sg13_hv_nmos w=1u l=100u m=20
+xd3cas dsgin casn dsgbot VSSA sg13_hv_nmos w=1u l=5u m=20
+xdsgunit dsgmid dsgin VSSA VSSA sg13_hv_nmos w=1u l=100u m=1
 xdsgcas dsgout casn dsgmid VSSA sg13_hv_nmos w=1u l=5u m=1
 
 * sampling capacitor
