@@ -12,6 +12,8 @@ ibias bias 0 1u
 * follower drains of the two v-i converters
 isensor isen 0 6.333u
 imultiple imul 0 5.333u
+* A dc path for IMUL while its source is off, which the op needs to converge. At 1 Tohm
+* the copy into ISEN stays under 4 pA.
 rmultiple imul 0 1e12
 
 * phase controls at vdda level, charge first
@@ -27,8 +29,8 @@ xcdm vdda vssa isen imul vr chg chgb dis disb pre preb cmp qout bias cp pamtri_c
 .control
 * Each op starts a new plot, so every current is kept in a variable. The charge ratio is
 * read with imul off, where D2 carries exactly idiff, and the copy into ISEN from the
-* charge current at the working point. The copy into D3 is the step of the VSSA current
-* as imul turns on, less the discharge output.
+* charge current at the working point. The copy into D3 (imul/10) is the step of the VSSA
+* current as imul turns on, less the discharge output.
 op
 let supply = v(vdda)
 set supply = $&supply

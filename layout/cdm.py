@@ -294,9 +294,13 @@ def unit_array(channel, model, x0, y0, w, l, grid, drains, gate, source, cascode
         via(1, xc - 1.5, y0 + w + 0.2)
         channel.drop(xc - 1.5, y0 + w + 0.2, source)
         if model == "pmos":
-            rect("pSD", xc - 0.18, bottom - 0.8, xc + end + 0.18, y0 + w + 0.4)
+            # pSD stops short of the well ties in the tie rows
+            ties = [y0 - row * pitch_y for row, line in enumerate(grid) if line[column] == "-"]
+            edges = [y0 + w + 0.4] + [edge for y in ties for edge in (y + 1.2, y - 0.3)] + [bottom - 0.8]
+            for upper, lower in zip(edges[::2], edges[1::2]):
+                rect("pSD", xc - 0.18, lower, xc + end + 0.18, upper)
 
-        roles = sorted({line[column] for line in grid} - {"."})
+        roles = sorted({line[column] for line in grid} - {".", "-"})
         lone = {role for role in roles if sum(line.count(role) for line in grid) == 1}
         link_x = {drains[role]: xc + length + 0.7 + SPINE_PITCH * index
                   for index, role in enumerate(roles)}
@@ -307,6 +311,11 @@ def unit_array(channel, model, x0, y0, w, l, grid, drains, gate, source, cascode
             role = line[column]
             y = y0 - row * pitch_y
             middle = y + w / 2
+            if role == "-":
+                rect("Activ", xc + 0.5, y + 0.2, xc + length - 0.5, y + 0.7)
+                contact_row(xc + 0.6, xc + length - 0.6, y + 0.45)
+                rect("Metal1", xc - 1.1, y + 0.3, xc + length - 0.55, y + 0.6)
+                continue
             drain_x = xc + column_x[1] - 0.08
             place(pcell, {"w": f"{w}u", "l": f"{l}u", "ng": 1}, xc, y)
             if role == ".":
@@ -426,8 +435,12 @@ channels.append(charge)
 mirror = ({"A": "chgtop", "B": "chgmid"}, "ISEN", "VDDA")
 cascode = {"l": 2, "w": 2, "gate": "casp", "drains": {"A": "ISEN", "B": "chgout"}}
 charge.reserve(array_nets(*mirror, cascode))
+# rows of well ties keep every part of the 60 um channels within 20 um of a tie (LU.a)
+grid = centroid_grid(3, 35)
+for index in (33, 23, 14, 4):
+    grid.insert(index, "-" * len(grid[0]))
 right, bottom = unit_array(charge, "pmos", 3.0, charge.bottom() - 4.5, 1, 60,
-                           centroid_grid(3, 35), *mirror, cascode)
+                           grid, *mirror, cascode)
 rights.append(right)
 cursor = bottom - 1.5
 
