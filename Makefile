@@ -56,7 +56,8 @@ $(LAYOUT_GDS): layout/cdm.py
 	$(PYTHON_EXE) layout/cdm.py
 
 # Magic's netlist of the CDM with its parallel units and dummies merged, which every
-# pulse bench of signoff/pamtri.toml simulates; signoff/cdm.toml judges Magic's own
+# pulse bench of signoff/pamtri.toml and of signoff/cdm.toml simulates. The extraction
+# empties merged, because the configuration refuses an extracted netlist that is not there yet.
 EXTRACTED := build/extracted/pamtri_cdm.merged.spice
 
 .PHONY: extracted

@@ -93,6 +93,24 @@ Latch-up spacing in the charge columns
    LU.a failed once the charge columns grew past about 40 um between well ties. The
    column pitch was tightened.
 
+Mirror ratios under mismatch
+   The charge output was one 0.5 um / 30 um PMOS and the discharge output one 1 um / 20 um
+   NMOS, each near 10 nA in weak inversion, and the 3 nm width spread is large on a 0.5 um
+   unit. The copy of Imul into ISEN counts 2.7 times at mid-scale. Thirty samples at tt
+   read -4.6 and +4.1 % FS as mean and 3 sigma (``signoff sim signoff/cdm.toml cdm --corner
+   tt --samples 30``, commit b994b85). D1 and the copy into ISEN are now 2400 um² each at
+   the same W/L, the charge units 1 um / 60 um, and the discharge is made in two stages. A
+   one-finger copy of D1 gives Imul/10, and a 20:1 mirror of 1 um / 100 um units takes it
+   to Imul/200. The same run now reads -2.08 and +0.73 % FS (``signoff run
+   signoff/cdm.toml``). Longer discharge units match better but settle too slowly when
+   Imul steps down at the start of the discharge. On the schematic, 160 um units moved
+   the error by -1.05 % FS and 100 um units by -0.45 % FS.
+
+Latch-up spacing across 60 um channels
+   The middle of a 60 um charge unit was 30 um from its column's well tie, and LU.a
+   failed. Four rows of well ties now cross the charge array, placed symmetrically about
+   the output unit.
+
 CTAT generator
 --------------
 
