@@ -405,12 +405,15 @@ SELB (and CHG and CHGB) are both high for 13 to 18 ns at each edge.
 Charge-discharge module
 -----------------------
 
-``bench/block_cdm.spice`` feeds the module with bench currents for two frames at mid-scale
-(1 uA of difference current, 2 uA of discharge current) and reads the second pulse. The
-module's schematic lost its estimated wire loads and took Cp as four plates when the CDM
-was drawn, so this table is from a later run of ``make crossings``, at commit 7a59036
-(schematic; the drawn CDM is judged in ``signoff/cdm.toml``). The other blocks did not
-change between the two runs except in comments.
+``bench/block_cdm.spice`` feeds the module with bench currents at mid-scale (1 uA of
+difference current, 2 uA of discharge current). A short frame after the precharge leaves
+Cp at the comparator's trip, and the pulse of the frame that follows is read. The module's
+schematic lost its estimated wire loads and took Cp as four plates when the CDM was drawn,
+so this table is from a later run of ``make crossings``, at commit 7a59036 (schematic; the
+drawn CDM is judged in ``signoff/cdm.toml``). That run read the second of two full frames
+and had the mirrors of before the mismatch redesign (``doc/failures.rst``), so it was not
+repeated for this revision. The other blocks did not change between the two runs except in
+comments.
 
 .. list-table::
    :header-rows: 1
