@@ -31,14 +31,15 @@ cmultiple imul 0 100f
 
 * phase controls at vdda level from the shifters
 * A short frame after the precharge leaves cp at the comparator's trip, as a frame before
-* it would, and the frame that follows is measured.
+* it would, and the frame that follows is measured. DIS falls in 100 ns after the short
+* frame, because at 20 ns a few mismatch samples stopped there with timestep too small.
 vchg chgsrc 0 pwl(0 0 20u 0 {20u+edge} {vdd} 40u {vdd} {40u+edge} 0
 + {start} 0 {start+edge} {vdd} {start+0.5m} {vdd} {start+0.5m+edge} 0)
 vchgb chgbsrc 0 pwl(0 {vdd} 20u {vdd} {20u+edge} 0 40u 0 {40u+edge} {vdd}
 + {start} {vdd} {start+edge} 0 {start+0.5m} 0 {start+0.5m+edge} {vdd})
-vdis dissrc 0 pwl(0 0 40u 0 {40u+edge} {vdd} 140u {vdd} {140u+edge} 0
+vdis dissrc 0 pwl(0 0 40u 0 {40u+edge} {vdd} 140u {vdd} 140.1u 0
 + {start+0.5m} 0 {start+0.5m+edge} {vdd} {start+1.9m} {vdd} {start+1.9m+edge} 0)
-vdisb disbsrc 0 pwl(0 {vdd} 40u {vdd} {40u+edge} 0 140u 0 {140u+edge} {vdd}
+vdisb disbsrc 0 pwl(0 {vdd} 40u {vdd} {40u+edge} 0 140u 0 140.1u {vdd}
 + {start+0.5m} {vdd} {start+0.5m+edge} 0 {start+1.9m} 0 {start+1.9m+edge} {vdd})
 vpre presrc 0 pwl(0 {vdd} 15u {vdd} {15u+edge} 0)
 vpreb prebsrc 0 pwl(0 0 15u 0 {15u+edge} {vdd})
@@ -61,9 +62,12 @@ xloadcp cmpl cmp vdda vdda sg13_hv_pmos w=1u l=0.5u
 .save v(cp) v(qout) v(cmp) v(isen) v(imul) v(vdda) i(vsupply) @isensor[current] @imultiple[current] v(expected)
 
 .control
-tran 0.2u 2.24m 0 1u
+* The run stops as DIS falls, for the same reason, so the supply current is averaged over
+* the idle time before the frame instead of the one after it.
+tran 0.2u 2.14m 0 1u
 let begin = 0.24m
-let finish = 2.24m
+let finish = 2.14m
+let period = begin - 0.1m
 meas tran vsupply find v(vdda) at=1m
 let half = vsupply/2
 let settled = begin + 0.1m
@@ -82,9 +86,9 @@ meas tran imulmin min v(imul) from=$&begin to=$&finish
 let midcharge = begin + 0.4m
 meas tran isencharge find v(isen) at=$&midcharge
 let vsgd2 = vsupply - isencharge
-meas tran itotal avg i(vsupply) from=$&begin to=$&finish
-meas tran isinks avg @isensor[current] from=$&begin to=$&finish
-meas tran isinkm avg @imultiple[current] from=$&begin to=$&finish
+meas tran itotal avg i(vsupply) from=$&period to=$&finish
+meas tran isinks avg @isensor[current] from=$&period to=$&finish
+meas tran isinkm avg @imultiple[current] from=$&period to=$&finish
 let swing = (cpmax - cpmin)*1000
 let idd = -itotal*1e6
 let iown = (-itotal - isinks - isinkm - 1u)*1e6
