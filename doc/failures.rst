@@ -99,14 +99,14 @@ Mirror ratios under mismatch
    unit. The copy of Imul into ISEN counts 2.7 times at mid-scale. Thirty samples at tt
    read -4.6 and +4.1 % FS as mean and 3 sigma (``signoff sim signoff/cdm.toml cdm --corner
    tt --samples 30``, commit b994b85). D1 and the copy into ISEN are now 2400 um² each at
-   the same W/L, the charge units 1 um / 60 um, and the discharge is made in two stages. A
+   the same W/L, the charge units 1.5 um / 90 um, and the discharge is made in two stages. A
    one-finger copy of D1 gives Imul/10, and a 20:1 mirror of 1 um / 100 um units takes it
-   to Imul/200. The same run now reads -2.08 and +0.73 % FS (``signoff run
+   to Imul/200. The same run now reads -2.44 and +0.85 % FS (``signoff run
    signoff/cdm.toml``). Longer discharge units match better but settle too slowly when
    Imul steps down at the start of the discharge. On the schematic, 160 um units moved
    the error by -1.05 % FS and 100 um units by -0.45 % FS.
 
-Latch-up spacing across 60 um channels
+Latch-up spacing across long channels
    The middle of a 60 um charge unit was 30 um from its column's well tie, and LU.a
    failed. Four rows of well ties now cross the charge array, placed symmetrically about
    the output unit.

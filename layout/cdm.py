@@ -417,7 +417,7 @@ PORTS = ["VDDA", "VSSA", "ISEN", "IMUL", "VR", "CHG", "CHGB", "DIS", "DISB",
 
 # charge steering gates over the centre column of the charge mirror, in one channel
 # with it, which keeps chgout short
-centre = 3.0 + 2 * column_pitch(60, 2)
+centre = 3.0 + 2 * column_pitch(90, 2)
 charge = Channel()
 rights.append(row(charge, "pmos", 0.0, centre + 18.5, [
     fet(0.3, 0.5, "CP", "chargeb", "chgout"),
@@ -435,11 +435,11 @@ channels.append(charge)
 mirror = ({"A": "chgtop", "B": "chgmid"}, "ISEN", "VDDA")
 cascode = {"l": 2, "w": 2, "gate": "casp", "drains": {"A": "ISEN", "B": "chgout"}}
 charge.reserve(array_nets(*mirror, cascode))
-# rows of well ties keep every part of the 60 um channels within 20 um of a tie (LU.a)
+# rows of well ties keep every part of the 90 um channels within 20 um of a tie (LU.a)
 grid = centroid_grid(3, 35)
 for index in (33, 23, 14, 4):
     grid.insert(index, "-" * len(grid[0]))
-right, bottom = unit_array(charge, "pmos", 3.0, charge.bottom() - 4.5, 1, 60,
+right, bottom = unit_array(charge, "pmos", 3.0, charge.bottom() - 4.5, 1.5, 90,
                            grid, *mirror, cascode)
 rights.append(right)
 cursor = bottom - 1.5

@@ -22,12 +22,12 @@ xcopysen ISEN IMUL VDDA VDDA sg13_hv_pmos w=8.5u l=28u m=10
 xcopydsg dsgin IMUL VDDA VDDA sg13_hv_pmos w=8.5u l=28u m=1
 
 * charge mirror, 100:1
-* w/l of 1/60 as before, so vsg and the isen headroom stay; 1 um against the 3 nm width
-* spread and 60 um2 a unit give 0.6 % sigma of the ratio
-xd2 chgtop ISEN VDDA VDDA sg13_hv_pmos w=1u l=60u m=100
+* w/l of 1/60 as before, so vsg and the isen headroom stay; 1.5 um against the 3 nm width
+* spread and 135 um2 a unit give 0.4 % sigma of the ratio
+xd2 chgtop ISEN VDDA VDDA sg13_hv_pmos w=1.5u l=90u m=100
 * short wide cascodes leave the units saturated at 6.5 uA, so isen stays above 1.6 v
 xd2cas ISEN casp chgtop VDDA sg13_hv_pmos w=2u l=2u m=100
-xchgunit chgmid ISEN VDDA VDDA sg13_hv_pmos w=1u l=60u m=1
+xchgunit chgmid ISEN VDDA VDDA sg13_hv_pmos w=1.5u l=90u m=1
 xchgcas chgout casp chgmid VDDA sg13_hv_pmos w=2u l=2u m=1
 
 * discharge mirror, 20:1 from imul/10
