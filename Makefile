@@ -56,14 +56,15 @@ $(LAYOUT_GDS): layout/cdm.py
 	$(PYTHON_EXE) layout/cdm.py
 
 # Magic's netlist of the CDM with its parallel units and dummies merged, which every
-# pulse bench of signoff/pamtri.toml simulates; signoff/cdm.toml judges Magic's own
+# pulse bench of signoff/pamtri.toml and of signoff/cdm.toml simulates. The extraction
+# empties merged, because the configuration refuses an extracted netlist that is not there yet.
 EXTRACTED := build/extracted/pamtri_cdm.merged.spice
 
 .PHONY: extracted
 extracted: $(EXTRACTED)
 
 $(EXTRACTED): $(LAYOUT_GDS) spice/pamtri_cdm.spice spice/pamtri_comparator.spice layout/merge.py
-	$(SIGNOFF) extract signoff/cdm.toml pamtri_cdm
+	$(SIGNOFF) extract -D merged= signoff/cdm.toml pamtri_cdm
 	$(PYTHON_EXE) layout/merge.py build/extracted/pamtri_cdm.spice $@
 
 # each block's short testbench at the crossings of the ranges, outside CI; figures in doc/crossings.rst
