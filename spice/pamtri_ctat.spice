@@ -13,9 +13,13 @@ xs2 STACK STACK MID2 MID2 sg13_hv_nmos w=1500u l=1u ng=30    ; low current densi
 xs1 MID2 MID2 MID1 MID1 sg13_hv_nmos w=1500u l=1u ng=30    ; as xs2
 xs0 MID1 MID1 VSSA VSSA sg13_hv_nmos w=1500u l=1u ng=30    ; as xs2, body is the substrate
 
-* isolated p-wells of xs2 and xs1, nbulay ring on vdda
-xiso2 MID2 VDDA VSSA isolbox w=50u l=60u    ; 30 fingers of 50 um by 1.38 um pitch with tap and ring clearances
-xiso1 MID1 VDDA VSSA isolbox w=50u l=60u    ; as xiso2
+* isolated p-wells of xs2 and xs1
+* Each n-well ring is tied to the drain of the device in its well, so the ring-to-well
+* junction is reverse-biased by that device's own gate-source voltage (0.32 V at ff and
+* 70 c) and sits beside its gate-source capacitance. On VDDA the rings coupled the supply
+* ripple into the stack.
+xiso2 MID2 STACK VSSA isolbox w=50u l=60u    ; 30 fingers of 50 um by 1.38 um pitch with tap and ring clearances
+xiso1 MID1 MID2 VSSA isolbox w=50u l=60u    ; as xiso2
 
 * tap string
 xrtop STACK T7 VSSA rhigh w=0.5u l=190.98u    ; string near 1.8 meg keeps tap source below 0.45 meg
