@@ -30,6 +30,16 @@ let idda = -1e6*i(vdda)
 echo "stack_ua = $&istack"
 echo "idda_ua = $&idda"
 
+* reverse bias of the isolated wells' junctions
+let ring_upper = v(xdut.ring) - v(xdut.mid2)
+let ring_lower = v(xdut.ring) - v(xdut.mid1)
+let ring_substrate = v(xdut.ring)
+let well_substrate = v(xdut.mid1)
+echo "ring_to_upper_well_v = $&ring_upper"
+echo "ring_to_lower_well_v = $&ring_lower"
+echo "ring_to_substrate_v = $&ring_substrate"
+echo "lower_well_to_substrate_v = $&well_substrate"
+
 * level at the corner temperature
 foreach k 0 1 2 3 4 5 6 7
   let b0 = $high*($k - 2*floor($k/2))

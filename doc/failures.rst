@@ -109,12 +109,20 @@ Offset voltage moved with VDDA
    L of 20 um brings it to 0.28 mV/V.
 
 Supply ripple through the isolated wells of the CTAT stack
-   With xs1 and xs2 in isolated p-wells (the kit's isolbox) whose n-well ring is on VDDA,
-   the ring's junction capacitance couples VDDA into the stack's middle nodes. Under a
-   100 mVpp square ripple the mean of VOS moves by about -0.4 mV at every corner, and the
-   ripple row at tt went from 0.053 us to 1.52 us (``signoff sim signoff/pamtri.toml
-   ripple --corner tt``). With the rings on the top of the stack instead, the same run gave
-   0.055 us. The rings stay on VDDA, as the plan has them, and the row is still met.
+   With xs1 and xs2 in isolated p-wells (the kit's isolbox) whose n-well rings were on
+   VDDA, about 3 pF of ring-to-well junction coupled every edge of the 100 mVpp square
+   ripple into the stack's middle nodes, and every rippled frame came out 1.15 to 1.70 us
+   late at tt (1.55 to 1.89 us over the corners). With each ring on the drain of its own
+   device (STACK and MID2) the wells no longer saw the ripple, and the ripple bench gave
+   0.515 us at slow_cold, exactly what the stack gives with no wells at all, and 0.415 us
+   at tt. The rings now sit on RING, VDDA through about 1 MΩ and 5 pF, which gives 0.379,
+   0.390 and 0.312 us at tt, slow_cold and fast_hot. The ring-to-well junctions are then
+   reverse-biased by at least 1.96 V and the ring-to-substrate junction by at least
+   3.0 V at every corner (``bench/block_ctat.spice``). The low-pass slows VOS after power-up, which is still
+   0.16 mV (tt) and 0.41 mV (slow_cold) above its final value at 60 us, when the pulse
+   benches trim the sensor, and within 0.02 mV by 100 us. Figures are from
+   ``signoff sim signoff/pamtri.toml ripple`` at each corner, with the blocks as schematics
+   and the CDM extracted.
 
 Sequencer
 ---------
