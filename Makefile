@@ -1,6 +1,8 @@
 SIGNOFF ?= signoff
 CONFIG  := signoff/pamtri.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+comma   := ,
+space   := $(subst ,, )
 COSIM   := build/cosim/pamtri_sequencer.vvp
 RTL     := rtl/pamtri_sequencer.sv
 WRAPPER := bench/logic/pamtri_sequencer_cosim.sv
@@ -31,6 +33,26 @@ test:
 	tclsh tests/test_flow_figures.tcl
 	tclsh tests/test_model_tools.tcl
 	tclsh tests/test_datasheet_plots.tcl
+
+# ten rippled frames with the phase in steps of about 1 us at each corner, outside CI; each
+# run is about 25 ms of simulated time, two run at a time
+SWEEP_CORNERS := tt slow_cold fast_hot
+SWEEP_RUNS    := build/signoff/ripple_sweep/spec/ripple_sweep
+
+.PHONY: ripple-sweep power-up
+ripple-sweep: all extracted
+	$(SIGNOFF) sim $(CONFIG) ripple_sweep --corner $(subst $(space),$(comma),$(SWEEP_CORNERS)) -j 2 --out build/signoff/ripple_sweep
+	for corner in $(SWEEP_CORNERS); do \
+	  echo "$$corner:"; grep -E '^(shift_us|rippled_frames|tpw_frame[0-9]+_us) = ' $(SWEEP_RUNS)/$$corner/post.log || exit 1; \
+	done
+
+# whole-circuit power-up at every tap code at 0, 27, 40 and 70 C with the sensor near full
+# scale; a run that stops or does not settle is listed and fails the target
+power-up: all extracted
+	status=0; $(SIGNOFF) sim $(CONFIG) power_up --corner tt --out build/signoff/power_up || status=1; \
+	cat build/signoff/power_up/spec/power_up/tt/power_up.txt || status=1; \
+	grep -q 'failed\|not settled' build/signoff/power_up/spec/power_up/tt/power_up.txt && status=1; \
+	exit $$status
 
 # every configuration in signoff/, each to its verdict, before the status is given
 check: all test extracted gate-reset

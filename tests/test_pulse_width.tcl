@@ -82,6 +82,9 @@ check drift_worst_neighbour [near [figure $output drift_us_per_c] 0.17 1e-4] $ou
 foreach order {small_first large_first} {
     lassign [run [list -bench ripple -valid v(valid) -edges v(cmp) -clean 1 [file join $cases unequal_$order.txt]]] status output
     check ripple_${order} [near [figure $output shift_us] 50.0 1e-3] $output
+    set widths [expr {$order eq "small_first" ? {300.0 350.0} : {350.0 300.0}}]
+    check ripple_frames_${order} [expr {[near [figure $output tpw_frame1_us] [lindex $widths 0] 1e-3]
+        && [near [figure $output tpw_frame2_us] [lindex $widths 1] 1e-3]}] $output
 }
 
 # linearity: three points, the middle one 10 us off the end-point line

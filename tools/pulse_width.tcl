@@ -443,6 +443,14 @@ proc pulse_width::bench_ripple {bench files options} {
     }
     figure $bench shift_us [tcl::mathfunc::max {*}[lmap value $shifts {expr {abs($value)}}]]
     figure $bench rippled_frames [expr {[llength $frames] - $clean}]
+
+    # every frame's pulse at the first edge, clean ones first
+    set name [lindex [dict get $options edges] 0]
+    set index 0
+    foreach record $frames {
+        incr index
+        figure $bench [format "tpw_frame%d_us" $index] [us [dict get $record width,$name]]
+    }
 }
 
 # one file: the last valid frame before -split against the last one after it

@@ -71,9 +71,9 @@ of the same run (mid-scale), so every corner runs at 165.0 mV of input.
 | routed sequencer, worst setup slack, slow and fast, 5 % derate | 0 ns | 2398.97 ns | | |
 | routed sequencer, worst hold slack, slow and fast, 5 % derate | 0 ns | 0.113 ns | | |
 
-Every row is met at every corner it names, the stretch rows included. The ripple shift
-comes mostly from the isolated wells of the CTAT stack, whose n-well ring on VDDA couples
-the ripple into the stack (`doc/failures.rst`). The sequencer's logic bench runs 17 frames with
+Every row is met at every corner it names, the stretch rows included. The n-well rings
+of the CTAT stack's isolated wells sit on a low-pass copy of VDDA, because on VDDA they
+coupled the ripple into the stack (`doc/failures.rst`). The sequencer's logic bench runs 17 frames with
 the model over the input range, overrange, and RESET in the charge and the discharge phase,
 and finds every count within one of the model's Tpw / 4 us and every flag right; its reset
 test finds no unknown output over 9967 clock edges (bench `sequencer`). The routed
@@ -91,7 +91,7 @@ the chain and 3.3 mV without it.
 
 The slope tap is code 3 (-2.68 mV/°C, 0.786 V at 27 °C in `signoff sim signoff/pamtri.toml ctat --corner tt`, schematic), and the
 reference-electrode bias at tt is 1.2045 V (`make tap`). The CTAT stack devices xs1 and
-xs2 each sit in an isolated p-well (the kit's isolbox, nBuLay under an n-well ring on VDDA)
+xs2 each sit in an isolated p-well (the kit's isolbox, nBuLay under an n-well ring on RING, which is VDDA through 1 MΩ and 5 pF)
 with the body on the source. When the generator is drawn each well must be drawn as an
 isolbox of about 50 um by 60 um, because with the bodies on VSSA the taps leave the 0.7 to
 0.9 V window.
@@ -127,6 +127,8 @@ the planted layout fault is caught by LVS. Antenna rules are not run.
 | `make extracted` | extracts the CDM with Magic and merges its parallel units (`build/extracted/pamtri_cdm.merged.spice`) |
 | `make conversion` | one whole-circuit conversion at tt, printing Tpw and its error |
 | `make clock-noise` | the valid frame at tt with and without the clock chain at transistor level, and the Tpw shift (about 75 CPU-minutes) |
+| `make ripple-sweep` | the ripple bench with ten rippled frames, the phase in steps of about 1 us, at every corner (about 20 minutes a corner, two at a time) |
+| `make power-up` | whole-circuit power-up at every tap code at 0, 27, 40 and 70 °C at tt, with the sensor near full scale |
 | `make crossings` | each block's short testbench at the crossings of the ranges (`doc/crossings.rst`) |
 | `make check` | the tools' tests and the routed reset test, then `signoff run` on `signoff/cdm.toml` and `signoff/pamtri.toml` |
 | `make tap` | chooses the slope tap and the reference-electrode bias at tt (`bench/tap.spice`) |
@@ -188,6 +190,16 @@ each deck writes, inside one MS2-high window from MS2 rising at the CDM to the f
 fall, and at QOUT as well. Its tests are `tests/test_pulse_width.tcl` and
 `tests/test_tpw_shift.tcl`, on the cases in `tests/cases/`. The ripple bench steps the
 ripple phase by a quarter period from frame to frame over four rippled frames.
+`make ripple-sweep` steps it by about 1 us over ten rippled frames, a whole ripple period.
+On the circuit of commit b022c90 (blocks as schematics, CDM extracted) the sweep gave a
+largest shift of 0.177, 0.258 and 0.177 us at tt, slow_cold and fast_hot, against 0.379,
+0.390 and 0.312 us from the four frames of the ripple bench (`signoff sim
+signoff/pamtri.toml ripple --corner C`).
+
+`make power-up` powers the whole circuit up from zero at every tap code at 0, 27, 40 and
+70 °C at tt, with the reference electrode about 300 mV above VOS, and runs to 95 us. On
+the same circuit all 32 runs completed, and from 75 to 95 us none of VOS and the two follower
+sources moved by more than 0.017 to 0.041 mV, depending on the run.
 
 Every pulse bench places analog breakpoints around the logic's events (`bench/harness.spice`):
 one 2 ns before each rising clock edge, so that ngspice never rejects a step that ends on
