@@ -30,10 +30,11 @@ let idda = -1e6*i(vdda)
 echo "stack_ua = $&istack"
 echo "idda_ua = $&idda"
 
-* reverse bias of the isolated wells' junctions
-let ring_upper = v(xdut.ring) - v(xdut.mid2)
-let ring_lower = v(xdut.ring) - v(xdut.mid1)
-let ring_substrate = v(xdut.ring)
+* reverse bias of the isolated wells' junctions; each ring is on the drain of the device in
+* its well, the upper on stack and the lower on mid2
+let ring_upper = v(xdut.stack) - v(xdut.mid2)
+let ring_lower = v(xdut.mid2) - v(xdut.mid1)
+let ring_substrate = v(xdut.mid2)
 let well_substrate = v(xdut.mid1)
 echo "ring_to_upper_well_v = $&ring_upper"
 echo "ring_to_lower_well_v = $&ring_lower"

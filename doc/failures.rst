@@ -130,17 +130,32 @@ Supply ripple through the isolated wells of the CTAT stack
    With xs1 and xs2 in isolated p-wells (the kit's isolbox) whose n-well rings were on
    VDDA, about 3 pF of ring-to-well junction coupled every edge of the 100 mVpp square
    ripple into the stack's middle nodes, and every rippled frame came out 1.15 to 1.70 us
-   late at tt (1.55 to 1.89 us over the corners). With each ring on the drain of its own
-   device (STACK and MID2) the wells no longer saw the ripple, and the ripple bench gave
-   0.515 us at slow_cold, exactly what the stack gives with no wells at all, and 0.415 us
-   at tt. The rings now sit on RING, VDDA through about 1 MΩ and 5 pF, which gives 0.379,
-   0.390 and 0.312 us at tt, slow_cold and fast_hot. The ring-to-well junctions are then
-   reverse-biased by at least 1.96 V and the ring-to-substrate junction by at least
-   3.0 V at every corner (``bench/block_ctat.spice``). The low-pass slows VOS after power-up, which is still
-   0.16 mV (tt) and 0.41 mV (slow_cold) above its final value at 60 us, when the pulse
-   benches trim the sensor, and within 0.02 mV by 100 us. Figures are from
-   ``signoff sim signoff/pamtri.toml ripple`` at each corner, with the blocks as schematics
-   and the CDM extracted.
+   late at tt (1.55 to 1.89 us over the corners). Three ties of the rings were tried,
+   each with ``signoff sim signoff/pamtri.toml ripple`` (four rippled frames, blocks as
+   schematics, CDM extracted).
+
+   1. Each ring on the drain of its own device (STACK and MID2), with the first release's
+      CDM: the wells no longer saw the ripple, and the bench gave 0.415 us at tt and
+      0.515 us at slow_cold, exactly what the stack gives with no wells at all.
+   2. Both rings on RING, VDDA through about 1 MΩ and 5 pF: 0.379, 0.390 and 0.312 us at
+      tt, slow_cold and fast_hot with the first release's CDM, but 0.458, 0.959 and
+      0.372 us with the redesigned CDM (CI run of commit 7ca56e7), and 0.392, 0.605 and
+      0.280 us over ten phases in ``make ripple-sweep`` on the same tree. The low-pass
+      passes about a third of the ripple at 100 kHz, and it slowed VOS after power-up,
+      which was still 0.16 mV (tt) and 0.41 mV (slow_cold) from its final value at 60 us,
+      when the pulse benches trim the sensor.
+   3. With the redesigned CDM at slow_cold, the rings on the drains gave 0.576 us, and
+      the rings on an ideal clean source gave 0.574 us, with the same frames to 0.01 us
+      (scratch copies of the tree of commit 7ca56e7). At tt and fast_hot the drains gave
+      0.507 and 0.401 us.
+
+   The rings are back on the drains, where the ripple does not reach the wells and VOS
+   settles as fast as without wells: the ring-to-well junctions are reverse-biased by the
+   devices' own gate-source voltages (at least 0.32 V at fast_hot) and the lower well sits
+   at least 0.32 V above the substrate (``bench/block_ctat.spice``). What remains, up to
+   about 0.58 us at slow_cold, comes from outside the wells, because an ideal ring gives
+   the same; its path has not been traced, and it misses the 0.5 us that the repair aimed
+   at (the specification's limit is 5 us).
 
 Sequencer
 ---------
@@ -233,6 +248,18 @@ No operating point for the whole circuit
    point, although each block found its own. The benches of the whole circuit set
    ``rshunt=1e13``, which moves Cp by under 10 uV over a frame, and the offset bench
    does the same.
+
+Power-up stopped in an isolated well, not reproduced
+   The release review reported a whole-circuit power-up at tap code 0 and 40 °C, with the
+   sensor about 300 mV above VOS, that stopped with "timestep too small" at 8.7 us during
+   the supply ramp, in the p-well diode of the upper stack device's isolbox (tt, rings on
+   VDDA). ``bench/power_up.spice`` ran that case to the end on the tree with the rings on
+   VDDA (commit b994b85) and on both later ring ties, through signoff and as plain ngspice
+   decks without the gear, reltol and trtol options, and with the reference electrode at
+   its full value from the start. No cause was found, so no change was made for it.
+   ``make power-up`` powers the circuit up at every tap code at 0, 27, 40 and 70 °C
+   (32 runs at tt, schematic blocks and the extracted CDM), and every run completed and
+   settled on the tree of commit 8ef053b.
 
 Clock tree at transistor level dominates the run time
    The stdcell clock chain toggling at 250 kHz made a frame take about 6 minutes, and

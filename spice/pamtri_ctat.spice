@@ -14,17 +14,16 @@ xs1 MID2 MID2 MID1 MID1 sg13_hv_nmos w=1500u l=1u ng=30    ; as xs2
 xs0 MID1 MID1 VSSA VSSA sg13_hv_nmos w=1500u l=1u ng=30    ; as xs2, body is the substrate
 
 * isolated p-wells of xs2 and xs1
-* The n-well rings are tied to RING, VDDA through a 1 meg and 5 pf low-pass, and not to
-* VDDA itself. On VDDA every ripple edge reached both wells through about 3 pf of
-* ring-to-well junction and made the pulse up to 1.9 us late. On the drains of the stack
-* the wells were clear of the ripple, but the pulse still moved 0.52 us at slow_cold, as
-* much as with no wells at all. RING carries only junction leakage, so it sits at VDDA and
-* holds the ring-to-well junctions at least 1.9 v and the ring-to-substrate junction at
-* least 3 v in reverse at every corner, and both wells stay above the substrate.
-xiso2 MID2 RING VSSA isolbox w=50u l=60u    ; 30 fingers of 50 um by 1.38 um pitch with tap and ring clearances
-xiso1 MID1 RING VSSA isolbox w=50u l=60u    ; as xiso2
-xrring VDDA RING VSSA rhigh w=0.5u l=340u    ; about 1 meg, time constant near the ripple period with the wells
-xcring RING VSSA cap_cmim w=58u l=58u    ; about 5 pf, fits over the two wells
+* Each n-well ring is tied to the drain of the device in its well (STACK and MID2), so the
+* ring-to-well junction is reverse-biased by that device's own gate-source voltage and sits
+* beside its gate-source capacitance, where the supply ripple does not reach. On VDDA every
+* ripple edge reached both wells through about 3 pf of ring-to-well junction and made the
+* pulse up to 1.9 us late. On RING, VDDA through 1 meg and 5 pf, about a third of the
+* ripple still reached the wells and VOS settled 0.41 mv short by the 60 us trim at
+* slow_cold; with the long-channel cdm mirrors the pulse then moved 0.96 us at slow_cold,
+* against 0.58 us here, the same as with the rings on a clean source.
+xiso2 MID2 STACK VSSA isolbox w=50u l=60u    ; 30 fingers of 50 um by 1.38 um pitch with tap and ring clearances
+xiso1 MID1 MID2 VSSA isolbox w=50u l=60u    ; as xiso2
 
 * tap string
 xrtop STACK T7 VSSA rhigh w=0.5u l=190.98u    ; string near 1.8 meg keeps tap source below 0.45 meg
