@@ -186,12 +186,14 @@ Electrical characteristics
 ==========================
 
 Every transistor figure below comes from ``signoff run`` in the CI run of a clean clone
-of commit 992995e (``.ci/run``), read from ``build/signoff/*/spec/values.csv``. In the
-whole-circuit benches the charge-discharge module is its extracted layout (Magic's netlist
-of ``layout/cdm.py`` with parallel units merged) and every other block is its schematic
-with estimated wire loads. Corners are tt (27 °C, 3.3 V, VDDL 1.2 V), slow_cold (ss,
-0 °C, 3.0 V, wcs passives, VDDL 1.08 V) and fast_hot (ff, 70 °C, 3.6 V, bcs passives,
-VDDL 1.32 V). Every pulse bench sets its input 165 mV above the VOS of the same run.
+of commit c702ad5 (``.ci/run``, ``SIGNOFF PASS`` for both configurations), read from
+``build/signoff/*/spec/values.csv``; the circuits, benches and layout of this revision
+are those of c702ad5. In the whole-circuit benches the charge-discharge module is its
+extracted layout (Magic's netlist of ``layout/cdm.py`` with parallel units merged) and
+every other block is its schematic with estimated wire loads. Corners are tt (27 °C,
+3.3 V, VDDL 1.2 V), slow_cold (ss, 0 °C, 3.0 V, wcs passives, VDDL 1.08 V) and fast_hot
+(ff, 70 °C, 3.6 V, bcs passives, VDDL 1.32 V). Every pulse bench sets its input 165 mV
+above the VOS of the same run.
 
 .. list-table::
    :header-rows: 1
@@ -205,73 +207,85 @@ VDDL 1.32 V). Every pulse bench sets its input 165 mV above the VOS of the same 
      - Source
    * - conversion error at mid-scale, CMP and QOUT
      - ±2 % FS at tt, ±3 % FS
-     - -0.292 % FS
-     - -0.311 % FS
-     - -0.331 % FS
+     - -0.900 % FS
+     - -1.119 % FS
+     - -0.687 % FS
      - extracted CDM
    * - first valid frame after power-up, RESET and overrange
      - ±3 % FS
-     - -0.292 % FS
-     - -0.311 % FS
-     - -0.331 % FS
+     - -0.901 % FS
+     - -1.119 % FS
+     - -0.687 % FS
      - extracted CDM
    * - INL over 30 to 300 mV, end-point line
      - 1 % FS
-     - 0.028 % FS
-     - 0.018 % FS
-     - 0.084 % FS
+     - 0.016 % FS
+     - 0.012 % FS
+     - 0.054 % FS
      - extracted CDM
    * - compensated drift at pH 6.6, 10 to 50 °C
      - 2.5 us/°C (stretch 1.0)
-     - 0.31 us/°C
-     - 0.30 us/°C
-     - 0.37 us/°C
+     - 0.285 us/°C
+     - 0.332 us/°C
+     - 0.340 us/°C
      - extracted CDM
    * - Tpw shift under 100 mVpp, 100 kHz ripple on VDDA
      - 5 us
-     - 1.70 us
-     - 1.89 us
-     - 1.55 us
+     - 0.507 us
+     - 0.576 us
+     - 0.400 us
      - extracted CDM
    * - Tpw change from 3.0 to 3.6 V (stretch)
      - 2 us
-     - 1.56 us
-     - 1.51 us
-     - 1.65 us
+     - 1.423 us
+     - 1.387 us
+     - 1.521 us
      - extracted CDM
    * - phase margin, sensor loop
      - at least 55°
-     - 88.6°
-     - 102.6°
-     - 74.5°
+     - 88.65°
+     - 103.01°
+     - 74.80°
      - schematic
    * - phase margin, multiple-input loop on Vos
      - at least 55°
-     - 81.2°
-     - 94.9°
-     - 67.5°
+     - 80.83°
+     - 93.07°
+     - 69.52°
      - schematic
    * - phase margin, multiple-input loop on Vdsg
      - at least 55°
-     - 88.4°
-     - 101.6°
-     - 75.9°
+     - 88.44°
+     - 101.56°
+     - 75.87°
      - schematic
-   * - input-referred offset, 3σ of 30 samples
+   * - input-referred offset, mean and 3σ of 30 samples
      - ±15 mV
-     - -8.43 to 6.31 mV
-     - -9.95 to 7.69 mV
-     - -6.85 to 4.43 mV
-     - schematic
+     - -7.46 to 5.79 mV
+     - -8.70 to 6.94 mV
+     - -6.14 to 4.11 mV
+     - extracted CDM
    * - VDDA current over a frame
      - 100 uA
-     - 34.4 uA
+     - 32.18 uA
      -
      -
      - extracted CDM
+   * - highest MS1, MS2 or PRE at the CDM while VDDL ramps (project row ``startup_hold``)
+     - 0.3 V
+     - 0.052 V
+     - 0.038 V
+     - 0.072 V
+     - extracted CDM
+   * - highest up-shifter output while VDDL is below 0.6 V (project row ``shifter_hold``)
+     - 0.3 V
+     - 0.99 mV
+     - 1.04 mV
+     - 1.05 mV
+     - schematic
    * - model against transistors, five inputs
      - 1 % FS
-     - 0.173 % FS
+     - 0.585 % FS
      -
      -
      - model and extracted CDM
@@ -295,7 +309,7 @@ VDDL 1.32 V). Every pulse bench sets its input 165 mV above the VOS of the same 
      - OpenROAD flow
    * - routed sequencer, setup slack, slow and fast, 5 % derate
      - at least 0 ns
-     - 2398.97 ns
+     - 2399 ns
      -
      -
      - OpenROAD flow
@@ -306,35 +320,49 @@ VDDL 1.32 V). Every pulse bench sets its input 165 mV above the VOS of the same 
      -
      - OpenROAD flow
 
-The offset is the spread of one fixed-seed mismatch run of 30 samples. The stretch row
-on the supply is met at every corner. The
-sequencer's rows are judged once (no analog corner bears on them), and the flow times
-its own slow (1.08 V, 125 °C) and fast (1.32 V, -40 °C) libraries. The routed netlist
-also passes the reset test in Icarus with the PDK's cell models (``make gate-reset``, zero
-delay), with no unknown output over 9967 clock edges.
+The offset is the spread of one fixed-seed mismatch run of 30 samples, whose pulses use
+the extracted CDM. The stretch row on the supply is met at every corner. The ripple row
+meets the specification at every corner, but at tt and slow_cold it misses the 0.5 us that
+the repair of the CTAT wells aimed at (Open items). The sequencer's rows are judged once (no
+analog corner bears on them), and the flow times its own slow (1.08 V, 125 °C) and fast
+(1.32 V, -40 °C) libraries. The routed netlist also passes the reset test in Icarus with
+the PDK's cell models (``make gate-reset``, zero delay), with no unknown output over 9967
+clock edges.
 
-The charge-discharge module alone (``signoff run signoff/cdm.toml``) is DRC clean, matches
-LVS with 73 devices and 15 ports, takes 332.6 um × 306.2 um (101,848 um²), and converts
-its bench currents with -0.287, -0.251 and -0.317 % FS of error at tt, slow_cold and
-fast_hot.
+The conversion error is about -0.9 % FS at tt, against -0.3 % FS with the first
+release's CDM: the long-channel mirrors that hold the ratios under mismatch (Mismatch and
+calibration) settle more slowly when MS2 rises and Imul steps from Ios to Idsg.
+
+The charge-discharge module alone (``signoff run signoff/cdm.toml``, same CI run) is DRC
+clean, matches LVS with 73 devices and 15 ports, takes 600.9 um × 294.6 um
+(177,025 um²), and converts its bench currents with -0.916, -0.867 and -0.981 % FS of
+error at tt, slow_cold and fast_hot. Under mismatch (30 fixed-seed samples at tt on the
+merged extracted netlist, row ``cdm_conversion_mismatch``) its error lies from -2.44 to
++0.85 % FS as mean and 3σ, inside ±3 % FS. A merged array draws its mismatch once, with
+the kit's threshold and mobility spread scaled by 1/sqrt(m W L) but its 3 nm width and
+length spread unscaled, so that figure reads somewhat pessimistic. QOUT_HV stays at
+0.51 nV, 0.09 nV and 28 nV after the trip at tt, slow_cold and fast_hot (row
+``single_pulse``).
 
 The model's parameters come from block runs inside the model bench at tt, in the same CI
-run (schematic blocks and the extracted CDM): R of
-150.03 kΩ (sensor), 150.02 kΩ (Vos) and 150.07 kΩ (Vdsg), converter offsets under 0.1 mV,
-a copy ratio of 1.0003, charge and discharge ratios of 100.21 and 199.25, Cp of
-20.16 pF, a trip point 1.95 mV below VR with 3.90 mV of hysteresis and 2.98 us of delay,
-and Vos of 0.7857 V at 27 °C with -2.664 mV/°C. The model is short by 1.2 to 1.7 us at
-every input, which is about the cost of the step from Vos to Vdsg at MS2 rising that
-the model leaves out.
+run (schematic blocks and the extracted CDM): R of 150.025 kΩ (sensor), 150.020 kΩ (Vos)
+and 150.071 kΩ (Vdsg), converter offsets under 0.1 mV, a copy ratio of 1.00044, charge
+and discharge ratios of 100.126 and 199.459, Cp of 20.23 pF, a leakage of -0.58 pA, a
+trip point 1.98 mV below VR with 3.96 mV of hysteresis and 3.45 us of delay, and Vos of
+0.78572 V at 27 °C with -2.664 mV/°C. The model reads 0.50 to 0.58 % FS (5 to 5.8 us)
+longer than the transistors at every input, which is about the settling of the discharge
+mirror at MS2 rising that the model leaves out.
 
 Curves
 ======
 
-The first two curves are transistor runs of the CI run above (``make datasheet-plots``).
-The others come from the model with the parameters of the model bench at tt, run on the
-tree of commit 992995e (``make grid``, ``make linearity-full``, ``make temperature-curve``),
-whose data are in ``doc/grid.csv``,
-``doc/linearity_full.csv`` and ``doc/temperature_curve.csv``.
+The first two curves are transistor runs (schematic blocks, extracted CDM) of
+``signoff sim signoff/pamtri.toml linearity`` and ``drift`` at the three corners on the
+circuits of commit c702ad5, drawn by ``tools/datasheet_plots.tcl``; their rows read the
+same INL and drift as the CI run above. The others come from the model with the
+parameters of the model bench at tt, run on commit c702ad5 (``make grid``, ``make
+linearity-full``, ``make temperature-curve``, 4.5 minutes of wall time together), whose data are in ``doc/grid.csv``, ``doc/linearity_full.csv`` and
+``doc/temperature_curve.csv``.
 
 .. figure:: tpw_error.png
 
@@ -351,20 +379,20 @@ whose data are in ``doc/grid.csv``,
 
    Tpw at pH 6.6 from 0 to 70 °C on the model, with the tap held (compensated) and with
    VOS held at its 27 °C value. The slopes over 10 to 50 °C are 0.38 us/°C and
-   8.95 us/°C.
+   8.97 us/°C.
 
 .. figure:: grid.png
 
    Tpw on the model over pH 4 to 9 and 0 to 70 °C, with the ISFET model's own drift and
    the tap and reference-electrode bias held. Every point gives a pulse inside the
-   1.4 ms window, from 70 us (pH 9, 70 °C) to 1086 us (pH 4, 70 °C). Only the rows near
+   1.4 ms window, from 70 us (pH 9, 70 °C) to 1087 us (pH 4, 70 °C). Only the rows near
    pH 6.6 are flat, because the pH sensitivity of 2.303 (kT/q) α grows with temperature.
 
 .. figure:: linearity_full.png
 
-   Tpw and end-point INL on the model from 30 to 300 mV in 1 mV steps at 27 °C. The INL
-   of 0.001 % FS is the model's 10 ns integration step, so the transistor INL above is
-   the figure for the design.
+   Tpw and end-point INL on the model from 30 to 300 mV in 1 mV steps at 27 °C. The
+   model's INL, 0.004 % FS, is well below the transistor INL above, which is the figure
+   for the design.
 
 .. figure:: cdm_layout.png
 
@@ -379,8 +407,8 @@ Slope tap
 
 The tap is set by TAP2 to TAP0 and held. Code 3 is chosen at tt (``make tap``), and the
 reference-electrode bias of the benches (1.2045 V) puts pH 6.6 at mid-scale with it. The
-figures are from ``signoff sim signoff/pamtri.toml ctat --corner tt`` on commit
-992995e (schematic).
+figures are from ``signoff sim signoff/pamtri.toml ctat --corner tt`` on the circuits of
+commit c702ad5 (schematic).
 
 .. list-table::
    :header-rows: 1
@@ -434,8 +462,70 @@ figures are from ``signoff sim signoff/pamtri.toml ctat --corner tt`` on commit
 Every code scales level and slope together, by 3.41 ‰/K of the level. With code 3 held,
 VOS in the conversion bench of the CI run is 0.786 V at tt, 0.939 V at slow_cold (0 °C)
 and 0.578 V at fast_hot (70 °C). A shift of Vos moves Tpw by 3.33 us a millivolt and is
-not cancelled by the frame. The IP has no offset trim, so the pH scale must be
-calibrated once in the system, at one buffer solution.
+not cancelled by the frame.
+
+Mismatch and calibration
+========================
+
+The conversion's gain is set by ratios of resistors and mirrors, and its offset by the
+converters' offsets, so under mismatch every die has its own offset and gain. The row
+``cdm_conversion_mismatch`` holds the CDM alone to ±3 % FS as mean and 3σ of 30
+samples at mid-scale (figures under Electrical characteristics). The whole chain is too
+long to sample in CI, so ``make model-mismatch`` draws the model's converter offsets and
+resistors, the copy of Imul, the two mirror ratios and the comparator's trip point 1000
+times (seed 1), each with the sigma of 30 mismatch samples of the model bench's block
+runs at tt, and converts 30, 165 and 300 mV with every draw. The run was made on the tree
+of commit 9e25dff (model, with parameters from schematic blocks and the extracted CDM)
+and its result is ``doc/mismatch_model.csv``. The sigmas drawn are 0.22 % for the copy
+of Imul, 0.42 % for the charge ratio, 0.78 % for the discharge ratio, 0.15 to 0.16 %
+for each converter's resistor, 0.5 to 0.8 mV for each converter's offset and 2.0 mV for
+the trip point.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Conversion error (model, 1000 draws)
+     - Nominal
+     - Mean
+     - σ
+     - Mean - 3σ
+     - Mean + 3σ
+   * - 30 mV
+     - -0.14 % FS
+     - -0.13 % FS
+     - 0.91 % FS
+     - -2.87 % FS
+     - 2.61 % FS
+   * - 165 mV
+     - -0.32 % FS
+     - -0.29 % FS
+     - 1.10 % FS
+     - -3.58 % FS
+     - 3.00 % FS
+   * - 300 mV
+     - -0.50 % FS
+     - -0.46 % FS
+     - 1.39 % FS
+     - -4.64 % FS
+     - 3.72 % FS
+   * - gain error
+     - -0.39 %
+     - -0.37 %
+     - 0.96 %
+     - -3.25 %
+     - 2.51 %
+
+Uncalibrated, the readout therefore misses ±3 % FS at mid-scale and above. A normal
+distribution with the mean and σ above puts about 0.8 % of dice outside ±3 % FS at
+165 mV and about 4 % at 300 mV. The error grows with the input because the ratios and resistors set the gain,
+while the offsets alone set the error at 30 mV. The pH scale must be calibrated in the
+system at two buffer solutions, which removes the offset, the gain error and the
+tolerance of ICTAT at the calibration temperature. With the two ends of the range as the
+calibration points, the model leaves 0.004 % FS at mid-scale, so after calibration the
+transistor INL (under Electrical characteristics) and the drift over temperature are what
+remain. The model leaves out the slow settling of the discharge mirror at MS2 rising, so
+its nominal error at mid-scale (-0.32 % FS) is smaller than that of the transistors in
+the conversion bench, and the spread above is taken about the model's nominal.
 
 Sequencer and count
 ===================
@@ -507,8 +597,8 @@ the current of the CTAT string, so it moves VOS and the pulse directly. IBIAS se
 bias of the converters, the CDM's cascodes and the comparator, whose errors cancel in the
 frame. The bench ``bias_sources`` steps each current by 1 % in the gap before a frame
 and reads the change of that frame's Tpw at mid-scale against the frame before
-(``signoff sim signoff/pamtri.toml bias_sources --corner C`` on commit 98e5487, schematic
-blocks and the extracted CDM).
+(``signoff sim signoff/pamtri.toml bias_sources --corner C`` on the circuits of commit
+c702ad5, schematic blocks and the extracted CDM).
 
 .. list-table::
    :header-rows: 1
@@ -518,13 +608,13 @@ blocks and the extracted CDM).
      - slow_cold
      - fast_hot
    * - ICTAT
-     - -2.93 us
-     - -2.57 us
-     - -3.44 us
+     - -2.94 us
+     - -2.59 us
+     - -3.46 us
    * - IBIAS
-     - 0.006 us
+     - 0.027 us
+     - 0.044 us
      - 0.015 us
-     - -0.002 us
 
 The bias sources must meet the following. Each limit of ICTAT is a tenth of the row that
 it feeds, scaled from the worst corner above. IBIAS moves the pulse so little that its
@@ -539,13 +629,13 @@ scaled linearly, which has not been run at 10 %.
      - IBIAS
    * - accuracy, uncalibrated
      - ±1.4 % (0.5 % FS)
-     - ±10 % (0.15 us)
+     - ±10 % (0.44 us)
    * - change under 100 mVpp on VDDA
      - at most 0.15 % (0.5 us), an output resistance of at least 70 MΩ
-     - at most 10 % (0.15 us)
+     - at most 10 % (0.44 us)
    * - temperature coefficient
      - at most 720 ppm/K (0.25 us/°C)
-     - at most 1 %/K (0.015 us/°C)
+     - at most 1 %/K (0.044 us/°C)
 
 An error of ICTAT that is constant over temperature is an offset and a gain change of the
 pH scale, which the two-point calibration below removes. Its temperature coefficient and
@@ -583,3 +673,11 @@ Open items
   model therefore leave out the drift of the ratios and of the leakage on Cp.
 - The noise of the clocked circuit is not given, because ngspice has no periodic noise
   analysis and its devices are silent in transient.
+- The ripple under 100 mVpp on VDDA meets the specification's 5 us, but it misses the
+  0.5 us that the repair of the CTAT wells aimed at: 0.507 and 0.576 us at tt and
+  slow_cold in the CI run (four phases), and 0.463, 0.449 and 0.295 us at tt, slow_cold
+  and fast_hot over ten phases in ``make ripple-sweep`` (``doc/ripple_sweep.txt``, circuits
+  of commit c702ad5). With the wells' rings on an ideal clean source the frames are the
+  same, so the remainder comes from outside the wells; its path has not been traced.
+- The model leaves out the settling of the discharge mirror when MS2 rises, and reads
+  0.585 % FS long in the model row (limit 1 % FS).

@@ -207,8 +207,8 @@ comes from the model.
        at tt, with and without the stdcell clock chain toggling on VDDL, VSSA and VSSL
        joined through 0.3 Ω and 1 nH (about 1 mm of bond wire and a package and board
        return).
-     - ``make clock-noise`` outside CI: Tpw moves by 0.003 us with the chain (tree of
-       commit 7a59036, extracted CDM, 75 CPU-minutes).
+     - ``make clock-noise`` outside CI: Tpw moves by -0.002 us with the chain (circuits
+       of commit c702ad5, schematic blocks and the extracted CDM, 77 CPU-minutes).
    * - 27
      - Statements that were no longer true: the clock tree said to stay in the conversion
        bench, rows 7 and 13 naming checks that judged nothing or gave no figure, Tsw
@@ -218,3 +218,86 @@ comes from the model.
        fast_hot.
      - This document, ``doc/failures.rst`` and the README as of this revision.
 
+
+Review of the first release
+---------------------------
+
+The first release was reviewed in the same way. Its findings are numbered 26 to 32 in that
+review's own list, which is separate from rows 26 and 27 above. Runs named "CI" are the CI
+run of the README, with schematic blocks and the extracted CDM.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 26
+     - The charge and discharge outputs were single units near 10 nA in weak inversion.
+       Thirty samples of the drawn CDM at tt read -4.6 and +4.1 % FS as mean and 3 sigma.
+     - serious
+     - D1 and the copy into ISEN of 2400 um² each, charge units of 1.5 um / 90 um, and
+       the discharge in two stages (Imul/10 from one finger of D1, then 20:1 of
+       1 um / 100 um units), all in common centroid in the redrawn layout.
+     - Locked row ``cdm_conversion_mismatch`` in CI (30 samples on the merged extracted
+       CDM at tt); bench ``ratio`` (DC sigma of each ratio, 30 samples in seconds);
+       ``make model-mismatch`` for the whole chain (model, 1000 draws); the datasheet's
+       calibration note.
+   * - 27
+     - The n-well rings of the CTAT stack's isolboxes sat on VDDA and made every rippled
+       frame late by 1.15 to 1.70 us at tt.
+     - serious
+     - Each ring on the drain of its own stack device, where the ripple does not reach,
+       after a trial on RING (VDDA through 1 MΩ and 5 pF) that still passed part of the
+       ripple (``doc/failures.rst``). The ring-to-well junctions stay reverse-biased by at
+       least 0.32 V and the lower well at least 0.32 V above the substrate at every
+       corner, and the taps are unchanged to 2 uV (``signoff sim signoff/pamtri.toml ctat
+       --corner C`` on the circuits of commit c702ad5).
+     - Row ``ripple`` at every corner in CI (met; the 0.5 us aim is missed at tt and slow_cold, 0.507 and 0.576 us);
+       ``make ripple-sweep``; the ctat bench prints the wells' bias.
+   * - 28
+     - A power-up at tap code 0 and 40 °C stopped with a timestep too small in the upper
+       isolbox, and MS2 at the CDM went high while VDDL ramped.
+     - serious
+     - Each up-shifter senses VDDL on VDDA and holds its outputs low until VDDL passes
+       0.74 to 0.91 V. The stopped power-up was not reproduced on any ring tie
+       (``doc/failures.rst``), so no circuit change was made for it.
+     - Rows ``startup_hold`` (whole circuit) and ``shifter_hold`` (shifter alone) at every
+       corner in CI, the planted case ``circuit_shifter_hold``, and ``make power-up``
+       (32 runs at tt, all completed and settled).
+   * - 29
+     - The loop bench never ran at the lowest Vos (0.578 V at fast_hot).
+     - minor
+     - The loop bench takes VOS from the CTAT generator at each corner, and runs the
+       sensor 30 and 300 mV above it and the multiple-input loop on the lowest and
+       highest taps.
+     - Rows ``pm_sensor``, ``pm_offset`` and ``pm_discharge`` at every corner in CI; the
+       planted case ``circuit_miller_side``.
+   * - 30
+     - IBIAS and ICTAT are ideal sources on the rippled VDDA, and Tpw moves by about 2 us
+       for 1 % of ICTAT.
+     - minor
+     - The datasheet gives the accuracy, supply rejection and temperature coefficient that
+       each must have.
+     - Bench ``bias_sources`` at every corner (Tpw change for 1 % of each, circuits of
+       commit c702ad5).
+   * - 31
+     - The clock-noise figure came from an older sequencer, the offset row was marked
+       schematic although its runs use the drawn CDM, and a one-point calibration was
+       asked for, which leaves the gain error.
+     - minor
+     - ``make clock-noise`` rerun, every figure of the README and datasheet names its run
+       and netlist, and the datasheet asks for a two-point calibration.
+     - The README and ``doc/datasheet.rst`` as of this revision.
+   * - 32
+     - The ripple bench stepped the phase by a quarter period over four frames only.
+     - minor
+     - ``make ripple-sweep`` runs ten rippled frames at about 1 us steps of phase at each
+       corner, outside CI.
+     - ``make ripple-sweep`` on the circuits of commit c702ad5: 0.463, 0.449 and 0.295 us
+       at tt, slow_cold and fast_hot (``doc/ripple_sweep.txt``), against 0.507, 0.576 and 0.400 us in the
+       ripple bench of the CI run. The 1 us steps do not land on every phase of the
+       bench, so neither figure bounds the other.

@@ -140,8 +140,8 @@ Supply ripple through the isolated wells of the CTAT stack
    2. Both rings on RING, VDDA through about 1 MΩ and 5 pF: 0.379, 0.390 and 0.312 us at
       tt, slow_cold and fast_hot with the first release's CDM, but 0.458, 0.959 and
       0.372 us with the redesigned CDM (CI run of commit 7ca56e7), and 0.392, 0.605 and
-      0.280 us over ten phases in ``make ripple-sweep`` on the same tree. The low-pass
-      passes about a third of the ripple at 100 kHz, and it slowed VOS after power-up,
+      0.280 us over ten phases in ``make ripple-sweep`` on the same tree. A first-order
+      low-pass of 1 MΩ and 5 pF passes about a third of a 100 kHz ripple, and it slowed VOS after power-up,
       which was still 0.16 mV (tt) and 0.41 mV (slow_cold) from its final value at 60 us,
       when the pulse benches trim the sensor.
    3. With the redesigned CDM at slow_cold, the rings on the drains gave 0.576 us, and
@@ -150,11 +150,13 @@ Supply ripple through the isolated wells of the CTAT stack
       0.507 and 0.401 us.
 
    The rings are back on the drains, where the ripple does not reach the wells and VOS
-   settles as fast as without wells: the ring-to-well junctions are reverse-biased by the
+   settles as with the rings on a clean source (the same sensor trim at 60 us to
+   0.001 mV): the ring-to-well junctions are reverse-biased by the
    devices' own gate-source voltages (at least 0.32 V at fast_hot) and the lower well sits
-   at least 0.32 V above the substrate (``bench/block_ctat.spice``). What remains, up to
-   about 0.58 us at slow_cold, comes from outside the wells, because an ideal ring gives
-   the same; its path has not been traced, and it misses the 0.5 us that the repair aimed
+   at least 0.32 V above the substrate (``bench/block_ctat.spice``). In the CI run of
+   commit c702ad5 the bench gives 0.507, 0.576 and 0.400 us at tt, slow_cold and fast_hot,
+   and ``make ripple-sweep`` 0.463, 0.449 and 0.295 us over ten phases. What remains
+   comes from outside the wells, because an ideal ring gives the same; its path has not been traced, and it misses the 0.5 us that the repair aimed
    at (the specification's limit is 5 us).
 
 Sequencer
@@ -259,7 +261,8 @@ Power-up stopped in an isolated well, not reproduced
    its full value from the start. No cause was found, so no change was made for it.
    ``make power-up`` powers the circuit up at every tap code at 0, 27, 40 and 70 °C
    (32 runs at tt, schematic blocks and the extracted CDM), and every run completed and
-   settled on the tree of commit 8ef053b.
+   settled on the tree of commit 8ef053b, on the circuits of 7ca56e7 and on those of
+   c702ad5 (``doc/power_up.txt``).
 
 Clock tree at transistor level dominates the run time
    The stdcell clock chain toggling at 250 kHz made a frame take about 6 minutes, and
