@@ -96,10 +96,10 @@ fails model_frames_vvp_error {model_compare::model_frames [read [open [file join
 fails model_frames_cut {model_compare::model_frames [read [open [file join $cases model_frames_cut.txt]]]} "*frame count*"
 
 # mismatch draws of the model: parameters, sigmas, draws and the error of each frame
-set parameters [model_mismatch::read_parameters [file join $cases model_parameters.sv]]
+set parameters [model_compare::read_parameters [file join $cases model_parameters.sv]]
 check parameters_read [expr {[dict get $parameters DISCHARGE_RATIO] == 200 && [dict get $parameters OFFSET_VOS] == -0.0002}] $parameters
-fails parameters_garbled {model_mismatch::read_parameters [file join $cases model_parameters_garbled.sv]} "*COPY is no number*"
-fails parameters_missing {model_mismatch::read_parameters [file join $cases no_such_parameters.sv]} "*no such file*"
+fails parameters_garbled {model_compare::read_parameters [file join $cases model_parameters_garbled.sv]} "*COPY is no number*"
+fails parameters_missing {model_compare::read_parameters [file join $cases no_such_parameters.sv]} "*no such file*"
 
 # ten samples stepping by 1 % of each ratio and 1 mV of each offset: sigma of 0..9 is 3.0277
 set samples {}

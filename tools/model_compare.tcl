@@ -1,5 +1,6 @@
 #!/usr/bin/env tclsh
-# Compares the model's pulse widths with the whole circuit's, frame by frame.
+# Compares the model's pulse widths with the whole circuit's, frame by frame, and reads the
+# model's parameter files.
 
 namespace eval model_compare {
     variable full_scale 1e-3
@@ -92,4 +93,21 @@ proc model_compare::differences {model_widths circuit_widths} {
         if {abs($difference) > $worst} {set worst [expr {abs($difference)}]}
     }
     return [list $worst $each]
+}
+
+# defparam lines of a model_parameters.sv as a dict
+proc model_compare::read_parameters {path} {
+    if {![file isfile $path]} {error "$path: no such file"}
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    set result [dict create]
+    foreach line [split $text \n] {
+        if {[regexp {defparam \S+\.(\w+) = (\S+);} $line -> name value]} {
+            if {![string is double -strict $value]} {error "$path: '$value' of $name is no number"}
+            dict set result $name $value
+        }
+    }
+    if {[dict size $result] == 0} {error "$path: no defparam"}
+    return $result
 }

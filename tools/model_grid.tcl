@@ -63,14 +63,8 @@ set commit [string trim [exec git rev-parse --short HEAD]]
 if {[string trim [exec git status --porcelain -- . :!doc]] ne ""} {
     append commit " with uncommitted changes"
 }
-set handle [open $parameters r]
-set values {}
-foreach line [split [read $handle] \n] {
-    if {[regexp {defparam \S+\.(\w+) = (\S+);} $line -> name value]} {
-        lappend values "$name=$value"
-    }
-}
-close $handle
+if {[catch {model_compare::read_parameters $parameters} values]} {fail $values}
+set values [lmap {name value} $values {string cat $name = $value}]
 set source "of the model bench run at tt in $run_folder, commit $commit"
 
 set ph_values {}

@@ -24,23 +24,6 @@ proc model_mismatch::fail {message} {
     exit 1
 }
 
-# defparam lines of a model_parameters.sv as a dict
-proc model_mismatch::read_parameters {path} {
-    if {![file isfile $path]} {error "$path: no such file"}
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
-    set result [dict create]
-    foreach line [split $text \n] {
-        if {[regexp {defparam \S+\.(\w+) = (\S+);} $line -> name value]} {
-            if {![string is double -strict $value]} {error "$path: '$value' of $name is no number"}
-            dict set result $name $value
-        }
-    }
-    if {[dict size $result] == 0} {error "$path: no defparam"}
-    return $result
-}
-
 # sample sigma of each drawn parameter, relative to the sample mean where the spread is relative
 proc model_mismatch::spreads {samples} {
     variable drawn
@@ -215,10 +198,10 @@ proc model_mismatch::main {argv} {
     if {![string is integer -strict $count] || $count < 2} {fail "COUNT '$count' is no count"}
     if {![string is integer -strict $seed]} {fail "SEED '$seed' is no integer"}
 
-    if {[catch {read_parameters [file join $nominal_run model_parameters.sv]} nominal]} {fail $nominal}
+    if {[catch {model_compare::read_parameters [file join $nominal_run model_parameters.sv]} nominal]} {fail $nominal}
     set samples {}
     foreach folder [lsort -dictionary [glob -nocomplain -type d [file join $sample_folder tt_sample_*]]] {
-        if {[catch {read_parameters [file join $folder model_parameters.sv]} sample]} {fail $sample}
+        if {[catch {model_compare::read_parameters [file join $folder model_parameters.sv]} sample]} {fail $sample}
         lappend samples $sample
     }
     if {[catch {spreads $samples} spreads]} {fail $spreads}

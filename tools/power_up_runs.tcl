@@ -23,57 +23,24 @@ if {$deck eq "" || [llength $points] == 0} {
 foreach point $points {
     if {![regexp {^[0-7]:-?[0-9.]+$} $point]} {fail "$point is not TAP:TEMPERATURE"}
 }
-foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST PDK_ROOT} {
-    if {![info exists ::env($name)]} {fail "$name is not set"}
-}
 set root [pwd]
-source [file join [file dirname [info script]] deck_include.tcl]
+source [file join [file dirname [info script]] ngspice_session.tcl]
+if {[catch {session_body $deck $root} body]} {fail $body}
 set folder $::env(SIGNOFF_DIR)
 
-if {[catch {inline_deck $deck} text]} {fail $text}
-set lines [split $text \n]
-set body [join [lrange $lines 1 end] \n]
-if {![string match "*\n.control\n*" $body]} {fail "$deck has no .control block"}
-
-# ngspice lowers the case of a path in sim_args, so the logic is linked into the run folder
-set logic [file join $root build cosim pamtri_sequencer.vvp]
-if {![file isfile $logic]} {fail "$logic is not built"}
-file delete [file join $folder sequencer.vvp]
-file link -symbolic [file join $folder sequencer.vvp] $logic
-set body [string map [list "\$ROOT/build/cosim/pamtri_sequencer.vvp" ./sequencer.vvp] $body]
-
-set cells [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
 set figures {vos_v sensor_mv vos_band_mv sensor_follower_band_mv dual_follower_band_mv}
 
 # one session; returns a dict of its figures, or an error with the reason
 proc run_point {tap temperature} {
-    global deck body folder root cells figures
+    global deck body folder root figures
     set name tap${tap}_[string map {- m . p} $temperature]c
-    set text "* [file rootname [file tail $deck]] at tap $tap and $temperature C\n"
-    append text ".include $::env(SIGNOFF_HEADER)\n.include $::env(SIGNOFF_NETLIST)\n.include $cells\n"
+    set text [session_header "[file rootname [file tail $deck]] at tap $tap and $temperature C"]
     append text [string map [list "\n.control\n" \
         "\n.param tap_code=$tap temperature=$temperature\n.control\noption temp=$temperature\n"] $body]
-    set path [file join $folder run_$name.sp]
-    set output [open $path w]
-    puts $output $text
-    close $output
-
-    set log [file join $folder run_$name.log]
-    cd $folder
-    set status [catch {exec -ignorestderr ngspice -b $path >& $log} message]
-    cd $root
-    set handle [open $log r]
-    set text [read $handle]
-    close $handle
-    foreach line [split $text \n] {
-        if {[regexp {Timestep too small|^\s*(Error|ERROR|Fatal)|simulation\(s\) aborted} $line]} {
-            error "[string trim $line] (run_$name.log)"
-        }
-    }
-    if {$status} {error "ngspice: $message (run_$name.log)"}
+    set log [run_session $folder $root $name $text]
     set result {}
     foreach figure $figures {
-        if {![regexp -line "^$figure = (\\S+)\$" $text -> value] || ![string is double -strict $value]} {
+        if {![regexp -line "^$figure = (\\S+)\$" $log -> value] || ![string is double -strict $value]} {
             error "no $figure (run_$name.log)"
         }
         dict set result $figure $value
