@@ -439,13 +439,11 @@ Charge-discharge module
 
 ``bench/block_cdm.spice`` feeds the module with bench currents at mid-scale (1 uA of
 difference current, 2 uA of discharge current). A short frame after the precharge leaves
-Cp at the comparator's trip, and the pulse of the frame that follows is read. The module's
-schematic lost its estimated wire loads and took Cp as four plates when the CDM was drawn,
-so this table is from a later run of ``make crossings``, at commit 7a59036 (schematic; the
-drawn CDM is judged in ``signoff/cdm.toml``). That run read the second of two full frames
-and had the mirrors of before the mismatch redesign (``doc/failures.rst``), so it was not
-repeated for this revision. The other blocks did not change between the two runs except in
-comments.
+Cp at the comparator's trip, and the pulse of the frame that follows is read. This table
+is from ``signoff sim crossings/crossings.toml cdm --corner C`` on the circuits of commit
+c702ad5 (schematic, with the mirrors of the mismatch redesign; the drawn CDM is judged in
+``signoff/cdm.toml``). The error is about -0.8 % FS against -0.16 % FS with the first
+release's mirrors, which settle faster when IMUL steps down at the start of the discharge.
 
 .. list-table::
    :header-rows: 1
@@ -456,37 +454,42 @@ comments.
      - ss_fast_passives
      - ff_slow_passives
    * - Tpw (us, 500 expected)
-     - 498.36
-     - 498.39
-     - 498.35
-     - 498.07
+     - 491.25
+     - 492.53
+     - 491.33
+     - 492.28
    * - Error (% FS)
-     - -0.164
-     - -0.161
-     - -0.165
-     - -0.193
+     - -0.875
+     - -0.747
+     - -0.867
+     - -0.772
    * - Cp swing (mV)
      - 250
      - 250
-     - 278
-     - 228
+     - 277
+     - 227
    * - Lowest ISEN (V)
-     - 1.83
-     - 1.96
-     - 1.83
-     - 2.56
+     - 1.79
+     - 1.93
+     - 1.79
+     - 2.53
    * - Lowest IMUL (V)
      - 1.91
      - 2.06
      - 1.91
      - 2.66
    * - VSG of D2 (V)
-     - 0.91
-     - 0.75
-     - 0.91
-     - 0.75
-   * - VDDA current of the module, frame average (uA)
-     - 6.97
-     - 6.95
-     - 6.98
-     - 6.96
+     - 0.93
+     - 0.76
+     - 0.93
+     - 0.76
+   * - VDDA current of the module less the bench currents and IBIAS, from 0.1 ms before the frame to its end (uA)
+     - 4.26
+     - 4.24
+     - 4.27
+     - 4.25
+   * - QOUT after the trip (nV)
+     - 0.01
+     - 33
+     - 0.01
+     - 53

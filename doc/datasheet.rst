@@ -320,8 +320,9 @@ above the VOS of the same run.
      -
      - OpenROAD flow
 
-The offset is the spread of one fixed-seed mismatch run of 30 samples, whose pulses use
-the extracted CDM. The stretch row on the supply is met at every corner. The ripple row
+The offset is the spread of one fixed-seed mismatch run of 30 samples: each sample draws
+the converters' input pairs, loads and resistors device by device from their schematics,
+and the CDM from its merged extracted netlist, where each merged array draws once. The stretch row on the supply is met at every corner. The ripple row
 meets the specification at every corner, but at tt and slow_cold it misses the 0.5 us that
 the repair of the CTAT wells aimed at (Open items). The sequencer's rows are judged once (no
 analog corner bears on them), and the flow times its own slow (1.08 V, 125 °C) and fast
@@ -475,8 +476,9 @@ long to sample in CI, so ``make model-mismatch`` draws the model's converter off
 resistors, the copy of Imul, the two mirror ratios and the comparator's trip point 1000
 times (seed 1), each with the sigma of 30 mismatch samples of the model bench's block
 runs at tt, and converts 30, 165 and 300 mV with every draw. The run was made on the tree
-of commit 9e25dff (model, with parameters from schematic blocks and the extracted CDM)
-and its result is ``doc/mismatch_model.csv``. The sigmas drawn are 0.22 % for the copy
+of commit 9e25dff (model, with parameters from the converters' and the CTAT generator's
+schematics, device by device, and the merged extracted CDM, whose arrays draw once) and
+its result is ``doc/mismatch_model.csv``. The sigmas drawn are 0.22 % for the copy
 of Imul, 0.42 % for the charge ratio, 0.78 % for the discharge ratio, 0.15 to 0.16 %
 for each converter's resistor, 0.5 to 0.8 mV for each converter's offset and 2.0 mV for
 the trip point.

@@ -56,7 +56,11 @@ with every figure's source and run, the curves, the tap table and application no
 Every figure of the table is from `signoff run` in the CI run of a clean clone of commit
 c702ad5 (`.ci/run`), which ended with `SIGNOFF PASS` for both configurations, read from
 `build/signoff/*/spec/values.csv`. The circuits, benches and layout of this revision are
-those of c702ad5; the commits after it change only the README and `doc/`. The
+those of c702ad5. The commits after it change the README and `doc/`, and move the
+ngspice session code shared by `tools/temperature_runs.tcl` and `tools/power_up_runs.tcl`
+into `tools/ngspice_session.tcl` and the model's parameter reader into
+`tools/model_compare.tcl`; after that move, the drift bench at tt and `make power-up` gave
+the same figures to the last printed digit. The
 charge-discharge module (CDM, comparator included) is simulated from its drawn layout:
 Magic's netlist of `layout/cdm.py` with parallel units merged into one kit device with m=
 and shorted dummies dropped, every wiring capacitor kept (`make extracted`). Every other
@@ -76,7 +80,7 @@ every corner runs at 165.0 mV of input.
 | phase margin, sensor loop | 55° | 88.65° | 103.01° | 74.80° | schematic |
 | phase margin, multiple-input loop on Vos | 55° | 80.83° | 93.07° | 69.52° | schematic |
 | phase margin, multiple-input loop on Vdsg | 55° | 88.44° | 101.56° | 75.87° | schematic |
-| input-referred offset, mean and 3σ of 30 samples | ±15 mV | -7.46 to 5.79 mV | -8.70 to 6.94 mV | -6.14 to 4.11 mV | extracted CDM |
+| input-referred offset, mean and 3σ of 30 samples | ±15 mV | -7.46 to 5.79 mV | -8.70 to 6.94 mV | -6.14 to 4.11 mV | schematic converters, merged extracted CDM |
 | VDDA current over a frame | 100 uA | 32.18 uA | | | extracted CDM |
 | MS1, MS2 and PRE at the CDM while VDDL ramps (own row `startup_hold`) | 0.3 V | 0.052 V | 0.038 V | 0.072 V | extracted CDM |
 | up-shifter outputs while VDDL is absent (own row `shifter_hold`) | 0.3 V | 0.99 mV | 1.04 mV | 1.05 mV | schematic |
