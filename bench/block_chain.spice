@@ -46,8 +46,7 @@ rpreb prebsrc preb 1k
 
 * blocks, tap code 3
 xbias vdda 0 ibias bsen bdual bcdm pamtri_bias
-xsensor vdda 0 vsen isenfol bsen srcsen srcsen pamtri_vi_sensor
-xdual vdda 0 vos vdsg dis disb imulfol bdual srcdual srcdual pamtri_vi_dual
+xconverters vdda 0 vsen vos vdsg dis disb isenfol imulfol bsen bdual srcsen srcsen srcdual srcdual pamtri_converters
 xctat vdda 0 ictat vdda vdda 0 vos pamtri_ctat
 xcdm vdda 0 isen imul vr chg chgb dis disb pre preb cmp qout bcdm cp pamtri_cdm
 vmsen isen isenfol 0

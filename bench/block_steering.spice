@@ -15,6 +15,8 @@ ibias vdda ibias dc 1u
 ictat vdda ictat dc 1u
 vdsg vdsg_s 0 dc 0.3
 rdsg vdsg_s vdsg 1k
+vsen vsen_s 0 dc 0.95
+rsen vsen_s vsen 1k
 
 * tap pins from the held code
 vtap0 tap0 0 {vdd*(tap_code - 2*floor(tap_code/2))}
@@ -30,7 +32,7 @@ xup vddl 0 vdda 0 ms2 dis disb pamtri_level_up
 * blocks
 xbias vdda 0 ibias bsen bdual bcdm pamtri_bias
 xctat vdda 0 ictat tap0 tap1 tap2 vos pamtri_ctat
-xdual vdda 0 vos vdsg dis disb ifol bdual src src pamtri_vi_dual
+xconverters vdda 0 vsen vos vdsg dis disb isen ifol bsen bdual srcsen srcsen src src pamtri_converters
 vmmul imul ifol 0
 
 * wire loads between blocks
@@ -39,6 +41,9 @@ xwirevos vos 0 cparasitic c=20f
 xwiredis dis 0 cparasitic c=40f
 xwiredisb disb 0 cparasitic c=40f
 xwirebdual bdual 0 cparasitic c=30f
+
+* sensor current into a diode, as the charge-discharge module takes it
+xdsen isen isen vdda vdda sg13_hv_pmos w=30u l=10u
 
 * charge-discharge module as seen from imul: diode and its two copies
 xd1 imul imul vdda vdda sg13_hv_pmos w=30u l=10u
@@ -55,7 +60,7 @@ xcdmdisbp2 cdmarmedb disb vdda vdda sg13_hv_pmos w=1u l=0.5u
 xcdmdisn cdmgate dis 0 0 sg13_hv_nmos w=1u l=0.6u
 xcdmdisp cdmgate dis vdda vdda sg13_hv_pmos w=0.5u l=0.5u
 
-.save v(dis) v(disb) v(xdual.tail) v(vos) v(src) i(vmmul) v(vdda_s)
+.save v(dis) v(disb) v(xconverters.mul_tail) v(vos) v(src) i(vmmul) v(vdda_s)
 
 .control
 tran 2n 100u 0 20n
@@ -79,11 +84,11 @@ let before_rise = rise - 1u
 let after_rise = rise + 5u
 let before_fall = fall - 1u
 let after_fall = fall + 5u
-meas tran tail_os find v(xdual.tail) at=$&before_rise
-meas tran tail_rise_max max v(xdual.tail) from=$&before_rise to=$&after_rise
-meas tran tail_dsg find v(xdual.tail) at=$&before_fall
-meas tran tail_fall_max max v(xdual.tail) from=$&before_fall to=$&after_fall
-meas tran tail_os_end find v(xdual.tail) at=99.9u
+meas tran tail_os find v(xconverters.mul_tail) at=$&before_rise
+meas tran tail_rise_max max v(xconverters.mul_tail) from=$&before_rise to=$&after_rise
+meas tran tail_dsg find v(xconverters.mul_tail) at=$&before_fall
+meas tran tail_fall_max max v(xconverters.mul_tail) from=$&before_fall to=$&after_fall
+meas tran tail_os_end find v(xconverters.mul_tail) at=99.9u
 let tail_os_v = tail_os
 let tail_dsg_v = tail_dsg
 let tail_rise_excursion_v = tail_rise_max - max(tail_os, tail_dsg)

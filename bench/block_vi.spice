@@ -23,8 +23,7 @@ rselb selb0 selb 100
 
 * blocks
 xbias vdda 0 ibias bsen bdual bcdm pamtri_bias
-xsen vdda 0 vsen isen bsen srcsen srcsen pamtri_vi_sensor
-xdual vdda 0 vos vdsg sel selb imul bdual srcmul srcmul pamtri_vi_dual
+xconverters vdda 0 vsen vos vdsg sel selb isen imul bsen bdual srcsen srcsen srcmul srcmul pamtri_converters
 
 * next stages
 vmsen vddl isena dc 0
@@ -36,7 +35,7 @@ xdump copy copy 0 0 sg13_hv_nmos w=10u l=4u
 xcdmb bcdm bcdm vddl vddl sg13_hv_pmos w=4u l=8u
 
 .control
-save v(vsup) v(xsen.gate) v(vsen) v(vos) v(vdsg) v(srcsen) v(srcmul) i(vmsen) i(vmmul) i(vsup)
+save v(vsup) v(xconverters.sen_gate) v(vsen) v(vos) v(vdsg) v(srcsen) v(srcmul) i(vmsen) i(vmmul) i(vsup)
 
 * dc, offset input selected
 op
@@ -75,7 +74,7 @@ echo "dsg_offset_mv = $&dsg_offset_mv"
 alter vsen dc=1.27
 op
 let sen_top_offset_mv = (v(srcsen) - v(vsen))*1e3
-let gate_headroom_v = v(vsup) - v(xsen.gate)
+let gate_headroom_v = v(vsup) - v(xconverters.sen_gate)
 echo "sen_top_offset_mv = $&sen_top_offset_mv"
 echo "gate_headroom_v = $&gate_headroom_v"
 alter vsen dc=0.95

@@ -24,8 +24,7 @@ vtap2 tap2 0 dc {vdd*floor(tap_code/4)}
 
 * blocks
 xbias vdda 0 ibias bsen bdual bcdm pamtri_bias
-xsen vdda 0 vsen isen bsen srcsen fbsen pamtri_vi_sensor
-xdual vdda 0 vos vdsg sel selb imul bdual srcmul fbmul pamtri_vi_dual
+xconverters vdda 0 vsen vos vdsg sel selb isen imul bsen bdual srcsen fbsen srcmul fbmul pamtri_converters
 xctat vdda 0 ictat tap0 tap1 tap2 vos pamtri_ctat
 
 * loop breaks, dc closed through the inductor

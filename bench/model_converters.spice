@@ -32,8 +32,7 @@ vpreb preb 0 {vdd}
 vcp cp 0 {vr + 0.25}
 
 xbias vdda 0 ibias bsen bdual bcdm pamtri_bias
-xsensor vdda 0 vsen isen_out bsen src_sensor src_sensor pamtri_vi_sensor
-xdual vdda 0 vos vdsg sel selb imul_out bdual src_dual src_dual pamtri_vi_dual
+xconverters vdda 0 vsen vos vdsg sel selb isen_out imul_out bsen bdual src_sensor src_sensor src_dual src_dual pamtri_converters
 
 * converter currents, each into its own input of the module
 vmeter_sensor isen isen_out 0

@@ -34,8 +34,7 @@ vcp cp 0 1.3
 
 * the chain
 xbias vdda 0 ibias bsen bdual bcdm pamtri_bias
-xsensor vdda 0 vsen isen bsen src_sensor src_sensor pamtri_vi_sensor
-xdual vdda 0 vos vdsg dis disb imul bdual src_dual src_dual pamtri_vi_dual
+xconverters vdda 0 vsen vos vdsg dis disb isen imul bsen bdual src_sensor src_sensor src_dual src_dual pamtri_converters
 xctat vdda 0 ictat tap0 tap1 tap2 vos pamtri_ctat
 xcdm vdda 0 isen imul vr chg chgb dis disb pre preb cmp qout bcdm cp pamtri_cdm
 

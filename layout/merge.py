@@ -1,7 +1,8 @@
 """Magic's netlist of a drawn block with parallel kit devices merged into one with m=.
 
 Devices whose terminals are all on one net (the dummies) are dropped, and every wiring
-capacitor is kept. Junction areas and perimeters are summed over a group and shared
+capacitor is kept. Resistors and well junctions are kept as drawn, because their segments are
+in series or each is alone. Junction areas and perimeters are summed over a group and shared
 out evenly, so each net keeps its own junction.
 
     python3 layout/merge.py build/extracted/pamtri_cdm.spice build/extracted/pamtri_cdm.merged.spice
@@ -20,7 +21,7 @@ def number(text):
 
 
 def merge(source, target):
-    header, footer, wiring = [], [], []
+    header, footer, wiring, kept = [], [], [], []
     groups = {}
     order = {}
     for line in open(source):
@@ -36,9 +37,12 @@ def merge(source, target):
             key = (model, tuple(terminals), params["w"], params["l"])
             groups.setdefault(key, {"count": 0, "sums": {}, "rest": ""})["count"] += 1
             continue
-        drain, gate, source_net, body = terminals
         if len(set(terminals)) == 1:
             continue
+        if len(terminals) != 4:
+            kept.append(line)
+            continue
+        drain, gate, source_net, body = terminals
         pair = frozenset((drain, source_net))
         first = order.setdefault((model, gate, body, pair), (drain, source_net))
         if (drain, source_net) != first:
@@ -62,9 +66,10 @@ def merge(source, target):
             fields += [f"{name}={value / count:.6g}" for name, value in group["sums"].items()]
             fields += [f"w={width}", f"l={length}", f"m={count}"] + group["rest"].split()
             out.write(" ".join(fields) + "\n")
+        out.writelines(kept)
         out.writelines(wiring)
         out.writelines(footer)
-    print(f"{target}: {len(groups)} devices, {len(wiring)} wiring capacitors")
+    print(f"{target}: {len(groups)} devices, {len(kept)} kept as drawn, {len(wiring)} wiring capacitors")
 
 
 if __name__ == "__main__":

@@ -4,8 +4,7 @@
 xbias VDDA VSSA IBIAS BSEN BDUAL BCDM pamtri_bias
 
 * sensor and multiple-input converters, loops joined at the follower source
-xsensor VDDA VSSA VSEN ISEN BSEN SRC_SENSOR SRC_SENSOR pamtri_vi_sensor
-xdual VDDA VSSA VOS VDSG DIS DISB IMUL BDUAL SRC_DUAL SRC_DUAL pamtri_vi_dual
+xconverters VDDA VSSA VSEN VOS VDSG DIS DISB ISEN IMUL BSEN BDUAL SRC_SENSOR SRC_SENSOR SRC_DUAL SRC_DUAL pamtri_converters
 
 * offset voltage
 xctat VDDA VSSA ICTAT TAP0 TAP1 TAP2 VOS pamtri_ctat
