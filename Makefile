@@ -71,27 +71,30 @@ tap: all extracted
 	mv bench/tap.spice.new bench/tap.spice
 	cat bench/tap.spice
 
-# the drawn charge-discharge module, from the kit's PCells
+# the drawn blocks, each from the kit's PCells by layout/BLOCK.py
 PYTHON_EXE ?= python3
-LAYOUT_GDS := build/gds/pamtri_cdm.gds
+DRAWN      := cdm
+LAYOUT_GDS := $(foreach block,$(DRAWN),build/gds/pamtri_$(block).gds)
 
 .PHONY: layout
 layout: $(LAYOUT_GDS)
 
-$(LAYOUT_GDS): layout/cdm.py
-	$(PYTHON_EXE) layout/cdm.py
+build/gds/pamtri_%.gds: layout/%.py
+	$(PYTHON_EXE) layout/$*.py
 
-# Magic's netlist of the CDM with its parallel units and dummies merged, which every
-# pulse bench of signoff/pamtri.toml and of signoff/cdm.toml simulates. The extraction
-# empties merged, because the configuration refuses an extracted netlist that is not there yet.
-EXTRACTED := build/extracted/pamtri_cdm.merged.spice
+# Magic's netlist of each drawn block with its parallel units and dummies merged, which
+# every bench simulates. The extraction empties merged, because the configuration refuses
+# an extracted netlist that is not there yet.
+EXTRACTED := $(foreach block,$(DRAWN),build/extracted/pamtri_$(block).merged.spice)
 
 .PHONY: extracted
 extracted: $(EXTRACTED)
 
-$(EXTRACTED): $(LAYOUT_GDS) spice/pamtri_cdm.spice spice/pamtri_comparator.spice layout/merge.py
-	$(SIGNOFF) extract -D merged= signoff/cdm.toml pamtri_cdm
-	$(PYTHON_EXE) layout/merge.py build/extracted/pamtri_cdm.spice $@
+build/extracted/pamtri_%.merged.spice: build/gds/pamtri_%.gds spice/pamtri_%.spice layout/merge.py
+	$(SIGNOFF) extract -D merged= signoff/$*.toml pamtri_$*
+	$(PYTHON_EXE) layout/merge.py build/extracted/pamtri_$*.spice $@
+
+build/extracted/pamtri_cdm.merged.spice: spice/pamtri_comparator.spice
 
 # each block's short testbench at the crossings of the ranges, outside CI; figures in doc/crossings.rst
 CROSSINGS        := crossings/crossings.toml
