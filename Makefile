@@ -79,7 +79,7 @@ LAYOUT_GDS := $(foreach block,$(DRAWN),build/gds/pamtri_$(block).gds)
 .PHONY: layout
 layout: $(LAYOUT_GDS)
 
-build/gds/pamtri_%.gds: layout/%.py
+build/gds/pamtri_%.gds: layout/%.py layout/drawing.py
 	$(PYTHON_EXE) layout/$*.py
 
 # Magic's netlist of each drawn block with its parallel units and dummies merged, which
