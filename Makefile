@@ -73,7 +73,7 @@ tap: all extracted
 
 # the drawn blocks, each from the kit's PCells by layout/BLOCK.py
 PYTHON_EXE ?= python3
-DRAWN      := cdm
+DRAWN      := cdm converters
 LAYOUT_GDS := $(foreach block,$(DRAWN),build/gds/pamtri_$(block).gds)
 
 .PHONY: layout

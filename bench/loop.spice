@@ -1,21 +1,43 @@
-pamtri v-i loop gain, broken at the follower source into the feedback gate
+pamtri v-i loop gain into the charge-discharge module, broken at the follower source into the feedback gate
 .include bench/tap.spice
+
+* A configuration supplies the cells that it lists and drops these copies; the one that
+* lists only the converters simulates the bias and the CTAT from their schematics and the
+* drawn CDM from its merged extraction.
+.include spice/pamtri_bias.spice
+.include spice/pamtri_ctat.spice
+.include build/extracted/pamtri_cdm.merged.spice
 
 * supplies
 vsup vsup 0 {vdd}
 rsup vsup vdda 1
 ibias vdda ibias dc 1u
 ictat vdda ictat dc 1u
+vref refsrc 0 dc 1.0
+rref refsrc vr 1k
 
 * inputs; the sensor input is set from this corner's own VOS in the control block
 vsen vsen0 0 dc 0.8
 rsen vsen0 vsen 1k
 vdsg vdsg0 0 dc 0.3
 rdsg vdsg0 vdsg 1k
+
+* phase controls at vdda level, charge phase unless the control block moves them; the
+* multiple-input converter is steered by DIS and DISB, as in pamtri_top
 vsel sel0 0 dc 0
 rsel sel0 sel 100
 vselb selb0 0 dc {vdd}
 rselb selb0 selb 100
+vchg chg0 0 dc {vdd}
+rchg chg0 chg 100
+vchgb chgb0 0 dc 0
+rchgb chgb0 chgb 100
+vpre pre 0 dc 0
+vpreb preb 0 dc {vdd}
+
+* Cp held between VR and the top of its swing, so that the charge mirror stays saturated
+vcp cpsrc 0 dc 1.4
+rcp cpsrc cp 1k
 
 * slope tap, held code unless the control block moves it
 vtap0 tap0 0 dc {vdd*(tap_code - 2*floor(tap_code/2))}
@@ -26,6 +48,7 @@ vtap2 tap2 0 dc {vdd*floor(tap_code/4)}
 xbias vdda 0 ibias bsen bdual bcdm pamtri_bias
 xconverters vdda 0 vsen vos vdsg sel selb isen imul bsen bdual srcsen fbsen srcmul fbmul pamtri_converters
 xctat vdda 0 ictat tap0 tap1 tap2 vos pamtri_ctat
+xcdm vdda 0 isen imul vr chg chgb sel selb pre preb cmp qout bcdm cp pamtri_cdm
 
 * loop breaks, dc closed through the inductor
 lsen srcsen fbsen 1k
@@ -34,13 +57,6 @@ vacsen acsen 0 dc 0 ac 1
 lmul srcmul fbmul 1k
 cmul fbmul acmul 1
 vacmul acmul 0 dc 0 ac 1
-
-* next stages
-xdsen isen isen vdda vdda sg13_hv_pmos w=40u l=8u
-xdmul imul imul vdda vdda sg13_hv_pmos w=40u l=8u
-xcopy copy imul vdda vdda sg13_hv_pmos w=40u l=8u
-xdump copy copy 0 0 sg13_hv_nmos w=10u l=4u
-xcdmb bcdm bcdm vdda vdda sg13_hv_pmos w=4u l=8u
 
 .control
 save v(vsup) v(vos) v(srcsen) v(fbsen) v(srcmul) v(fbmul)
@@ -84,6 +100,8 @@ foreach case 1 2 3 4 5
   if $case = 5
     alter vsel dc=$vdv
     alter vselb dc=0
+    alter vchg dc=0
+    alter vchgb dc=$vdv
   end
   op
   let vos_case = v(vos)

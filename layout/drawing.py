@@ -442,3 +442,17 @@ def finish(gds, png):
     view.zoom_fit()
     os.makedirs(os.path.dirname(png), exist_ok=True)
     view.save_image(png, 1000, round(1000 * box.height() / box.width()))
+
+
+def stack(x, y, low, high, size=0.4):
+    """Vias from Metal{low} up to Metal{high} at (x, y), with square pads of size on the
+    metals between, large enough for their minimum area."""
+    for level in range(low, high):
+        square(f"Metal{level}", x, y, size)
+        square(f"Via{level}", x, y, 0.19)
+    square(f"Metal{high}", x, y, size)
+
+
+def resistor(x, y, w, l, rotation=0):
+    """One rhigh segment; unturned, its body runs up from (x, y) with contacts at both ends."""
+    return place("rhigh", {"w": f"{w}u", "l": f"{l}u"}, x, y, rotation)

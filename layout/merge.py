@@ -66,7 +66,9 @@ def merge(source, target):
             fields += [f"{name}={value / count:.6g}" for name, value in group["sums"].items()]
             fields += [f"w={width}", f"l={length}", f"m={count}"] + group["rest"].split()
             out.write(" ".join(fields) + "\n")
-        out.writelines(kept)
+        # kept devices are numbered on after the groups, since Magic's names may repeat theirs
+        for index, line in enumerate(kept, len(groups)):
+            out.write(f"X{index} " + line.split(None, 1)[1])
         out.writelines(wiring)
         out.writelines(footer)
     print(f"{target}: {len(groups)} devices, {len(kept)} kept as drawn, {len(wiring)} wiring capacitors")

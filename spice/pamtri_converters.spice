@@ -99,13 +99,4 @@ XRMUL2 MUL_R1 MUL_R2 VSSA rhigh w=3.5u l=94.2u
 XRMUL3 MUL_R2 MUL_R3 VSSA rhigh w=3.5u l=94.2u
 XRMUL4 MUL_R3 VSSA VSSA rhigh w=3.5u l=94.2u
 
-* wire loads, until the layout's extraction replaces them
-XWSRC_SENSOR SRC_SENSOR VSSA cparasitic c=20f
-XWSEN_GATE SEN_GATE VSSA cparasitic c=10f
-XWSEN_X1 SEN_X1 VSSA cparasitic c=10f
-XWSRC_DUAL SRC_DUAL VSSA cparasitic c=20f
-XWMUL_GATE MUL_GATE VSSA cparasitic c=10f
-XWMUL_X1 MUL_X1 VSSA cparasitic c=10f
-XWVOS VOS VSSA cparasitic c=30f
-
 .ends pamtri_converters
