@@ -1,9 +1,9 @@
 pamtri v-i loop gain into the charge-discharge module, broken at the follower source into the feedback gate
 .include bench/tap.spice
 
-* A configuration supplies the cells that it lists and drops these copies; the one that
-* lists only the converters simulates the bias and the CTAT from their schematics and the
-* drawn CDM from its merged extraction.
+* A configuration drops these copies of the cells that it lists and supplies its own. The
+* converters' configuration lists only the converters, so it simulates the bias and the CTAT
+* from their schematics and the drawn CDM from its merged extraction.
 .include spice/pamtri_bias.spice
 .include spice/pamtri_ctat.spice
 .include build/extracted/pamtri_cdm.merged.spice
@@ -22,8 +22,8 @@ rsen vsen0 vsen 1k
 vdsg vdsg0 0 dc 0.3
 rdsg vdsg0 vdsg 1k
 
-* phase controls at vdda level, charge phase unless the control block moves them; the
-* multiple-input converter is steered by DIS and DISB, as in pamtri_top
+* phase controls at vdda level, in the charge phase until the control block moves them
+* SEL and SELB are the CDM's DIS and DISB, as in pamtri_top
 vsel sel0 0 dc 0
 rsel sel0 sel 100
 vselb selb0 0 dc {vdd}
