@@ -51,11 +51,14 @@ xctat vdda 0 ictat tap0 tap1 tap2 vos pamtri_ctat
 xcdm vdda 0 isen imul vr chg chgb sel selb pre preb cmp qout bcdm cp pamtri_cdm
 
 * loop breaks, dc closed through the inductor
+* The test source drives only a gate, so 1 uF is enough. With 1 F the AC solution of the
+* extracted converters was ill-conditioned, and the loop gain scattered by several dB from
+* point to point above 200 kHz.
 lsen srcsen fbsen 1k
-csen fbsen acsen 1
+csen fbsen acsen 1u
 vacsen acsen 0 dc 0 ac 1
 lmul srcmul fbmul 1k
-cmul fbmul acmul 1
+cmul fbmul acmul 1u
 vacmul acmul 0 dc 0 ac 1
 
 .control

@@ -111,6 +111,31 @@ Latch-up spacing across long channels
    failed. Four rows of well ties now cross the charge array, placed symmetrically about
    the output unit.
 
+Converter layout
+----------------
+
+Dummy resistors tied through the substrate only
+   LVS found a device that reached the rest of its net only through the well or
+   substrate. The lower ends of the resistor array's dummies went to a tie strip that met
+   VSSA only through the substrate, because a resistor's body conducts nothing. A closed
+   ring of substrate ties round the array now joins the upper and lower strips in Metal1.
+
+Repeated device names in the merged netlist
+   The resistors that ``layout/merge.py`` keeps as drawn carried Magic's names (X3, X7 and
+   others), which the merged groups also used. It was seen in the netlist before any run.
+   Kept devices are now numbered after the groups.
+
+Scattered loop gain on the extracted converters
+   On the extracted cell the loop bench's gain jumped by up to 20 dB from one frequency
+   point to the next above about 200 kHz, and the offset loop read 50.6° at slow_cold
+   against 87.3° once mended. Leaving out any handful of the smallest wiring capacitors
+   changed the figure, so the AC solution was ill-conditioned: the 1 F capacitor of the
+   loop break stood against resistor bodies that Magic leaves as nets tied to ground
+   through 1e15 Ω. The break capacitor is now 1 uF, which still drives only a gate, and
+   ``layout/merge.py`` drops the resistor bodies, whose capacitance to the substrate the
+   kit's rhigh model already holds (395 fF of the converters' 1442 fF). The schematic's
+   margins did not move.
+
 CTAT generator
 --------------
 

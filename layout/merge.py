@@ -5,6 +5,11 @@ capacitor is kept. Resistors and well junctions are kept as drawn, because their
 in series or each is alone. Junction areas and perimeters are summed over a group and shared
 out evenly, so each net keeps its own junction.
 
+The only floating nets in Magic's netlist are resistor bodies, which it ties to ground
+through 1e15 ohm. Their capacitance, almost all to the substrate, is already in the kit's
+rhigh model, and as separate nets they leave an AC solution of the loop bench
+ill-conditioned, so they are dropped with their capacitors.
+
     python3 layout/merge.py build/extracted/pamtri_cdm.spice build/extracted/pamtri_cdm.merged.spice
 """
 
@@ -58,6 +63,10 @@ def merge(source, target):
         for name in JUNCTIONS:
             group["sums"][name] += number(params[name])
 
+    floating = {line.split()[1] for line in header if line.startswith("Rfloat")}
+    header = [line for line in header if not line.startswith("Rfloat")]
+    bodies = [line for line in wiring if floating & set(line.split()[1:3])]
+    wiring = [line for line in wiring if line not in bodies]
     with open(target, "w") as out:
         out.writelines(header)
         for index, ((model, terminals, width, length), group) in enumerate(groups.items()):
@@ -71,7 +80,8 @@ def merge(source, target):
             out.write(f"X{index} " + line.split(None, 1)[1])
         out.writelines(wiring)
         out.writelines(footer)
-    print(f"{target}: {len(groups)} devices, {len(kept)} kept as drawn, {len(wiring)} wiring capacitors")
+    print(f"{target}: {len(groups)} devices, {len(kept)} kept as drawn, {len(wiring)} wiring capacitors,"
+          f" {len(floating)} resistor bodies dropped with {len(bodies)} capacitors")
 
 
 if __name__ == "__main__":
