@@ -73,7 +73,7 @@ tap: all extracted
 
 # the drawn blocks, each from the kit's PCells by layout/BLOCK.py
 PYTHON_EXE ?= python3
-DRAWN      := cdm
+DRAWN      := cdm ctat
 LAYOUT_GDS := $(foreach block,$(DRAWN),build/gds/pamtri_$(block).gds)
 
 .PHONY: layout
@@ -95,6 +95,12 @@ build/extracted/pamtri_%.merged.spice: build/gds/pamtri_%.gds spice/pamtri_%.spi
 	$(PYTHON_EXE) layout/merge.py build/extracted/pamtri_$*.spice $@
 
 build/extracted/pamtri_cdm.merged.spice: spice/pamtri_comparator.spice
+
+# Magic has no isolbox, so the CTAT generator's isolated wells are added to Magic's netlist
+# by the project's own extraction, which its configuration signs off
+build/extracted/pamtri_ctat.merged.spice: build/gds/pamtri_ctat.gds spice/pamtri_ctat.spice layout/extract.py layout/merge.py
+	$(PYTHON_EXE) layout/extract.py build/gds/pamtri_ctat.gds spice/pamtri_ctat.spice build/extracted/pamtri_ctat.spice
+	$(PYTHON_EXE) layout/merge.py build/extracted/pamtri_ctat.spice $@
 
 # each block's short testbench at the crossings of the ranges, outside CI; figures in doc/crossings.rst
 CROSSINGS        := crossings/crossings.toml

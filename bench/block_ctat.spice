@@ -13,6 +13,16 @@ rtap2 tap2_s tap2 1k
 
 xdut vdda 0 ictat tap0 tap1 tap2 vos pamtri_ctat
 
+* a copy of xs0 at the stack's bottom gate voltage draws the stack current, which reads the
+* same on the schematic and on the extraction, whose devices are renumbered
+emid1 mid1_copy 0 xdut.mid1 0 1
+vstack mid1_copy mid1_sense 0
+xs0copy mid1_sense mid1_sense 0 0 sg13_hv_nmos w=1500u l=1u ng=30
+
+* slope tap held by the readout
+.include bench/tap.spice
+vcode code 0 {tap_code}
+
 * vos pair gate of the multiple-input converter
 xload 0 vos 0 vdda sg13_hv_pmos w=20u l=2u
 
@@ -25,7 +35,7 @@ xisfet re_zero isfet_gate isfet ph=6.6
 op
 let x = v(vdda_s)
 set high = $&x
-let istack = 1e6*@n.xdut.xs0.nsg13_hv_nmos[ids]
+let istack = 1e6*i(vstack)
 let idda = -1e6*i(vdda)
 echo "stack_ua = $&istack"
 echo "idda_ua = $&idda"
@@ -85,8 +95,19 @@ foreach k 0 1 2 3 4 5 6 7
   echo "ratio_tap{$k}_ppm_per_c = $&ratio"
 end
 
+* level at the held tap, 27 c
+let code = v(code)
+let b0 = $high*(code - 2*floor(code/2))
+let b1 = $high*(floor(code/2) - 2*floor(code/4))
+let b2 = $high*floor(code/4)
+alter vtap0 dc=$&b0
+alter vtap1 dc=$&b1
+alter vtap2 dc=$&b2
 option temp=27
 op
+let x = v(vos)
+echo "vos_v = $&x"
+
 let x = v(isfet_gate)
 echo "isfet_offset_v = $&x"
 .endc

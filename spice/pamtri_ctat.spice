@@ -22,8 +22,8 @@ xs0 MID1 MID1 VSSA VSSA sg13_hv_nmos w=1500u l=1u ng=30    ; as xs2, body is the
 * ripple still reached the wells and VOS settled 0.41 mv short by the 60 us trim at
 * slow_cold; with the long-channel cdm mirrors the pulse then moved 0.96 us at slow_cold,
 * against 0.58 us here, the same as with the rings on a clean source.
-xiso2 MID2 STACK VSSA isolbox w=50u l=60u    ; 30 fingers of 50 um by 1.38 um pitch with tap and ring clearances
-xiso1 MID1 MID2 VSSA isolbox w=50u l=60u    ; as xiso2
+xiso2 MID2 STACK VSSA isolbox w=56.5u l=49u    ; as drawn, 30 fingers of 50 um at 1.38 um pitch with gate bar, body tie and ring clearances
+xiso1 MID1 MID2 VSSA isolbox w=56.5u l=49u    ; as xiso2
 
 * tap string
 xrtop STACK T7 VSSA rhigh w=0.5u l=190.98u    ; string near 1.8 meg keeps tap source below 0.45 meg
@@ -78,9 +78,5 @@ xc0n B0 TAP2B VOS VSSA sg13_hv_nmos w=0.6u l=0.6u
 xc0p B0 TAP2 VOS VDDA sg13_hv_pmos w=0.6u l=0.5u
 xc1n B1 TAP2 VOS VSSA sg13_hv_nmos w=0.6u l=0.6u
 xc1p B1 TAP2B VOS VDDA sg13_hv_pmos w=0.6u l=0.5u
-
-* wire loads
-xcstack STACK VSSA cparasitic c=50f    ; stack and string routing
-xcvos VOS VSSA cparasitic c=30f    ; route to the multiple-input converter
 
 .ends pamtri_ctat
