@@ -57,8 +57,11 @@ stack.top_y = -WELL_W - 1.5
 rights.append(x)
 
 # tap string in bars of at most 48 um, with a dummy bar at each end
-TOP_PIECE = 47.745    # xrtop in 4
-BOTTOM_PIECE = 46.505    # xrbot in 7, on the 5 nm grid
+# Each extra pair of contact heads adds about 320 ohm, the body of 0.108 um, so the pieces of
+# xrtop (4) and xrbot (7) are that much shorter than an even split, which keeps the tap ratios.
+# Split evenly, tap 0 read 0.29 mV high at tt.
+TOP_PIECE = 47.665
+BOTTOM_PIECE = 46.415
 STEP = 13.19
 BAR_PITCH = 1.8
 string = [(TOP_PIECE, "VSSA", "VSSA")]
