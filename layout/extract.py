@@ -112,7 +112,8 @@ def main(gds, schematic, target):
 
     ports = schematic_ports(schematic, cell)
 
-    # resistor bodies and other metal that only capacitors reach need a DC path for ngspice
+    # resistor bodies and other metal that only capacitors reach are tied off as signoff does,
+    # which marks them for merge.py
     wired = set(ports)
     for line in body:
         fields = line.split()
