@@ -176,6 +176,9 @@ rhigh corner and cancel in the pulse width, which uses one resistor value for ev
      - 13.0
 
 ``bench/loop.spice`` gives the phase margins of the specification's rows (at least 55°).
+Each loop drives the charge-discharge module as in the readout. The figures are from
+``signoff sim crossings/crossings.toml loop --corner C`` on the circuits of commit 4d2f2f1
+(schematic), after the loads of the bench became the CDM itself.
 
 .. list-table::
    :header-rows: 1
@@ -186,25 +189,25 @@ rhigh corner and cancel in the pulse width, which uses one resistor value for ev
      - ss_fast_passives
      - ff_slow_passives
    * - Phase margin, sensor loop (°)
-     - 92.0
-     - 83.4
-     - 81.1
-     - 91.9
+     - 92.3
+     - 83.6
+     - 81.3
+     - 92.1
    * - Phase margin, loop on Vos (°)
-     - 84.5
-     - 76.6
-     - 73.7
-     - 85.1
+     - 83.6
+     - 76.9
+     - 74.4
+     - 83.8
    * - Phase margin, loop on Vdsg (°)
-     - 91.6
-     - 83.7
-     - 81.6
-     - 91.5
+     - 91.8
+     - 83.9
+     - 81.8
+     - 91.8
    * - Unity-gain frequency, loop on Vos (kHz)
-     - 335
-     - 302
-     - 363
-     - 276
+     - 336
+     - 286
+     - 359
+     - 266
 
 Tail steering
 -------------

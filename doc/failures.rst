@@ -184,6 +184,34 @@ Supply ripple through the isolated wells of the CTAT stack
    comes from outside the wells, because an ideal ring gives the same; its path has not been traced, and it misses the 0.5 us that the repair aimed
    at (the specification's limit is 5 us).
 
+CTAT generator layout
+---------------------
+
+Resistor pieces off the grid
+   The string is drawn as bars of at most 48 um, and xrbot split evenly into seven gave a
+   length off the 5 nm grid, so DRC flagged the poly, contacts and implants of those bars.
+   Piece lengths are now rounded to the grid.
+
+Pins wider than their Metal3 tracks
+   The MID2 and MID1 pins were wider than their 0.2 um Metal3 tracks, and the padded label
+   left a notch (Pin.f_M3, M3.b). The labels now sit on the via square of the track.
+
+No operating point on the extraction
+   Magic gives each rhigh body a net that only capacitors reach, and ngspice stopped on a
+   singular matrix. ``layout/extract.py`` ties such nets to ground through 1e15 Ω, as
+   signoff does for Magic's netlists, and ``layout/merge.py`` now drops them.
+
+Comments that ngspice cannot read
+   Magic writes ``$ **FLOATING`` after some capacitors in its netlist, which ngspice
+   refused. ``layout/extract.py`` strips them.
+
+Vos moved by the contact heads of the bars
+   Splitting xrtop into four bars and xrbot into seven added contact heads of about 320 Ω
+   a pair, unevenly along the string, and the extracted Vos rose 0.17 mV at tap 3 and
+   0.29 mV at tap 0 at tt. Each piece is shortened by 0.108 um for each added pair of
+   heads, which brings every tap within 0.02 mV of the schematic at tt. The drawn lengths
+   are 0.17 % and 0.2 % short, inside the 1 % that LVS allows.
+
 Sequencer
 ---------
 
