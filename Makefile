@@ -33,6 +33,7 @@ test:
 	tclsh tests/test_flow_figures.tcl
 	tclsh tests/test_model_tools.tcl
 	tclsh tests/test_datasheet_plots.tcl
+	$(PYTHON_EXE) tests/test_merge.py
 
 # ten rippled frames with the phase in steps of about 1 us at each corner, outside CI; each
 # run is about 25 ms of simulated time, two run at a time

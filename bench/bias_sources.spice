@@ -7,7 +7,7 @@ Pamtri Tpw shift at mid-scale for 1 % more ICTAT and 1 % more IBIAS
 .param step=1.01
 vdda_src vdda_in 0 pwl(0 0 {up} 0 {up + ramp} {vdd})
 vddl_src vddl_in 0 pwl(0 0 {up} 0 {up + ramp} {vdd_logic})
-vreset_src reset_in 0 pwl(0 0 {up} 0 {up + ramp} {vdd_logic} 40u {vdd_logic} 40.01u 0)
+vreset_src reset_in 0 pwl(0 0 {up + 0.4*ramp} 0 {up + 0.4*ramp + 10n} {vdd_logic} 40u {vdd_logic} 40.01u 0)
 vdsg_src vdsg_in 0 pwl(0 0 {up} 0 {up + ramp} {vdsg})
 vr_src vr_in 0 pwl(0 0 {up} 0 {up + ramp} {vr})
 ibias_src vdda ibias pwl(0 0 {up} 0 {up + ramp} {ibias} 6.05m {ibias} {6.05m + 1u} {step*ibias})

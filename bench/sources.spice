@@ -1,5 +1,8 @@
 vddl_src vddl_in 0 pwl(0 0 {up} 0 {up + ramp} {vdd_logic})
-vreset_src reset_in 0 pwl(0 0 {up} 0 {up + ramp} {vdd_logic} 40u {vdd_logic} 40.01u 0)
+* RESET is asserted with a 10 ns edge at 9 us, with VDDL at 40 % of its level and between
+* two clock edges. Following VDDL up, it crossed the logic threshold with the clock edge at
+* 10 us, where ngspice once rejected a step that Icarus had already taken.
+vreset_src reset_in 0 pwl(0 0 {up + 0.4*ramp} 0 {up + 0.4*ramp + 10n} {vdd_logic} 40u {vdd_logic} 40.01u 0)
 vdsg_src vdsg_in 0 pwl(0 0 {up} 0 {up + ramp} {vdsg})
 vr_src vr_in 0 pwl(0 0 {up} 0 {up + ramp} {vr})
 ibias_src vdda ibias pwl(0 0 {up} 0 {up + ramp} {ibias})

@@ -327,6 +327,17 @@ Clock tree at transistor level dominates the run time
    That run first stopped at its very last point with "timestep = 0", because the stop
    time fell on an edge of the clock chain. The stop time is now placed between edges.
 
+Time reversal in the co-simulation at RESET
+   With the converters and the CTAT drawn, the drift bench at slow_cold stopped its 20 °C
+   run on "time reversal (1.0000319e-05->1.000029747e-05) in Icarus Shim VPI" (CI run of
+   commit d363771). RESET followed VDDL up and crossed the logic threshold at 10 us,
+   together with a rising clock edge, and ngspice rejected a step after Icarus had taken
+   it. The failure did not depend on which blocks were drawn: with the converters and the
+   CTAT as schematics the same deck failed the same way, since one subcircuit for both
+   converters had reordered the matrix. RESET is now asserted with a 10 ns edge at 9 us,
+   between two clock edges and with VDDL at 40 % of its level, which is still below the
+   up-shifters' hold threshold.
+
 Transient tolerance
    With ``reltol=1e-3`` the whole circuit stopped with a timestep too small within the
    first frames. The benches keep ``reltol=1e-4`` with ``method=gear``.

@@ -425,23 +425,13 @@ def label(net, metal, x, y):
 
 
 def finish(gds, png):
+    import picture
+
     os.makedirs(os.path.dirname(gds), exist_ok=True)
     layout.write(gds)
     box = top.dbbox()
     print(f"{top.name} {box.width():.1f} x {box.height():.1f} um, {box.width() * box.height():.0f} um2")
-
-    import klayout.lay as lay
-
-    view = lay.LayoutView()
-    view.load_layout(gds)
-    view.load_layer_props(os.path.join(kit, "tech/sg13g2.lyp"))
-    view.max_hier()
-    view.set_config("background-color", "#ffffff")
-    view.set_config("grid-visible", "false")
-    view.set_config("text-visible", "false")
-    view.zoom_fit()
-    os.makedirs(os.path.dirname(png), exist_ok=True)
-    view.save_image(png, 1000, round(1000 * box.height() / box.width()))
+    picture.save(gds, png, 1000)
 
 
 def stack(x, y, low, high, size=0.4):
