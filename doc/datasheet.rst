@@ -23,9 +23,9 @@ Block diagram
 
 ::
 
-   ISFET ──VSEN──► vi_sensor ──ISEN (sinks Vsen/R)──────────────┐
+   ISFET ──VSEN──► sensor_vi ──ISEN (sinks Vsen/R)──────────────┐
                                                                  ▼
-   ICTAT, TAP[2:0] ─► ctat ──VOS──► vi_dual ──IMUL (Vos/R or ──► cdm ──► CMP
+   ICTAT, TAP[2:0] ─► ctat ──VOS──► dual_vi ──IMUL (Vos/R or ──► cdm ──► CMP
               VDSG ───────────────►   ▲       Vdsg/R)            │ Cp, mirrors,
                                       │ SEL = MS2                │ gates, comparator,
    IBIAS ─► bias ─► every block       │                          │ discharge latch
@@ -35,7 +35,9 @@ Block diagram
                   COUNT[8:0], VALID, OVERRANGE
 
 The sensor converter sinks Isen = Vsen/R and the multiple-input converter sinks
-Ios = Vos/R while Cp is charged, both through rhigh resistors of 150 kΩ. The
+Ios = Vos/R while Cp is charged, both through rhigh resistors of 150 kΩ. The two
+converters are one block, whose resistors are drawn interdigitated in one array, so their
+ratio holds under process spread. The
 charge-discharge module (CDM) subtracts the two at full current, charges Cp (20 pF) with
 (Isen - Ios)/100 for Tsw, then discharges it with Idsg/200 = Vdsg/(200 R) until its
 comparator trips against VR. A latch set by MS2 and cleared by the trip gives the pulse
@@ -186,14 +188,14 @@ Electrical characteristics
 ==========================
 
 Every transistor figure below comes from ``signoff run`` in the CI run of a clean clone
-of commit c702ad5 (``.ci/run``, ``SIGNOFF PASS`` for both configurations), read from
-``build/signoff/*/spec/values.csv``; the circuits, benches and layout of this revision
-are those of c702ad5. In the whole-circuit benches the charge-discharge module is its
-extracted layout (Magic's netlist of ``layout/cdm.py`` with parallel units merged) and
-every other block is its schematic with estimated wire loads. Corners are tt (27 °C,
-3.3 V, VDDL 1.2 V), slow_cold (ss, 0 °C, 3.0 V, wcs passives, VDDL 1.08 V) and fast_hot
-(ff, 70 °C, 3.6 V, bcs passives, VDDL 1.32 V). Every pulse bench sets its input 165 mV
-above the VOS of the same run.
+of commit 5b5b48c (``.ci/run``), read from ``build/signoff/*/spec/values.csv``. The
+charge-discharge module, the two V-I converters and the CTAT generator are their
+extracted layouts (Magic's netlists of ``layout/*.py`` with parallel units merged, and the
+CTAT's isolated wells added by ``layout/extract.py``), and the bias block and the level
+shifters are schematics. The nets between the blocks carry estimated wire loads. Corners
+are tt (27 °C, 3.3 V, VDDL 1.2 V), slow_cold (ss, 0 °C, 3.0 V, wcs passives, VDDL
+1.08 V) and fast_hot (ff, 70 °C, 3.6 V, bcs passives, VDDL 1.32 V). Every pulse bench
+sets its input 165 mV above the VOS of the same run.
 
 .. list-table::
    :header-rows: 1
@@ -207,76 +209,76 @@ above the VOS of the same run.
      - Source
    * - conversion error at mid-scale, CMP and QOUT
      - ±2 % FS at tt, ±3 % FS
-     - -0.900 % FS
-     - -1.119 % FS
+     - -0.901 % FS
+     - -1.121 % FS
      - -0.687 % FS
-     - extracted CDM
+     - extracted
    * - first valid frame after power-up, RESET and overrange
      - ±3 % FS
      - -0.901 % FS
-     - -1.119 % FS
+     - -1.121 % FS
      - -0.687 % FS
-     - extracted CDM
+     - extracted
    * - INL over 30 to 300 mV, end-point line
      - 1 % FS
      - 0.016 % FS
      - 0.012 % FS
-     - 0.054 % FS
-     - extracted CDM
+     - 0.055 % FS
+     - extracted
    * - compensated drift at pH 6.6, 10 to 50 °C
      - 2.5 us/°C (stretch 1.0)
-     - 0.285 us/°C
+     - 0.284 us/°C
      - 0.332 us/°C
-     - 0.340 us/°C
-     - extracted CDM
+     - 0.339 us/°C
+     - extracted
    * - Tpw shift under 100 mVpp, 100 kHz ripple on VDDA
      - 5 us
-     - 0.507 us
-     - 0.576 us
-     - 0.400 us
-     - extracted CDM
+     - 0.519 us
+     - 0.606 us
+     - 0.405 us
+     - extracted
    * - Tpw change from 3.0 to 3.6 V (stretch)
      - 2 us
-     - 1.423 us
-     - 1.387 us
-     - 1.521 us
-     - extracted CDM
+     - 1.433 us
+     - 1.390 us
+     - 1.516 us
+     - extracted
    * - phase margin, sensor loop
      - at least 55°
-     - 88.65°
-     - 103.01°
-     - 74.80°
-     - schematic
+     - 84.87°
+     - 98.51°
+     - 71.64°
+     - extracted
    * - phase margin, multiple-input loop on Vos
      - at least 55°
-     - 80.83°
-     - 93.07°
-     - 69.52°
-     - schematic
+     - 76.24°
+     - 87.90°
+     - 65.46°
+     - extracted
    * - phase margin, multiple-input loop on Vdsg
      - at least 55°
-     - 88.44°
-     - 101.56°
-     - 75.87°
-     - schematic
+     - 83.04°
+     - 95.30°
+     - 71.24°
+     - extracted
    * - input-referred offset, mean and 3σ of 30 samples
      - ±15 mV
-     - -7.46 to 5.79 mV
-     - -8.70 to 6.94 mV
-     - -6.14 to 4.11 mV
-     - extracted CDM
+     - -5.97 to 6.50 mV
+     - -6.69 to 7.57 mV
+     - -5.32 to 4.92 mV
+     - extracted, merged
    * - VDDA current over a frame
      - 100 uA
      - 32.18 uA
      -
      -
-     - extracted CDM
+     - extracted
    * - highest MS1, MS2 or PRE at the CDM while VDDL ramps (project row ``startup_hold``)
      - 0.3 V
      - 0.052 V
      - 0.038 V
-     - 0.072 V
-     - extracted CDM
+     - 0.071 V
+     - extracted
    * - highest up-shifter output while VDDL is below 0.6 V (project row ``shifter_hold``)
      - 0.3 V
      - 0.99 mV
@@ -285,10 +287,10 @@ above the VOS of the same run.
      - schematic
    * - model against transistors, five inputs
      - 1 % FS
-     - 0.585 % FS
+     - 0.589 % FS
      -
      -
-     - model and extracted CDM
+     - model and extracted blocks
    * - sequencer counts against the model
      - 0 mismatches
      - 0 over 17 frames
@@ -320,11 +322,12 @@ above the VOS of the same run.
      -
      - OpenROAD flow
 
-The offset is the spread of one fixed-seed mismatch run of 30 samples: each sample draws
-the converters' input pairs, loads and resistors device by device from their schematics,
-and the CDM from its merged extracted netlist, where each merged array draws once. The stretch row on the supply is met at every corner. The ripple row
-meets the specification at every corner, but at tt and slow_cold it misses the 0.5 us that
-the repair of the CTAT wells aimed at (Open items). The sequencer's rows are judged once (no
+The offset is the spread of one fixed-seed mismatch run of 30 samples on the merged
+extracted netlists: each converter's input pair halves, load mirror halves and follower
+draw once a device, each of the eight resistor segments on its own, and each array of
+the CDM once. The stretch row on the supply is met at every corner. The ripple row meets
+the specification at every corner, but at tt and slow_cold it misses the 0.5 us that the
+repair of the CTAT wells aimed at (Open items). The sequencer's rows are judged once (no
 analog corner bears on them), and the flow times its own slow (1.08 V, 125 °C) and fast
 (1.32 V, -40 °C) libraries. The routed netlist also passes the reset test in Icarus with
 the PDK's cell models (``make gate-reset``, zero delay), with no unknown output over 9967
@@ -334,35 +337,135 @@ The conversion error is about -0.9 % FS at tt, against -0.3 % FS with the first
 release's CDM: the long-channel mirrors that hold the ratios under mismatch (Mismatch and
 calibration) settle more slowly when MS2 rises and Imul steps from Ios to Idsg.
 
-The charge-discharge module alone (``signoff run signoff/cdm.toml``, same CI run) is DRC
-clean, matches LVS with 73 devices and 15 ports, takes 600.9 um × 294.6 um
-(177,025 um²), and converts its bench currents with -0.916, -0.867 and -0.981 % FS of
-error at tt, slow_cold and fast_hot. Under mismatch (30 fixed-seed samples at tt on the
-merged extracted netlist, row ``cdm_conversion_mismatch``) its error lies from -2.44 to
-+0.85 % FS as mean and 3σ, inside ±3 % FS. A merged array draws its mismatch once, with
-the kit's threshold and mobility spread scaled by 1/sqrt(m W L) but its 3 nm width and
-length spread unscaled, so that figure reads somewhat pessimistic. QOUT_HV stays at
-0.51 nV, 0.09 nV and 28 nV after the trip at tt, slow_cold and fast_hot (row
-``single_pulse``).
+Each drawn block is also signed off alone in the same CI run:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 12 12 12 20
+
+   * - Parameter
+     - Limit
+     - tt
+     - slow_cold
+     - fast_hot
+     - Source
+   * - CDM alone, Tpw error against its bench currents (``cdm.toml``)
+     - ±3 % FS
+     - -0.916 % FS
+     - -0.867 % FS
+     - -0.981 % FS
+     - extracted
+   * - CDM alone under mismatch, mean and 3σ of 30 samples
+     - ±3 % FS
+     - -2.44 to +0.85 % FS
+     -
+     -
+     - extracted, merged
+   * - CDM alone, QOUT_HV after the trip (project row ``single_pulse``)
+     - 0.3 V
+     - 0.51 nV
+     - 0.09 nV
+     - 28 nV
+     - extracted
+   * - converters alone, phase margin of the sensor loop (``converters.toml``)
+     - at least 55°
+     - 84.87°
+     - 98.51°
+     - 71.64°
+     - extracted
+   * - converters alone, phase margin on Vos
+     - at least 55°
+     - 75.67°
+     - 86.98°
+     - 65.17°
+     - extracted
+   * - converters alone, phase margin on Vdsg
+     - at least 55°
+     - 83.04°
+     - 95.30°
+     - 71.24°
+     - extracted
+   * - CTAT alone, Vos at the held tap and 27 °C (``ctat.toml``)
+     - 0.7 to 0.9 V
+     - 0.7857 V
+     -
+     -
+     - extracted
+
+The CDM is DRC clean, matches LVS with 73 devices and 15 ports, and takes 600.9 um ×
+294.6 um (177,025 um²). The converters are DRC clean, match LVS with 46 devices and 15
+ports, and take 284.8 um × 124.9 um (35,575 um²). Their loops run with the CTAT and the
+bias block as schematics in ``converters.toml`` and with the extracted CTAT in the
+readout, hence the small difference on Vos. The CTAT generator is DRC clean and takes
+229.7 um × 89.3 um (20,509 um²). Its LVS is open, because the sign-off tool cannot run the
+kit's deck on a schematic that holds an isolbox, and its simulated netlist is the
+project's own extraction with an isolbox on each drawn well, which the tool's pex check
+matches to the schematic (Open items). A merged array draws its mismatch once, with the
+kit's threshold and mobility spread scaled by 1/sqrt(m W L) but its 3 nm width and length
+spread unscaled, so the two mismatch figures read somewhat pessimistic.
 
 The model's parameters come from block runs inside the model bench at tt, in the same CI
-run (schematic blocks and the extracted CDM): R of 150.025 kΩ (sensor), 150.020 kΩ (Vos)
-and 150.071 kΩ (Vdsg), converter offsets under 0.1 mV, a copy ratio of 1.00044, charge
-and discharge ratios of 100.126 and 199.459, Cp of 20.23 pF, a leakage of -0.58 pA, a
-trip point 1.98 mV below VR with 3.96 mV of hysteresis and 3.45 us of delay, and Vos of
-0.78572 V at 27 °C with -2.664 mV/°C. The model reads 0.50 to 0.58 % FS (5 to 5.8 us)
+run (extracted converters, CTAT and CDM): R of 150.025 kΩ (sensor), 150.020 kΩ (Vos) and
+150.071 kΩ (Vdsg), converter offsets under 0.1 mV, a copy ratio of 1.00044, charge and
+discharge ratios of 100.126 and 199.459, Cp of 20.23 pF, a leakage of -0.58 pA, a trip
+point 1.98 mV below VR with 3.96 mV of hysteresis and 3.45 us of delay, and Vos of
+0.78571 V at 27 °C with -2.664 mV/°C. The model reads 0.50 to 0.59 % FS (5.0 to 5.9 us)
 longer than the transistors at every input, which is about the settling of the discharge
 mirror at MS2 rising that the model leaves out.
+
+Views of each block
+===================
+
+Each analog block has a schematic, and the three drawn ones a layout and an extracted
+netlist, which every bench simulates. The model takes its parameters from block runs of
+the extracted blocks. CI is the CI run of commit 5b5b48c.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 22 22 22 22
+
+   * - Block
+     - Schematic
+     - Layout
+     - Extracted
+     - Model
+   * - converters
+     - phase margins 88.85°, 80.67° and 88.65° at tt (``signoff sim signoff/pamtri.toml
+       loop --corner tt --schematic``, commit 5b5b48c)
+     - 284.8 um × 124.9 um, DRC clean, LVS 46 devices and 15 ports (CI)
+     - 1047 fF of wiring, phase margins 84.87°, 76.24° and 83.04° at tt (CI)
+     - R of 150.025, 150.020 and 150.071 kΩ, offsets under 0.1 mV (model bench, CI)
+   * - CTAT generator
+     - Vos 0.78571 V, -2.680 mV/°C at tap 3 (``signoff sim signoff/pamtri.toml ctat
+       --corner tt --schematic``, commit 5b5b48c)
+     - 229.7 um × 89.3 um, DRC clean, LVS open (Open items) (CI)
+     - 1441 fF of wiring, two isolboxes, Vos 0.7857 V and -2.680 mV/°C at tap 3 (CI)
+     - Vos of 0.78571 V at 27 °C and -2.664 mV/°C (model bench, CI)
+   * - CDM
+     - the schematic of the comparator included
+     - 600.9 um × 294.6 um, DRC clean, LVS 73 devices and 15 ports (CI)
+     - 5530 fF of wiring, Tpw error -0.916 % FS at tt on its bench currents (CI)
+     - copy 1.00044, ratios 100.126 and 199.459, Cp 20.23 pF (model bench, CI)
+   * - bias, level shifters
+     - hold rows of the up-shifter in CI
+     - not drawn
+     - none
+     - not modelled
+   * - sequencer
+     - RTL, logic bench and reset test in CI
+     - routed by the OpenROAD flow, 143.9 um square (CI)
+     - routed netlist in the reset test (CI)
+     - the RTL in Icarus
 
 Curves
 ======
 
-The first two curves are transistor runs (schematic blocks, extracted CDM) of
-``signoff sim signoff/pamtri.toml linearity`` and ``drift`` at the three corners on the
-circuits of commit c702ad5, drawn by ``tools/datasheet_plots.tcl``; their rows read the
-same INL and drift as the CI run above. The others come from the model with the
-parameters of the model bench at tt, run on commit c702ad5 (``make grid``, ``make
-linearity-full``, ``make temperature-curve``, 4.5 minutes of wall time together), whose data are in ``doc/grid.csv``, ``doc/linearity_full.csv`` and
+The first two curves are the transistor runs of the linearity and drift benches at the
+three corners in the CI run of commit 5b5b48c (extracted converters, CTAT and CDM), drawn
+by ``tools/datasheet_plots.tcl`` from its run folders (``make datasheet-plots``). The
+others come from the model with the parameters of the model bench at tt, run on commit
+5b5b48c (``make grid``, ``make linearity-full`` and ``make temperature-curve``, run in one
+make call with ``make model-mismatch``, 12.6 minutes of wall time in all), whose data are in ``doc/grid.csv``, ``doc/linearity_full.csv`` and
 ``doc/temperature_curve.csv``.
 
 .. figure:: tpw_error.png
@@ -399,6 +502,19 @@ linearity-full``, ``make temperature-curve``, 4.5 minutes of wall time together)
 
    Layout of the charge-discharge module (``make layout``), drawn from the PDK's PCells.
 
+.. figure:: converters_layout.png
+
+   Layout of the two V-I converters (``make layout``): the pairs and load mirrors of the
+   sensor converter (top left) and of the multiple-input converter (bottom left), the
+   interdigitated resistor array, and the two Miller capacitors over their nulling
+   resistors (right).
+
+.. figure:: ctat_layout.png
+
+   Layout of the CTAT generator (``make layout``): xs2 and xs1 in their isolated wells and
+   xs0 in the substrate (top), the tap string (top right), and the bias mirror, select
+   inverters and tap selection tree (bottom).
+
 .. figure:: sequencer_layout.png
 
    The sequencer after the stock OpenROAD flow (``make sequencer-layout``).
@@ -408,8 +524,8 @@ Slope tap
 
 The tap is set by TAP2 to TAP0 and held. Code 3 is chosen at tt (``make tap``), and the
 reference-electrode bias of the benches (1.2045 V) puts pH 6.6 at mid-scale with it. The
-figures are from ``signoff sim signoff/pamtri.toml ctat --corner tt`` on the circuits of
-commit c702ad5 (schematic).
+figures are from ``signoff sim signoff/ctat.toml ctat --corner tt,slow_cold,fast_hot`` on
+commit 5b5b48c (extracted generator).
 
 .. list-table::
    :header-rows: 1
@@ -460,6 +576,48 @@ commit c702ad5 (schematic).
      - 0.8281
      - -3.07
 
+The slope of every code over 10 to 50 °C at the three corners, from the same run, is:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - tt (mV/°C)
+     - slow_cold (mV/°C)
+     - fast_hot (mV/°C)
+   * - 0
+     - -2.388
+     - -2.405
+     - -2.369
+   * - 1
+     - -2.485
+     - -2.503
+     - -2.466
+   * - 2
+     - -2.583
+     - -2.601
+     - -2.563
+   * - 3
+     - -2.680
+     - -2.699
+     - -2.659
+   * - 4
+     - -2.778
+     - -2.797
+     - -2.756
+   * - 5
+     - -2.875
+     - -2.895
+     - -2.853
+   * - 6
+     - -2.973
+     - -2.993
+     - -2.950
+   * - 7
+     - -3.070
+     - -3.091
+     - -3.047
+
 Every code scales level and slope together, by 3.41 ‰/K of the level. With code 3 held,
 VOS in the conversion bench of the CI run is 0.786 V at tt, 0.939 V at slow_cold (0 °C)
 and 0.578 V at fast_hot (70 °C). A shift of Vos moves Tpw by 3.33 us a millivolt and is
@@ -475,13 +633,12 @@ samples at mid-scale (figures under Electrical characteristics). The whole chain
 long to sample in CI, so ``make model-mismatch`` draws the model's converter offsets and
 resistors, the copy of Imul, the two mirror ratios and the comparator's trip point 1000
 times (seed 1), each with the sigma of 30 mismatch samples of the model bench's block
-runs at tt, and converts 30, 165 and 300 mV with every draw. The run was made on the tree
-of commit 9e25dff (model, with parameters from the converters' and the CTAT generator's
-schematics, device by device, and the merged extracted CDM, whose arrays draw once) and
-its result is ``doc/mismatch_model.csv``. The sigmas drawn are 0.22 % for the copy
-of Imul, 0.42 % for the charge ratio, 0.78 % for the discharge ratio, 0.15 to 0.16 %
-for each converter's resistor, 0.5 to 0.8 mV for each converter's offset and 2.0 mV for
-the trip point.
+runs at tt, and converts 30, 165 and 300 mV with every draw. The run was made on commit
+5b5b48c (model, with parameters from the merged extracted converters, CTAT and CDM, whose
+merged arrays draw once and whose resistor segments draw one by one) and its result is
+``doc/mismatch_model.csv``. The sigmas drawn are 0.22 % for the copy of Imul, 0.42 % for
+the charge ratio, 0.78 % for the discharge ratio, 0.13 % for each converter's resistor,
+0.65 to 0.73 mV for each converter's offset and 2.0 mV for the trip point.
 
 .. list-table::
    :header-rows: 1
@@ -495,38 +652,38 @@ the trip point.
    * - 30 mV
      - -0.14 % FS
      - -0.13 % FS
-     - 0.91 % FS
-     - -2.87 % FS
-     - 2.61 % FS
+     - 0.87 % FS
+     - -2.73 % FS
+     - 2.47 % FS
    * - 165 mV
-     - -0.32 % FS
+     - -0.31 % FS
      - -0.29 % FS
-     - 1.10 % FS
-     - -3.58 % FS
-     - 3.00 % FS
+     - 1.04 % FS
+     - -3.42 % FS
+     - 2.84 % FS
    * - 300 mV
-     - -0.50 % FS
+     - -0.49 % FS
      - -0.46 % FS
-     - 1.39 % FS
-     - -4.64 % FS
-     - 3.72 % FS
+     - 1.34 % FS
+     - -4.48 % FS
+     - 3.56 % FS
    * - gain error
      - -0.39 %
      - -0.37 %
-     - 0.96 %
-     - -3.25 %
-     - 2.51 %
+     - 0.95 %
+     - -3.21 %
+     - 2.48 %
 
 Uncalibrated, the readout therefore misses ±3 % FS at mid-scale and above. A normal
-distribution with the mean and σ above puts about 0.8 % of dice outside ±3 % FS at
-165 mV and about 4 % at 300 mV. The error grows with the input because the ratios and resistors set the gain,
+distribution with the mean and σ above puts about 0.6 % of dice outside ±3 % FS at
+165 mV and about 3 % at 300 mV. The error grows with the input because the ratios and resistors set the gain,
 while the offsets alone set the error at 30 mV. The pH scale must be calibrated in the
 system at two buffer solutions, which removes the offset, the gain error and the
 tolerance of ICTAT at the calibration temperature. With the two ends of the range as the
 calibration points, the model leaves 0.004 % FS at mid-scale, so after calibration the
 transistor INL (under Electrical characteristics) and the drift over temperature are what
 remain. The model leaves out the slow settling of the discharge mirror at MS2 rising, so
-its nominal error at mid-scale (-0.32 % FS) is smaller than that of the transistors in
+its nominal error at mid-scale (-0.31 % FS) is smaller than that of the transistors in
 the conversion bench, and the spread above is taken about the model's nominal.
 
 Sequencer and count
@@ -599,8 +756,8 @@ the current of the CTAT string, so it moves VOS and the pulse directly. IBIAS se
 bias of the converters, the CDM's cascodes and the comparator, whose errors cancel in the
 frame. The bench ``bias_sources`` steps each current by 1 % in the gap before a frame
 and reads the change of that frame's Tpw at mid-scale against the frame before
-(``signoff sim signoff/pamtri.toml bias_sources --corner C`` on the circuits of commit
-c702ad5, schematic blocks and the extracted CDM).
+(``signoff sim signoff/pamtri.toml bias_sources --corner C`` on commit 5b5b48c, extracted
+converters, CTAT and CDM).
 
 .. list-table::
    :header-rows: 1
@@ -610,13 +767,13 @@ c702ad5, schematic blocks and the extracted CDM).
      - slow_cold
      - fast_hot
    * - ICTAT
-     - -2.94 us
+     - -2.95 us
      - -2.59 us
      - -3.46 us
    * - IBIAS
-     - 0.027 us
-     - 0.044 us
-     - 0.015 us
+     - 0.028 us
+     - 0.046 us
+     - 0.019 us
 
 The bias sources must meet the following. Each limit of ICTAT is a tenth of the row that
 it feeds, scaled from the worst corner above. IBIAS moves the pulse so little that its
@@ -631,13 +788,13 @@ scaled linearly, which has not been run at 10 %.
      - IBIAS
    * - accuracy, uncalibrated
      - ±1.4 % (0.5 % FS)
-     - ±10 % (0.44 us)
+     - ±10 % (0.46 us)
    * - change under 100 mVpp on VDDA
      - at most 0.15 % (0.5 us), an output resistance of at least 70 MΩ
-     - at most 10 % (0.44 us)
+     - at most 10 % (0.46 us)
    * - temperature coefficient
      - at most 720 ppm/K (0.25 us/°C)
-     - at most 1 %/K (0.044 us/°C)
+     - at most 1 %/K (0.046 us/°C)
 
 An error of ICTAT that is constant over temperature is an offset and a gain change of the
 pH scale, which the two-point calibration below removes. Its temperature coefficient and
@@ -668,18 +825,23 @@ The slope tap is chosen once at the typical corner and held. Rail-to-rail gates 
 Open items
 ==========
 
-- Only the charge-discharge module is drawn. The other blocks are simulated from their
-  schematics with estimated wire loads, and antenna rules are not run.
+- The bias block and the level shifters are not drawn and are simulated from their
+  schematics, the nets between the blocks carry estimated wire loads, and antenna rules
+  are not run.
+- The CTAT generator's LVS is open, because the sign-off tool refuses a schematic that
+  holds an isolbox before it runs the kit's deck, and the kit's deck, run by hand, leaves
+  each isolbox ring an unnamed net. The tool's pex check matches the project's own
+  extraction, with an isolbox on each drawn well, to the schematic in its place.
 - The model holds its converter offsets, ratios and leakage at their values at the bench
   temperature, and varies only Vos with temperature. Curves over temperature from the
   model therefore leave out the drift of the ratios and of the leakage on Cp.
 - The noise of the clocked circuit is not given, because ngspice has no periodic noise
   analysis and its devices are silent in transient.
 - The ripple under 100 mVpp on VDDA meets the specification's 5 us, but it misses the
-  0.5 us that the repair of the CTAT wells aimed at: 0.507 and 0.576 us at tt and
-  slow_cold in the CI run (four phases), and 0.463, 0.449 and 0.295 us at tt, slow_cold
-  and fast_hot over ten phases in ``make ripple-sweep`` (``doc/ripple_sweep.txt``, circuits
-  of commit c702ad5). With the wells' rings on an ideal clean source the frames are the
-  same, so the remainder comes from outside the wells; its path has not been traced.
+  0.5 us that the repair of the CTAT wells aimed at: 0.519 and 0.606 us at tt and
+  slow_cold in the CI run (four phases), and 0.500, 0.477 and 0.316 us at tt, slow_cold and fast_hot over ten phases in
+  ``make ripple-sweep`` (``doc/ripple_sweep.txt``, commit 5b5b48c). With the wells' rings
+  on an ideal clean source the frames were the same (schematic CTAT), so the remainder
+  comes from outside the wells; its path has not been traced.
 - The model leaves out the settling of the discharge mirror when MS2 rises, and reads
-  0.585 % FS long in the model row (limit 1 % FS).
+  0.589 % FS long in the model row (limit 1 % FS).

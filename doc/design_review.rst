@@ -224,7 +224,8 @@ Review of the first release
 
 The first release was reviewed in the same way. Its findings are numbered 26 to 32 in that
 review's own list, which is separate from rows 26 and 27 above. Runs named "CI" are the CI
-run of the README, with schematic blocks and the extracted CDM.
+run of commit c702ad5, with which these findings were closed (schematic converters and
+CTAT, extracted CDM). The README gives the figures of the drawn blocks.
 
 .. list-table::
    :header-rows: 1

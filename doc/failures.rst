@@ -3,8 +3,8 @@ Design failures
 
 Each entry is a failure met while the blocks were designed, with its cause and the
 fix that is now in the design. Every figure is from the schematic, except in the sections
-on the CDM layout and on the model and logic testbenches, which say where their figures
-come from. Each
+on the layouts, on the model and logic testbenches and on the whole circuit, which say
+where their figures come from. Each
 comes from a run of the revision of its time and was not run again on this one. Where an
 entry names its run, the figure is from that run; the others are from the section's block
 bench (``bench/block_vi.spice``, ``bench/loop.spice`` for phase margins,
@@ -313,9 +313,9 @@ Power-up stopped in an isolated well, not reproduced
    decks without the gear, reltol and trtol options, and with the reference electrode at
    its full value from the start. No cause was found, so no change was made for it.
    ``make power-up`` powers the circuit up at every tap code at 0, 27, 40 and 70 °C
-   (32 runs at tt, schematic blocks and the extracted CDM), and every run completed and
-   settled on the tree of commit 8ef053b, on the circuits of 7ca56e7 and on those of
-   c702ad5 (``doc/power_up.txt``).
+   (32 runs at tt), and every run completed and settled on the tree of commit 8ef053b, on
+   the circuits of 7ca56e7 and c702ad5 (schematic blocks, extracted CDM), and on commit
+   5b5b48c with the converters and the CTAT drawn (``doc/power_up.txt``).
 
 Clock tree at transistor level dominates the run time
    The stdcell clock chain toggling at 250 kHz made a frame take about 6 minutes, and

@@ -17,9 +17,9 @@ The analog part is sg13_hv on VDDA (3.0 to 3.6 V); the sequencer runs on VDDL
 (1.08 to 1.32 V).
 
 ```
- ISFET ──VSEN──► vi_sensor ──ISEN (sinks Vsen/R)──────────────┐
+ ISFET ──VSEN──► sensor_vi ──ISEN (sinks Vsen/R)──────────────┐
                                                                ▼
- ICTAT, TAP[2:0] ─► ctat ──VOS──► vi_dual ──IMUL (Vos/R or ──► cdm ──► CMP
+ ICTAT, TAP[2:0] ─► ctat ──VOS──► dual_vi ──IMUL (Vos/R or ──► cdm ──► CMP
             VDSG ───────────────►   ▲       Vdsg/R)            │ Cp, mirrors,
                                     │ SEL = MS2                │ gates, comparator,
  IBIAS ─► bias ─► every block       │                          │ discharge latch
@@ -28,17 +28,20 @@ The analog part is sg13_hv on VDDA (3.0 to 3.6 V); the sequencer runs on VDDL
                        └──── QOUT ◄── level_down ◄──────────────┘
 ```
 
+The sensor converter (sensor_vi) and the multiple-input converter (dual_vi) are one
+block, `pamtri_converters`, because their resistors are drawn interdigitated in one array.
+
 ## Run it and test it
 
 On a fresh machine with the tools below, two commands run the IP and test it:
 
 | Command | What it does | Measured time |
 |---|---|---|
-| `make conversion` | builds the sequencer's co-simulation image, draws and extracts the CDM, and runs one whole-circuit conversion at tt, printing Tpw and its error | 59 s wall, 58.1 s user and 1.8 s system, on a fresh clone of commit c702ad5 |
-| `make check` | the tools' tests, the routed reset test, then `signoff run` on `signoff/cdm.toml` and `signoff/pamtri.toml`; its last line is the verdict | 848 s wall, 64.3 CPU-minutes (63.1 user, 1.1 system) on 8 cores, as `.ci/run` on a clean clone of commit c702ad5 |
+| `make conversion` | builds the sequencer's co-simulation image, draws and extracts the CDM, the converters and the CTAT generator, and runs one whole-circuit conversion at tt, printing Tpw and its error | 73 s wall, 69.8 s user and 2.6 s system, on a fresh clone of commit 5b5b48c, with three other ngspice runs on the machine |
+| `make check` | the tools' tests, the routed reset test, then `signoff run` on `signoff/cdm.toml`, `signoff/converters.toml`, `signoff/ctat.toml` and `signoff/pamtri.toml`; the last line of each run is its verdict | 904 s wall, 73.2 CPU-minutes (72.0 user, 1.2 system) on 8 cores, as `.ci/run` on a clean clone of commit 5b5b48c |
 
 `.ci/run` installs what CI needs and then runs `make check`. On a 2-core machine the same
-run should take about 35 minutes of wall time, an estimate from the CPU time that has not
+run should take about 40 minutes of wall time, an estimate from the CPU time that has not
 been measured.
 
 Only `SIGNOFF PASS` from the sign-off tool `signoff` is signed off. The project needs
@@ -54,63 +57,71 @@ with every figure's source and run, the curves, the tap table and application no
 ## Results
 
 Every figure of the table is from `signoff run` in the CI run of a clean clone of commit
-c702ad5 (`.ci/run`), which ended with `SIGNOFF PASS` for both configurations, read from
-`build/signoff/*/spec/values.csv`. The circuits, benches and layout of this revision are
-those of c702ad5. The commits after it change the README and `doc/`, and move the
-ngspice session code shared by `tools/temperature_runs.tcl` and `tools/power_up_runs.tcl`
-into `tools/ngspice_session.tcl` and the model's parameter reader into
-`tools/model_compare.tcl`; after that move, the drift bench at tt and `make power-up` gave
-the same figures to the last printed digit. The
-charge-discharge module (CDM, comparator included) is simulated from its drawn layout:
-Magic's netlist of `layout/cdm.py` with parallel units merged into one kit device with m=
-and shorted dummies dropped, every wiring capacitor kept (`make extracted`). Every other
-block is simulated from its schematic, with junction areas and estimated wire loads
-between the blocks. Only the model row compares the model with the transistors. Each
-pulse bench sets its sensor input 165 mV above the VOS of the same run (mid-scale), so
-every corner runs at 165.0 mV of input.
+5b5b48c (`.ci/run`), read from `build/signoff/*/spec/values.csv`. It ended with
+`SIGNOFF PASS` for `pamtri`, `cdm` and `converters`, and with `SIGNOFF OPEN` for `ctat`,
+whose LVS is pending for a fault of the sign-off tool (Not done yet). The CDM (comparator
+included), the two V-I converters and the CTAT generator are simulated from their drawn
+layouts in every bench: each is Magic's netlist of its layout with parallel units merged
+into one kit device with m=, shorted dummies and resistor bodies dropped, and every other
+wiring capacitor kept (`make extracted`). The bias block and the level shifters are
+simulated from their schematics, and the nets between the blocks carry estimated wire
+loads (`spice/pamtri_top.spice`), because no top-level layout is drawn. Only the model row
+compares the model with the transistors. Each pulse bench sets its sensor input 165 mV
+above the VOS of the same run (mid-scale), so every corner runs at 165.0 mV of input.
 
 | Row | Limit | tt | slow_cold | fast_hot | Netlist |
 |---|---|---|---|---|---|
-| conversion error at mid-scale, read at CMP and QOUT | ±2 % FS (tt), ±3 % FS | -0.900 % FS | -1.119 % FS | -0.687 % FS | extracted CDM |
-| start-up, first valid frame after each event | ±3 % FS | -0.901 % FS | -1.119 % FS | -0.687 % FS | extracted CDM |
-| INL over 30 to 300 mV, end-point line | 1 % FS | 0.016 % FS | 0.012 % FS | 0.054 % FS | extracted CDM |
-| compensated drift at pH 6.6, 10 to 50 °C | 2.5 us/°C (stretch 1.0) | 0.285 us/°C | 0.332 us/°C | 0.340 us/°C | extracted CDM |
-| Tpw shift under 100 mVpp ripple | 5 us | 0.507 us | 0.576 us | 0.400 us | extracted CDM |
-| Tpw change from 3.0 to 3.6 V, stretch | 2 us | 1.423 us | 1.387 us | 1.521 us | extracted CDM |
-| phase margin, sensor loop | 55° | 88.65° | 103.01° | 74.80° | schematic |
-| phase margin, multiple-input loop on Vos | 55° | 80.83° | 93.07° | 69.52° | schematic |
-| phase margin, multiple-input loop on Vdsg | 55° | 88.44° | 101.56° | 75.87° | schematic |
-| input-referred offset, mean and 3σ of 30 samples | ±15 mV | -7.46 to 5.79 mV | -8.70 to 6.94 mV | -6.14 to 4.11 mV | schematic converters, merged extracted CDM |
-| VDDA current over a frame | 100 uA | 32.18 uA | | | extracted CDM |
-| MS1, MS2 and PRE at the CDM while VDDL ramps (own row `startup_hold`) | 0.3 V | 0.052 V | 0.038 V | 0.072 V | extracted CDM |
+| conversion error at mid-scale, read at CMP and QOUT | ±2 % FS (tt), ±3 % FS | -0.901 % FS | -1.121 % FS | -0.687 % FS | extracted |
+| start-up, first valid frame after each event | ±3 % FS | -0.901 % FS | -1.121 % FS | -0.687 % FS | extracted |
+| INL over 30 to 300 mV, end-point line | 1 % FS | 0.016 % FS | 0.012 % FS | 0.055 % FS | extracted |
+| compensated drift at pH 6.6, 10 to 50 °C | 2.5 us/°C (stretch 1.0) | 0.284 us/°C | 0.332 us/°C | 0.339 us/°C | extracted |
+| Tpw shift under 100 mVpp ripple | 5 us | 0.519 us | 0.606 us | 0.405 us | extracted |
+| Tpw change from 3.0 to 3.6 V, stretch | 2 us | 1.433 us | 1.390 us | 1.516 us | extracted |
+| phase margin, sensor loop | 55° | 84.87° | 98.51° | 71.64° | extracted |
+| phase margin, multiple-input loop on Vos | 55° | 76.24° | 87.90° | 65.46° | extracted |
+| phase margin, multiple-input loop on Vdsg | 55° | 83.04° | 95.30° | 71.24° | extracted |
+| input-referred offset, mean and 3σ of 30 samples | ±15 mV | -5.97 to 6.50 mV | -6.69 to 7.57 mV | -5.32 to 4.92 mV | extracted, merged |
+| VDDA current over a frame | 100 uA | 32.18 uA | | | extracted |
+| MS1, MS2 and PRE at the CDM while VDDL ramps (own row `startup_hold`) | 0.3 V | 0.052 V | 0.038 V | 0.071 V | extracted |
 | up-shifter outputs while VDDL is absent (own row `shifter_hold`) | 0.3 V | 0.99 mV | 1.04 mV | 1.05 mV | schematic |
-| CDM alone, Tpw error against its bench currents (`cdm.toml`) | ±3 % FS | -0.916 % FS | -0.867 % FS | -0.981 % FS | extracted CDM |
-| CDM alone under mismatch, mean and 3σ of 30 samples (`cdm.toml`) | ±3 % FS | -2.44 to +0.85 % FS | | | extracted CDM, merged |
-| CDM alone, QOUT_HV after the trip (`cdm.toml`, own row) | 0.3 V | 0.51 nV | 0.09 nV | 28 nV | extracted CDM |
-| model against transistors, five inputs over 30 to 300 mV | 1 % FS | 0.585 % FS | | | model and extracted CDM |
+| model against transistors, five inputs over 30 to 300 mV | 1 % FS | 0.589 % FS | | | model and extracted blocks |
 | sequencer counts against the model, mismatches (Icarus) | 0 | 0 | | | RTL |
 | unknown outputs after reset (Icarus) | 0 | 0 | | | RTL |
 | routed sequencer, DRC and unrouted nets | 0 | 0 | | | OpenROAD flow |
 | routed sequencer, worst setup slack, slow and fast, 5 % derate | 0 ns | 2399 ns | | | OpenROAD flow |
 | routed sequencer, worst hold slack, slow and fast, 5 % derate | 0 ns | 0.113 ns | | | OpenROAD flow |
+| CDM alone, Tpw error against its bench currents (`cdm.toml`) | ±3 % FS | -0.916 % FS | -0.867 % FS | -0.981 % FS | extracted |
+| CDM alone under mismatch, mean and 3σ of 30 samples (`cdm.toml`) | ±3 % FS | -2.44 to +0.85 % FS | | | extracted, merged |
+| CDM alone, QOUT_HV after the trip (`cdm.toml`, own row) | 0.3 V | 0.51 nV | 0.09 nV | 28 nV | extracted |
+| converters alone, phase margin of the sensor loop (`converters.toml`) | 55° | 84.87° | 98.51° | 71.64° | extracted |
+| converters alone, phase margin on Vos (`converters.toml`) | 55° | 75.67° | 86.98° | 65.17° | extracted |
+| converters alone, phase margin on Vdsg (`converters.toml`) | 55° | 83.04° | 95.30° | 71.24° | extracted |
+| CTAT alone, Vos at the held tap, 27 °C (`ctat.toml`) | 0.7 to 0.9 V | 0.7857 V | | | extracted |
 
-Every row is met at every corner it names, the stretch rows included. The mismatch row of
-the CDM runs its 30 samples on the merged extracted netlist, about 6 s each: 28 s of wall
-time on 8 cores in CI and about 3 CPU-minutes (186 s summed over the samples' run
-files). A merged array draws its mismatch once (the kit scales the threshold and
-mobility spread by 1/sqrt(m W L) but not its 3 nm width and length spread), so the row
-reads somewhat pessimistic. The conversion error is about -0.9 % FS, against -0.3 % FS
-with the first release's CDM, because the long-channel mirrors that hold the ratios under
-mismatch settle more slowly when MS2 rises; the model leaves that settling out, and reads
-0.50 to 0.58 % FS long against the transistors (model row).
+Every row is met at every corner it names, the stretch rows included. The converters'
+rows in `converters.toml` run their loops with the CTAT and the bias block as schematics,
+and those of `pamtri.toml` with the extracted CTAT, so the margin on Vos differs by up to
+0.9°. Both mismatch rows run 30 fixed-seed samples on merged extracted netlists. A merged
+array draws its mismatch once (the kit scales the threshold and mobility spread by
+1/sqrt(m W L) but not its 3 nm width and length spread), so both read somewhat
+pessimistic. In the offset row each converter's input pair, load mirror and follower
+draw once a device, and each of the eight resistor segments draws on its own; the CDM's
+arrays draw once each. On the schematic converters the same row read -7.46 to 5.79 mV at
+tt (CI run of commit c702ad5). The fixed seeds fall on other devices in another netlist,
+so the two runs are different samples. The conversion error is about -0.9 % FS, against -0.3 %
+FS with the first release's CDM, because the long-channel mirrors that hold the ratios
+under mismatch settle more slowly when MS2 rises; the model leaves that settling out, and
+reads 0.50 to 0.59 % FS long against the transistors (model row).
 
 Each n-well ring of the CTAT stack's isolated wells sits on the drain of its own stack
 device, where the supply ripple does not reach: on VDDA the rings coupled the ripple into
 the stack, and on a low-pass copy of VDDA part of it still came through
-(`doc/failures.rst`). The ring-to-well junctions stay reverse-biased by at least 0.32 V
-and the lower well 0.32 V above the substrate at every corner (ctat bench). The ripple
-row meets the specification's 5 us at every corner, but at tt (0.507 us) and slow_cold
-(0.576 us) it misses the 0.5 us aim of the repair (under Not done yet).
+(`doc/failures.rst`). On the extracted generator the ring-to-well junctions stay
+reverse-biased by at least 0.32 V and the lower well 0.32 V above the substrate at every
+corner (`signoff sim signoff/ctat.toml ctat --corner tt,slow_cold,fast_hot` on commit
+5b5b48c). The ripple row meets the specification's 5 us at every corner, but at tt
+(0.519 us) and slow_cold (0.606 us) it misses the 0.5 us aim of the repair (under Not done
+yet).
 
 The sequencer's logic bench runs 17 frames with the model over the input range,
 overrange, and RESET in the charge and the discharge phase, and finds every count within
@@ -122,23 +133,41 @@ transistors, and sf and fs for the level shifters) every block works and meets t
 specification (`make crossings`, `doc/crossings.rst`, schematic).
 
 With the clock chain toggling at transistor level on VDDL and VSSA and VSSL joined through
-0.3 Ω and 1 nH, the valid frame at tt moves by -0.002 us (541.087 against 541.089 us)
+0.3 Ω and 1 nH, the valid frame at tt moved by -0.002 us (541.087 against 541.089 us)
 against the same frame without the chain (`make clock-noise`, run outside CI on the
-circuits of commit c702ad5, schematic blocks and the extracted CDM; 79 minutes of wall
-time and 77.4 CPU-minutes). The shared ground return swings 21.3 mV peak to peak with the
-chain and 3.6 mV without it.
+circuits of commit c702ad5, schematic converters and CTAT and the extracted CDM;
+79 minutes of wall time and 77.4 CPU-minutes). The shared ground return swung 21.3 mV
+peak to peak with the chain and 3.6 mV without it.
 
-The slope tap is code 3 (-2.68 mV/°C, 0.786 V at 27 °C in `signoff sim
-signoff/pamtri.toml ctat --corner tt`, schematic), and the reference-electrode bias at tt
-is 1.2045 V (`make tap`). The CTAT stack devices xs1 and xs2 each sit in an isolated
-p-well (the kit's isolbox, nBuLay under an n-well ring on the device's drain) with the
-body on the source. When the generator is drawn each well must be drawn as an isolbox
-of about 50 um by 60 um, because with the bodies on VSSA the taps leave the 0.7 to 0.9 V window.
+The slope tap is code 3 (-2.68 mV/°C, 0.786 V at 27 °C on the extracted generator), and
+the reference-electrode bias at tt is 1.2045 V (`make tap`). The CTAT stack devices xs1
+and xs2 each sit in an isolated p-well (the kit's isolbox, nBuLay under an n-well ring on
+the device's drain) with the body on the source, drawn 56.5 um by 49 um each.
 
-## Charge-discharge module layout
+## Views of each block
 
-`layout/cdm.py` places the kit's PCells and draws the CDM's wiring (`make layout`,
-`build/gds/pamtri_cdm.gds`); it also draws `doc/cdm_layout.png`.
+Each analog block has a schematic in `spice/`, and the drawn ones a layout script in
+`layout/` and an extracted netlist in `build/extracted/` (`make layout extracted`). The
+model (`model/pamtri_model.sv`) takes its parameters from block runs of the extracted
+blocks at tt. Figures name their run: CI is the CI run of commit 5b5b48c.
+
+| Block | Schematic | Layout | Extracted | Model |
+|---|---|---|---|---|
+| converters | `spice/pamtri_converters.spice`; phase margins 88.85°, 80.67° and 88.65° at tt (`signoff sim signoff/pamtri.toml loop --corner tt --schematic`, commit 5b5b48c) | `layout/converters.py`, 284.8 um × 124.9 um (35,575 um²), DRC clean, LVS 46 devices and 15 ports (CI) | 1047 fF of wiring; phase margins 84.87°, 76.24° and 83.04° at tt (CI) | R of 150.025, 150.020 and 150.071 kΩ, offsets under 0.1 mV (model bench, CI) |
+| CTAT generator | `spice/pamtri_ctat.spice`; Vos 0.78571 V, -2.680 mV/°C at tap 3 (`signoff sim signoff/pamtri.toml ctat --corner tt --schematic`, commit 5b5b48c) | `layout/ctat.py`, 229.7 um × 89.3 um (20,509 um²), DRC clean, LVS pending (tool fault) (CI) | 1441 fF of wiring, two isolboxes; Vos 0.7857 V, -2.680 mV/°C at tap 3 (CI and `signoff sim signoff/ctat.toml ctat`, commit 5b5b48c) | Vos of 0.78571 V at 27 °C, -2.664 mV/°C (model bench, CI) |
+| CDM | `spice/pamtri_cdm.spice` and `spice/pamtri_comparator.spice` | `layout/cdm.py`, 600.9 um × 294.6 um (177,025 um²), DRC clean, LVS 73 devices and 15 ports (CI) | 5530 fF of wiring; Tpw error -0.916 % FS at tt against its bench currents (CI) | copy 1.00044, ratios 100.126 and 199.459, Cp 20.23 pF, trip 1.98 mV below VR (model bench, CI) |
+| bias | `spice/pamtri_bias.spice` | not drawn | none | not modelled |
+| level shifters | `spice/pamtri_level_up.spice`, `spice/pamtri_level_down.spice`; hold rows in CI | not drawn | none | not modelled |
+| sequencer | `rtl/pamtri_sequencer.sv` | routed by the OpenROAD flow, 143.9 um × 143.9 um (CI) | routed netlist in the reset test (CI) | the RTL itself in Icarus |
+
+## Layout
+
+Each drawn block has its own KLayout script on the kit's PCells, with the drawing helpers
+in `layout/drawing.py`. `make layout` writes `build/gds/pamtri_BLOCK.gds` and the picture
+`doc/BLOCK_layout.png` of each. The figures below are from the CI run of commit 5b5b48c.
+Antenna rules are not run.
+
+### Charge-discharge module
 
 ![CDM layout](doc/cdm_layout.png)
 
@@ -153,7 +182,7 @@ of about 50 um by 60 um, because with the bodies on VSSA the taps leave the 0.7 
 | steering gates | over the centre column of their array, so the steering nodes stay short |
 | ports | all 15 labelled on Metal4 in the top cell |
 
-In the CI run above, `signoff run signoff/cdm.toml` gave SIGNOFF PASS: the kit's KLayout
+In the CI run, `signoff run signoff/cdm.toml` gave SIGNOFF PASS: the kit's KLayout
 DRC deck finds no error (LU.a, LU.b and the wide-metal spacing among its rules), LVS
 matches 73 devices and 15 ports, the block is 600.9 um × 294.6 um (177,025 um², against
 101,848 um² for the first release's mirrors), and the planted layout fault is caught by
@@ -168,19 +197,64 @@ charge mirror, 0.120 % FS for the copy of Imul/10, 0.365 % FS for the discharge 
 and 0.551 % FS together. The `cdm` bench also prints the lowest ISEN voltage and the charge units'
 source-gate voltage of every run, which show the mirrors' headroom.
 
+### V-I converters
+
+![Converters layout](doc/converters_layout.png)
+
+| Item | Layout |
+|---|---|
+| resistor strings | the four 3.5 um / 94.2 um segments of each string interdigitated in one array as S M M S S M M S, with a dummy segment at each end and a ring of substrate ties round the array |
+| input pairs | each of the three pairs (sensor, offset, discharge) as A B B A, two 8 um / 10 um fingers a side, with a dummy at each end |
+| load mirrors | two 2 um / 40 um units a side, A B over B A, with a row of dummies above and below |
+| Miller capacitors | each 44 um square MIM over its 1 um / 70 um nulling resistor, at the height of its own converter |
+| bias mirrors, steering gates, second stages, followers | rows above and below each pair |
+| ports | all 15 labelled on Metal4, with SEN_GATE and MUL_TAIL |
+
+`signoff run signoff/converters.toml` gave SIGNOFF PASS: no DRC error, LVS matches 46
+devices and 15 ports, the block is 284.8 um × 124.9 um (35,575 um²), and the planted
+fault, a sensor segment wired into the multiple-input string, is caught by LVS. The
+extracted cell carries 1047 fF of wiring once the resistor bodies are dropped (Magic finds
+1442 fF with them). The first-stage and gate nets carry 65 to 90 fF, against the 10 fF that
+the schematic estimated, and each loop's phase margin is 3.3 to 6.5° lower than on the
+schematic at the three corners (`signoff sim signoff/converters.toml loop` with and
+without `--schematic`, commit 5b5b48c).
+
+### CTAT generator
+
+![CTAT layout](doc/ctat_layout.png)
+
+| Item | Layout |
+|---|---|
+| stack | xs2 and xs1 of 30 fingers of 50 um / 1 um, each in the kit's isolbox (56.5 um × 49 um), with a p+ body tie on its source and the ring's contacts on its drain; xs0 of the same size in the substrate |
+| tap string | rhigh bars of 0.5 um width and at most 48 um length, the long resistors split into bars shortened by their extra contact heads, with a dummy bar at each end |
+| bias mirror, select inverters, tap selection tree | one p row and one n row beside the string |
+| ports | all 7 labelled on Metal4, with STACK, T0 to T7 (Metal4) and MID2, MID1 (Metal3) |
+
+`signoff run signoff/ctat.toml` gave SIGNOFF OPEN. There is no DRC error, the block is
+229.7 um × 89.3 um (20,509 um²), and Vos at the held tap is 0.7857 V at tt and 27 °C. LVS
+is pending. The sign-off tool sends a schematic with an isolbox to the kit's KLayout LVS
+deck and refuses it before extracting ("xiso2 uses isolbox, which is neither a defined
+subcircuit nor a device of the kit"), and the kit's deck, run by hand outside CI, leaves
+each isolbox ring an unnamed net. Magic has no isolbox, so the netlist that is simulated
+is the project's own (`layout/extract.py`): Magic's devices and wiring of the flattened
+layout, with an isolbox on each drawn well on the nets that Magic finds at its p-well and
+its ring. The tool's pex check matches that netlist to the schematic and finds 1441 fF of
+wiring in it. Every tap's Vos and slope on the extraction are within 0.02 mV and
+0.0003 mV/°C of the schematic's at tt.
+
 ## Commands
 
 | Command | What it does |
 |---|---|
 | `make` | builds the sequencer's co-simulation image for ngspice from `rtl/` |
-| `make layout` | draws the CDM from the kit's PCells (`build/gds/pamtri_cdm.gds`, `doc/cdm_layout.png`) |
-| `make extracted` | extracts the CDM with Magic and merges its parallel units (`build/extracted/pamtri_cdm.merged.spice`) |
+| `make layout` | draws the CDM, the converters and the CTAT generator from the kit's PCells (`build/gds/pamtri_*.gds`, `doc/*_layout.png`) |
+| `make extracted` | extracts the drawn blocks with Magic, adds the CTAT's isolboxes (`layout/extract.py`) and merges parallel units (`build/extracted/pamtri_*.merged.spice`) |
 | `make conversion` | one whole-circuit conversion at tt, printing Tpw and its error |
 | `make clock-noise` | the valid frame at tt with and without the clock chain at transistor level, and the Tpw shift (about 77 CPU-minutes) |
 | `make ripple-sweep` | the ripple bench with ten rippled frames, the phase in steps of about 1 us, at every corner, two at a time (`doc/ripple_sweep.txt`) |
 | `make power-up` | whole-circuit power-up at every tap code at 0, 27, 40 and 70 °C at tt, with the sensor near full scale (`doc/power_up.txt`) |
 | `make crossings` | each block's short testbench at the crossings of the ranges (`doc/crossings.rst`) |
-| `make check` | the tools' tests and the routed reset test, then `signoff run` on `signoff/cdm.toml` and `signoff/pamtri.toml` |
+| `make check` | the tools' tests and the routed reset test, then `signoff run` on every configuration in `signoff/` |
 | `make tap` | chooses the slope tap and the reference-electrode bias at tt (`bench/tap.spice`) |
 | `make flow` | the sequencer through the stock OpenROAD flow (`flow/run.tcl`) into `build/flow` |
 | `make gate-reset` | the reset test on the routed netlist with the PDK's cell models |
@@ -242,28 +316,29 @@ fall, and at QOUT as well. Its tests are `tests/test_pulse_width.tcl` and
 `tests/test_tpw_shift.tcl`, on the cases in `tests/cases/`. The ripple bench steps the
 ripple phase by a quarter period from frame to frame over four rippled frames.
 `make ripple-sweep` steps it by about 1 us over ten rippled frames, a whole ripple period,
-and writes `doc/ripple_sweep.txt`. On the circuits of commit c702ad5 (blocks as
-schematics, CDM extracted) the sweep gave a largest shift of 0.463, 0.449 and 0.295 us at
-tt, slow_cold and fast_hot (31 minutes of wall time and 48 CPU-minutes, two corners at a
-time), against 0.507, 0.576 and 0.400 us from the four frames of the ripple bench in CI. The sweep's
+and writes `doc/ripple_sweep.txt`. On commit 5b5b48c (extracted converters, CTAT and CDM)
+the sweep gave a largest shift of 0.500, 0.477 and 0.316 us at tt, slow_cold and fast_hot
+(35.5 minutes of wall time and 53.3 CPU-minutes, two corners at a time), against 0.519,
+0.606 and 0.405 us from the four frames of the ripple bench in CI. The sweep's
 1 us steps do not land on every phase of the ripple bench, and the largest shift moves
 sharply with the phase (with the rings on a low-pass copy of VDDA the bench found 0.959 us at slow_cold
 where the sweep found 0.605 us), so neither figure bounds the other.
 
 `make power-up` powers the whole circuit up from zero at every tap code at 0, 27, 40 and
 70 °C at tt, with the reference electrode about 300 mV above VOS, and runs to 95 us, one
-ngspice run after another. On the circuits of commit c702ad5 (schematic blocks, extracted
-CDM) all 32 runs completed, and from 75 to 95 us none of VOS and the two follower sources
-moved by 0.0005 mV or more (the table, `doc/power_up.txt`, prints 0.000 mV for every run);
-the run took 3.2 minutes of wall time and 3.1 CPU-minutes. With the rings on the low-pass
-copy of VDDA (commit 7ca56e7) the same sweep also completed, with 0.017 to 0.041 mV of
-movement. The stopped power-up of the release review (tap code 0, 40 °C) was not
+ngspice run after another. On commit 5b5b48c (extracted converters, CTAT and CDM) all 32
+runs completed, and from 75 to 95 us none of VOS and the two follower sources moved by
+0.0005 mV or more (the table, `doc/power_up.txt`, prints 0.000 mV for every run); the run
+took 3.6 minutes of wall time and 3.4 CPU-minutes. The same sweep had also completed on
+the schematic converters and CTAT (commit c702ad5) and with the rings on the low-pass
+copy of VDDA (commit 7ca56e7), with 0.017 to 0.041 mV of movement there. The stopped power-up of the release review (tap code 0, 40 °C) was not
 reproduced on any ring tie (`doc/failures.rst`).
 
 Every pulse bench places analog breakpoints around the logic's events (`bench/harness.spice`):
 one 2 ns before each rising clock edge, so that ngspice never rejects a step that ends on
 an edge which Icarus has already taken, and one at each end of the bridge ramps that move
-MS1 and MS2. The signoff options add `trtol=1`. Without the breakpoints the runs stopped
+MS1 and MS2. RESET is asserted with a 10 ns edge at 9 us, between two clock edges, with
+VDDL at 40 % of its level (`bench/sources.spice`). The signoff options add `trtol=1`. Without the breakpoints the runs stopped
 at logic edges (`doc/failures.rst`, which also lists the earlier measures that were taken
 out once the breakpoints were in).
 
@@ -274,6 +349,9 @@ costs about 77 CPU-minutes for two frames. The benches `clock_noise` and `clock_
 The loop bench runs each converter's loop at its corner's own VOS from the CTAT
 generator, the sensor loop 30 and 300 mV above it and the multiple-input loop on the
 lowest and highest taps, and the phase-margin rows take the smallest margin of these.
+Each follower drives the CDM itself, in the charge phase or, for the loop on Vdsg, in the
+discharge phase, as in the readout. The loop is broken at the follower's source into the
+feedback gate, closed at DC through 1 kH and driven through 1 uF.
 The bench `bias_sources` steps IBIAS and ICTAT by 1 % each in the gap before a frame and
 reads the change of that frame's Tpw; the datasheet derives from it the accuracy, supply
 rejection and temperature coefficient that the two currents must have (section Bias
@@ -290,11 +368,16 @@ model with its default parameters. `flow/run.tcl` runs the stock OpenROAD flow w
 slow and fast libraries of the PDK and a 5 % derate, and times the routed block one corner
 at a time (`tools/flow_figures.tcl`, tested by `tests/test_flow_figures.tcl`).
 
-Five planted faults are caught in every `signoff run`, four in `pamtri.toml` and one in
-`cdm.toml`. `tests/faults/layout_d1_finger_to_isen.patch` wires a finger pair of D1 to the
-ISEN copy in `layout/cdm.py`, which LVS finds. `tests/faults/circuit_miller_side.patch`
-draws the Miller capacitor of the multiple-input converter at 22 um a side instead of
-44 um, which drops the phase margin on Vos below 55° (row `pm_offset`).
+Six planted faults are caught in every `signoff run`, four in `pamtri.toml` and one each in
+`cdm.toml` and `converters.toml`. `tests/faults/layout_d1_finger_to_isen.patch` wires a
+finger pair of D1 to the ISEN copy in `layout/cdm.py`, which LVS finds.
+`tests/faults/layout_sensor_segment_to_dual.patch` joins a segment of the sensor string in
+`layout/converters.py` to the multiple-input string, which LVS finds as a fifth resistor
+on the wrong net. `tests/faults/circuit_miller_side.patch` draws the Miller capacitor of
+the multiple-input converter at 22 um a side instead of 44 um, in the schematic and the
+layout together, and the fault's build draws and extracts the layout again. The phase
+margin on Vos of the extracted converters then drops to 45.3° at fast_hot (row
+`pm_offset`).
 `tests/faults/circuit_ctat_tap_order.patch` wires the CTAT generator's tap pins in reverse
 order in `spice/pamtri_top.spice`, so code 3 selects code 6 and VOS is about 0.871 V
 against the model's 0.786 V, about 28 % FS of error in the model row by the datasheet's
@@ -305,21 +388,17 @@ wide, so counts above 255 wrap, and the logic bench finds three mismatches.
 out of the up-shifter, which then drives its output to VDDA while VDDL is absent, and row
 `shifter_hold` fails.
 
-The CI run of a clean clone of commit c702ad5 on 8 cores took 848 s of wall time and
-64.3 minutes of CPU time (63.1 minutes user, 1.1 minutes system, measured with the
-shell's `time` around `bash .ci/run`; `.ci/run` prints both). One `make clock-noise` run
-(one ngspice process) ran on the machine at the same time. The rows of `pamtri.toml`
-took 638 s of its wall time and the four faults 121 s. The CI run of commit 7ca56e7,
-with the rings on a low-pass copy of VDDA and nothing else running, took 963 s and
-77.1 CPU-minutes. On a 2-core machine the run should take about 35 minutes of wall
-time, an estimate from the CPU time that has not been measured.
+The CI run of a clean clone of commit 5b5b48c on 8 cores, with nothing else running,
+took 904 s of wall time and 73.2 minutes of CPU time (72.0 minutes user, 1.2 minutes
+system), as `.ci/run` prints them and as `/usr/bin/time` around `bash .ci/run` measured
+them (907 s). The rows of `pamtri.toml` took 667 s of its wall time and its four faults
+124 s. The configurations of the three drawn blocks took under a minute together. On a
+2-core machine the run should take about 40 minutes of wall time, an estimate from the
+CPU time that has not been measured.
 
-The model's sweeps are run outside CI: `make grid linearity-full temperature-curve` took
-4.5 minutes of wall time on the circuits of commit c702ad5, the model bench at tt
-included. `make model-mismatch` took 13.4 minutes of wall time and 28.6 CPU-minutes at
-three jobs on the tree of commit 9e25dff, whose circuits are those of c702ad5 but for the
-ring tie of the CTAT's wells (on VDDA there), which carries no DC current but junction
-leakage. Their results and plots
+The model's sweeps are run outside CI: `make grid linearity-full temperature-curve
+model-mismatch`, in one make call on commit 5b5b48c, took 12.6 minutes of wall time and
+28.1 CPU-minutes at three jobs, the model bench at tt included. Their results and plots
 (`doc/grid.*`, `doc/linearity_full.*`, `doc/temperature_curve.*`,
 `doc/mismatch_model.csv`), `doc/power_up.txt` and `doc/ripple_sweep.txt` are committed
 as generated files in `doc/`, each naming its generator.
@@ -329,23 +408,24 @@ as generated files in `doc/`, each naming its generator.
 These items stand in `signoff/pending` with their reasons:
 
 - the project's own script measuring LU.b and the wide-metal spacing, for the reason below;
-- the two V-I converters and the CTAT generator, which are not drawn yet, so
-  `signoff/converters.limits.toml` and `signoff/ctat.limits.toml` have no configuration of
-  their own.
+- the CTAT generator's LVS (`ctat:lvs:pamtri_ctat`), which the sign-off tool cannot run on
+  a schematic that holds an isolbox. In its place the tool's pex check matches the
+  project's own extraction, with an isolbox on each drawn well, to the schematic.
 
 The ripple under 100 mVpp on VDDA meets the specification's 5 us at every corner, but
-it misses the 0.5 us aim that the repair of the CTAT wells set itself: 0.507, 0.576 and
-0.400 us at tt, slow_cold and fast_hot in the CI run (four rippled frames), and 0.463, 0.449 and 0.295 us at tt, slow_cold and
-fast_hot in `make ripple-sweep`. Three ties of the wells' rings are recorded in
-`doc/failures.rst`; with the rings on an ideal clean source the bench gives the same
-frames as on the drains (0.574 against 0.576 us at slow_cold), so what remains comes from
-outside the wells. Its path has not been traced.
+it misses the 0.5 us aim that the repair of the CTAT wells set itself: 0.519, 0.606 and
+0.405 us at tt, slow_cold and fast_hot in the CI run (four rippled frames), and
+0.500, 0.477 and 0.316 us at tt, slow_cold and fast_hot in `make ripple-sweep`. Three ties of the wells' rings are recorded
+in `doc/failures.rst`; with the rings on an ideal clean source the bench gave the same
+frames as on the drains (0.574 against 0.576 us at slow_cold, schematic CTAT), so what
+remains comes from outside the wells. Its path has not been traced. With the three blocks
+drawn the shift grew by 0.012 us at tt and 0.030 us at slow_cold.
 
-The layout of the blocks other than the CDM is not drawn, the wire loads between the
-blocks are estimates, and antenna rules are not run. The model holds its offsets, ratios
-and leakage at the bench temperature and varies only Vos with temperature, and it leaves
-out the settling of the discharge mirror when MS2 rises (0.585 % FS in the model row,
-against the row's 1 % FS). The kit's DRC deck, which signoff runs on the CDM, checks LU.b
-and the wide-metal spacing rules, so the project has no rule script of its own for them,
-because that would be a check that sign-off makes. `bench/block_chain.spice`, which no
-configuration runs, still assumes a 1:1 copy of Imul into the discharge mirror.
+The bias block and the level shifters are not drawn, the wire loads between the blocks
+are estimates, and antenna rules are not run. The model holds its offsets, ratios and
+leakage at the bench temperature and varies only Vos with temperature, and it leaves out
+the settling of the discharge mirror when MS2 rises (0.589 % FS in the model row, against
+the row's 1 % FS). The kit's DRC deck, which signoff runs on every drawn block, checks
+LU.b and the wide-metal spacing rules, so the project has no rule script of its own for
+them, because that would be a check that sign-off makes. The crossings of
+`doc/crossings.rst` are run on schematic blocks.
