@@ -133,11 +133,11 @@ transistors, and sf and fs for the level shifters) every block works and meets t
 specification (`make crossings`, `doc/crossings.rst`, schematic).
 
 With the clock chain toggling at transistor level on VDDL and VSSA and VSSL joined through
-0.3 Ω and 1 nH, the valid frame at tt moved by -0.002 us (541.087 against 541.089 us)
-against the same frame without the chain (`make clock-noise`, run outside CI on the
-circuits of commit c702ad5, schematic converters and CTAT and the extracted CDM;
-79 minutes of wall time and 77.4 CPU-minutes). The shared ground return swung 21.3 mV
-peak to peak with the chain and 3.6 mV without it.
+0.3 Ω and 1 nH, the valid frame at tt moves by -0.001 us (541.081 against 541.082 us)
+against the same frame without the chain (`make clock-noise`, run outside CI on commit
+5b5b48c with the converters, the CTAT and the CDM extracted; 85 minutes of wall time and
+83.3 CPU-minutes). The shared ground return swings 20.9 mV peak to peak with the chain and
+3.6 mV without it.
 
 The slope tap is code 3 (-2.68 mV/°C, 0.786 V at 27 °C on the extracted generator), and
 the reference-electrode bias at tt is 1.2045 V (`make tap`). The CTAT stack devices xs1
@@ -250,7 +250,7 @@ wiring in it. Every tap's Vos and slope on the extraction are within 0.02 mV and
 | `make layout` | draws the CDM, the converters and the CTAT generator from the kit's PCells (`build/gds/pamtri_*.gds`, `doc/*_layout.png`) |
 | `make extracted` | extracts the drawn blocks with Magic, adds the CTAT's isolboxes (`layout/extract.py`) and merges parallel units (`build/extracted/pamtri_*.merged.spice`) |
 | `make conversion` | one whole-circuit conversion at tt, printing Tpw and its error |
-| `make clock-noise` | the valid frame at tt with and without the clock chain at transistor level, and the Tpw shift (about 77 CPU-minutes) |
+| `make clock-noise` | the valid frame at tt with and without the clock chain at transistor level, and the Tpw shift (about 83 CPU-minutes) |
 | `make ripple-sweep` | the ripple bench with ten rippled frames, the phase in steps of about 1 us, at every corner, two at a time (`doc/ripple_sweep.txt`) |
 | `make power-up` | whole-circuit power-up at every tap code at 0, 27, 40 and 70 °C at tt, with the sensor near full scale (`doc/power_up.txt`) |
 | `make crossings` | each block's short testbench at the crossings of the ranges (`doc/crossings.rst`) |
@@ -343,7 +343,7 @@ at logic edges (`doc/failures.rst`, which also lists the earlier measures that w
 out once the breakpoints were in).
 
 The stdcell clock chain at transistor level is left out of the benches in CI, because it
-costs about 77 CPU-minutes for two frames. The benches `clock_noise` and `clock_quiet`
+costs about 83 CPU-minutes for two frames. The benches `clock_noise` and `clock_quiet`
 (`make clock-noise`) show its effect on the pulse, as given under Results.
 
 The loop bench runs each converter's loop at its corner's own VOS from the CTAT
@@ -392,7 +392,11 @@ The CI run of a clean clone of commit 5b5b48c on 8 cores, with nothing else runn
 took 904 s of wall time and 73.2 minutes of CPU time (72.0 minutes user, 1.2 minutes
 system), as `.ci/run` prints them and as `/usr/bin/time` around `bash .ci/run` measured
 them (907 s). The rows of `pamtri.toml` took 667 s of its wall time and its four faults
-124 s. The configurations of the three drawn blocks took under a minute together. On a
+124 s. A second CI run, on a clean clone of the documentation commit 39190f9 with
+`make clock-noise` running beside it, ended with the same verdicts in 1027 s of wall time
+and 79.3 CPU-minutes (77.9 user, 1.4 system). Its transient figures differ from the first
+run's by at most 0.0007 us and 0.0001 % FS, and its other figures are the same. The cause
+of that scatter between two runs of the same commit was not traced. The configurations of the three drawn blocks took under a minute together. On a
 2-core machine the run should take about 40 minutes of wall time, an estimate from the
 CPU time that has not been measured.
 
