@@ -631,14 +631,17 @@ converters' offsets, so under mismatch every die has its own offset and gain. Th
 ``cdm_conversion_mismatch`` holds the CDM alone to ±3 % FS as mean and 3σ of 30
 samples at mid-scale (figures under Electrical characteristics). The whole chain is too
 long to sample in CI, so ``make model-mismatch`` draws the model's converter offsets and
-resistors, the copy of Imul, the two mirror ratios and the comparator's trip point 1000
-times (seed 1), each with the sigma of 30 mismatch samples of the model bench's block
-runs at tt, and converts 30, 165 and 300 mV with every draw. The run was made on commit
-5b5b48c (model, with parameters from the merged extracted converters, CTAT and CDM, whose
-merged arrays draw once and whose resistor segments draw one by one) and its result is
+resistors, the copy of Imul, the two mirror ratios, the comparator's trip point and Vos at
+the held tap 1000 times (seed 1), each with the sigma of 30 mismatch samples of the model bench's block
+runs at tt, and converts sensor voltages 30, 165 and 300 mV above the nominal Vos with
+every draw, so that a drawn Vos moves the input as on a die. The block runs were made on
+commit 5b5b48c (model, with parameters from the merged extracted converters, CTAT and
+CDM, whose merged arrays draw once and whose resistor segments draw one by one), and the
+draws by ``tools/model_mismatch.tcl`` of the next commit on those samples. The result is
 ``doc/mismatch_model.csv``. The sigmas drawn are 0.22 % for the copy of Imul, 0.42 % for
 the charge ratio, 0.78 % for the discharge ratio, 0.13 % for each converter's resistor,
-0.65 to 0.73 mV for each converter's offset and 2.0 mV for the trip point.
+0.65 to 0.73 mV for each converter's offset, 2.0 mV for the trip point and 2.1 mV for
+Vos.
 
 .. list-table::
    :header-rows: 1
@@ -651,33 +654,34 @@ the charge ratio, 0.78 % for the discharge ratio, 0.13 % for each converter's re
      - Mean + 3σ
    * - 30 mV
      - -0.14 % FS
-     - -0.13 % FS
-     - 0.87 % FS
-     - -2.73 % FS
-     - 2.47 % FS
+     - -0.16 % FS
+     - 1.07 % FS
+     - -3.39 % FS
+     - 3.06 % FS
    * - 165 mV
      - -0.31 % FS
-     - -0.29 % FS
-     - 1.04 % FS
-     - -3.42 % FS
-     - 2.84 % FS
+     - -0.35 % FS
+     - 1.21 % FS
+     - -3.98 % FS
+     - 3.29 % FS
    * - 300 mV
      - -0.49 % FS
-     - -0.46 % FS
-     - 1.34 % FS
-     - -4.48 % FS
-     - 3.56 % FS
+     - -0.54 % FS
+     - 1.46 % FS
+     - -4.92 % FS
+     - 3.85 % FS
    * - gain error
      - -0.39 %
-     - -0.37 %
-     - 0.95 %
-     - -3.21 %
-     - 2.48 %
+     - -0.42 %
+     - 0.93 %
+     - -3.22 %
+     - 2.38 %
 
-Uncalibrated, the readout therefore misses ±3 % FS at mid-scale and above. A normal
-distribution with the mean and σ above puts about 0.6 % of dice outside ±3 % FS at
-165 mV and about 3 % at 300 mV. The error grows with the input because the ratios and resistors set the gain,
-while the offsets alone set the error at 30 mV. The pH scale must be calibrated in the
+Uncalibrated, the readout therefore misses ±3 % FS over the whole range. A normal
+distribution with the mean and σ above puts about 2 % of dice outside ±3 % FS at 165 mV
+and about 5 % at 300 mV. The error grows with the input because the ratios and resistors
+set the gain, while the offsets alone, Vos the largest of them (2.1 mV, 0.69 % FS),
+set the error at 30 mV. The pH scale must be calibrated in the
 system at two buffer solutions, which removes the offset, the gain error and the
 tolerance of ICTAT at the calibration temperature. With the two ends of the range as the
 calibration points, the model leaves 0.004 % FS at mid-scale, so after calibration the

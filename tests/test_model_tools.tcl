@@ -124,6 +124,7 @@ check draw_zero_spread [expr {[lsort -unique [lmap name [dict keys $parameters] 
 expr {srand(7)}
 set moved [model_mismatch::draw $parameters $spreads]
 check draw_vdsg_follows_vos [near [expr {[dict get $moved R_VDSG] / [dict get $moved R_VOS]}] 1.0 1e-12] $moved
+check draw_moves_vos [expr {[dict get $moved VOS_REF] != [dict get $parameters VOS_REF]}] $moved
 
 # the seeded generator: 4000 draws with mean near 0 and sigma near 1
 expr {srand(1)}

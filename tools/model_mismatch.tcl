@@ -1,6 +1,6 @@
 #!/usr/bin/env tclsh
 # usage: tclsh tools/model_mismatch.tcl ?-j JOBS? NOMINAL_RUN SAMPLE_FOLDER CSV ?COUNT? ?SEED?
-# Draws the model's offsets, resistors and ratios about the nominal fit in NOMINAL_RUN, each
+# Draws the model's offsets, resistors, ratios and Vos about the nominal fit in NOMINAL_RUN, each
 # with the sigma of the mismatch samples in SAMPLE_FOLDER (tt_sample_*), converts 30, 165
 # and 300 mV with every draw in Icarus, and writes the spread of the error as CSV.
 
@@ -13,7 +13,7 @@ namespace eval model_mismatch {
     variable drawn {
         OFFSET_SENSOR absolute R_SENSOR relative OFFSET_VOS absolute R_VOS relative
         OFFSET_VDSG absolute COPY relative CHARGE_RATIO relative DISCHARGE_RATIO relative
-        TRIP_OFFSET absolute
+        TRIP_OFFSET absolute VOS_REF absolute
     }
     variable inputs {0.030 0.165 0.300}
     variable full_scale_us 1000.0
@@ -101,7 +101,7 @@ proc model_mismatch::errors {text vdsg} {
         if {![dict get $frame valid] || [dict get $frame overrange] || [dict get $frame no_pulse]} {
             error "frame [dict get $frame index] at $input V is not a valid pulse"
         }
-        set ideal [expr {2.0 * [dict get $frame value] * 500.0 / $vdsg}]
+        set ideal [expr {2.0 * $input * 500.0 / $vdsg}]
         lappend result [expr {100.0 * ([dict get $frame tpw_us] - $ideal) / $full_scale_us}]
     }
     return $result
@@ -210,8 +210,10 @@ proc model_mismatch::main {argv} {
     file delete -force $work
     file mkdir $work
     set handle [open [file join $work stimulus.txt] w]
-    puts $handle "input 0.165 27 27"
-    foreach input $inputs {puts $handle "input $input 27 27"}
+    # sensor voltages above the nominal Vos, so that a drawn Vos moves the input as it does on a die
+    set vos [dict get $nominal VOS_REF]
+    puts $handle "vsen [expr {$vos + 0.165}] 27 27"
+    foreach input $inputs {puts $handle "vsen [expr {$vos + $input}] 27 27"}
     close $handle
 
     # the nominal model first, then every draw, all drawn before any run so that the

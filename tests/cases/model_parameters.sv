@@ -11,4 +11,5 @@ module model_parameters;
     defparam pamtri_model_tb.model.CHARGE_RATIO = 100;
     defparam pamtri_model_tb.model.DISCHARGE_RATIO = 200;
     defparam pamtri_model_tb.model.TRIP_OFFSET = -0.002;
+    defparam pamtri_model_tb.model.VOS_REF = 0.7857;
 endmodule

@@ -263,7 +263,7 @@ wiring in it. Every tap's Vos and slope on the extraction are within 0.02 mV and
 | `make grid` | the model over pH 4 to 9 and 0 to 70 °C (`doc/grid.csv`, `doc/grid.png`) |
 | `make linearity-full` | the model from 30 to 300 mV in 1 mV steps (`doc/linearity_full.*`) |
 | `make temperature-curve` | the model at pH 6.6 from 0 to 70 °C with the tap held and with VOS held (`doc/temperature_curve.*`) |
-| `make model-mismatch` | the model's offsets, resistors and ratios drawn 1000 times (seed 1) from the spread of 30 block-run samples at tt, converting 30, 165 and 300 mV with each draw (`doc/mismatch_model.csv`) |
+| `make model-mismatch` | the model's offsets, resistors, ratios and Vos drawn 1000 times (seed 1) from the spread of 30 block-run samples at tt, converting 30, 165 and 300 mV with each draw (`doc/mismatch_model.csv`) |
 | `make datasheet-plots` | the datasheet's transistor curves from the run folders of `make check` (`tools/datasheet_plots.tcl SPEC_FOLDER OUTPUT_FOLDER` reads any folder that holds the linearity and drift runs) |
 
 CI runs `.ci/run`, which installs what it needs, prints `signoff/pending` and runs
@@ -402,7 +402,10 @@ CPU time that has not been measured.
 
 The model's sweeps are run outside CI: `make grid linearity-full temperature-curve
 model-mismatch`, in one make call on commit 5b5b48c, took 12.6 minutes of wall time and
-28.1 CPU-minutes at three jobs, the model bench at tt included. Their results and plots
+28.1 CPU-minutes at three jobs, the model bench at tt included. The draws were then made
+again on the same block-run samples after Vos joined the drawn parameters
+(`tools/model_mismatch.tcl -j 4`, 4.3 minutes of wall time and 17.3 CPU-minutes), and
+`doc/mismatch_model.csv` is from that run. Their results and plots
 (`doc/grid.*`, `doc/linearity_full.*`, `doc/temperature_curve.*`,
 `doc/mismatch_model.csv`), `doc/power_up.txt` and `doc/ripple_sweep.txt` are committed
 as generated files in `doc/`, each naming its generator.
