@@ -102,9 +102,6 @@ def main(gds, schematic, target):
                      else word for index, word in enumerate(fields)]
         if re.search(r"\bsg13_\w\w_[np]mos\b", line):
             terminals.append("pre_layout=0")
-        elif fields[0][0] in "Xx":
-            # merge.py numbers the transistors from X0 and keeps the others' names
-            terminals[0] = f"Xkept{count}"
         body.append(" ".join(terminals))
     for index, (outside, _) in enumerate(wells):
         body.append(f"Xisolbox{index} {node(nets['WELL', index])} {node(nets['RING', index])} {node(substrate)} isolbox "

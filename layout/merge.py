@@ -5,10 +5,11 @@ capacitor is kept. Resistors and well junctions are kept as drawn, because their
 in series or each is alone. Junction areas and perimeters are summed over a group and shared
 out evenly, so each net keeps its own junction.
 
-The only floating nets in Magic's netlist are resistor bodies, which it ties to ground
-through 1e15 ohm. Their capacitance, almost all to the substrate, is already in the kit's
-rhigh model, and as separate nets they leave an AC solution of the loop bench
-ill-conditioned, so they are dropped with their capacitors.
+The only nets that no device and no port reaches in Magic's netlist are resistor bodies,
+which the extraction ties to ground through 1e15 ohm. Their capacitance, almost all to the
+substrate, is already in the kit's rhigh model, and as separate nets they leave an AC
+solution of the loop bench ill-conditioned, so they are dropped with their capacitors and
+ties.
 
     python3 layout/merge.py build/extracted/pamtri_cdm.spice build/extracted/pamtri_cdm.merged.spice
 """
@@ -29,8 +30,11 @@ def merge(source, target):
     header, footer, wiring, kept = [], [], [], []
     groups = {}
     order = {}
+    reached = {"0"}
     for line in open(source):
         fields = line.split()
+        if fields and fields[0].lower() == ".subckt" or fields and fields[0][0] in "Xx":
+            reached.update(field for field in fields[1:] if "=" not in field)
         if not fields or not fields[0].upper().startswith("X"):
             (footer if line.startswith(".ends") else wiring if fields and fields[0][0] in "Cc"
              else header).append(line)
@@ -63,8 +67,8 @@ def merge(source, target):
         for name in JUNCTIONS:
             group["sums"][name] += number(params[name])
 
-    floating = {line.split()[1] for line in header if line.startswith("Rfloat")}
-    header = [line for line in header if not line.startswith("Rfloat")]
+    floating = {net for line in wiring for net in line.split()[1:3]} - reached
+    header = [line for line in header if not (line.startswith("R") and line.split()[1] in floating)]
     bodies = [line for line in wiring if floating & set(line.split()[1:3])]
     wiring = [line for line in wiring if line not in bodies]
     with open(target, "w") as out:
