@@ -94,7 +94,7 @@ def main(gds, schematic, target):
 
     text = re.sub(r"\n\+", " ", open(os.path.join(folder, "magic.spice")).read())
     body = []
-    for count, line in enumerate(text.splitlines()):
+    for line in text.splitlines():
         fields = line.split(" $ ")[0].split()
         if not fields or fields[0].startswith("*") or fields[0].lower() in (".subckt", ".ends", ".end"):
             continue
@@ -110,7 +110,7 @@ def main(gds, schematic, target):
     ports = schematic_ports(schematic, cell)
 
     # resistor bodies and other metal that only capacitors reach are tied off as signoff does,
-    # which marks them for merge.py
+    # so that this netlist also runs unmerged
     wired = set(ports)
     for line in body:
         fields = line.split()
