@@ -637,11 +637,12 @@ runs at tt, and converts sensor voltages 30, 165 and 300 mV above the nominal Vo
 every draw, so that a drawn Vos moves the input as on a die. The block runs were made on
 commit 5b5b48c (model, with parameters from the merged extracted converters, CTAT and
 CDM, whose merged arrays draw once and whose resistor segments draw one by one), and the
-draws by ``tools/model_mismatch.tcl`` of the next commit on those samples. The result is
+draws by ``tools/model_mismatch.tcl`` of commit c9e461a on those samples. The result is
 ``doc/mismatch_model.csv``. The sigmas drawn are 0.22 % for the copy of Imul, 0.42 % for
 the charge ratio, 0.78 % for the discharge ratio, 0.13 % for each converter's resistor,
 0.65 to 0.73 mV for each converter's offset, 2.0 mV for the trip point and 2.1 mV for
-Vos.
+Vos. The same samples give the slope of Vos a σ of 6.3 uV/°C, which the draws leave out
+because they run at 27 °C; by 3.33 us a millivolt it is 0.021 us/°C of drift.
 
 .. list-table::
    :header-rows: 1

@@ -128,7 +128,8 @@ Repeated device names in the merged netlist
 Scattered loop gain on the extracted converters
    On the extracted cell the loop bench's gain jumped by up to 20 dB from one frequency
    point to the next above about 200 kHz, and the offset loop read 50.6° at slow_cold
-   against 87.3° once mended. Leaving out any handful of the smallest wiring capacitors
+   against 87.3° once mended (``signoff sim signoff/converters.toml loop --corner
+   slow_cold`` on the working tree after commit d41591e, extracted). Leaving out any handful of the smallest wiring capacitors
    changed the figure, so the AC solution was ill-conditioned: the 1 F capacitor of the
    loop break stood against resistor bodies that Magic leaves as nets tied to ground
    through 1e15 Ω. The break capacitor is now 1 uF, which still drives only a gate, and
@@ -208,7 +209,7 @@ Comments that ngspice cannot read
 Vos moved by the contact heads of the bars
    Splitting xrtop into four bars and xrbot into seven added contact heads of about 320 Ω
    a pair, unevenly along the string, and the extracted Vos rose 0.17 mV at tap 3 and
-   0.29 mV at tap 0 at tt. Each piece is shortened by 0.108 um for each added pair of
+   0.29 mV at tap 0 at tt (ctat bench on commit cee02d5, extracted). Each piece is shortened by 0.108 um for each added pair of
    heads, which brings every tap within 0.02 mV of the schematic at tt. The drawn lengths
    are 0.17 % and 0.2 % short, inside the 1 % that LVS allows.
 
