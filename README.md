@@ -392,11 +392,13 @@ The CI run of a clean clone of commit 5b5b48c on 8 cores, with nothing else runn
 took 904 s of wall time and 73.2 minutes of CPU time (72.0 minutes user, 1.2 minutes
 system), as `.ci/run` prints them and as `/usr/bin/time` around `bash .ci/run` measured
 them (907 s). The rows of `pamtri.toml` took 667 s of its wall time and its four faults
-124 s. A second CI run, on a clean clone of the documentation commit 39190f9 with
-`make clock-noise` running beside it, ended with the same verdicts in 1027 s of wall time
-and 79.3 CPU-minutes (77.9 user, 1.4 system). Its transient figures differ from the first
-run's by at most 0.0007 us and 0.0001 % FS, and its other figures are the same. The cause
-of that scatter between two runs of the same commit was not traced. The configurations of the three drawn blocks took under a minute together. On a
+124 s. Two later CI runs on the same circuits ended with the same verdicts: on
+the documentation commit 39190f9, with `make clock-noise` running beside it, in 1027 s and
+79.3 CPU-minutes, and on commit fb0724a, alone on the machine and with `../shared` copied
+beside a clean clone, in 903 s and 73.7 CPU-minutes (72.4 user, 1.3 system). Their
+transient figures differ from those of the first run by at most 0.002 us and
+0.0001 % FS, and their other figures are the same. The cause of that scatter between
+runs of the same circuits was not traced. The configurations of the three drawn blocks took under a minute together. On a
 2-core machine the run should take about 40 minutes of wall time, an estimate from the
 CPU time that has not been measured.
 
