@@ -398,9 +398,9 @@ the documentation commit 39190f9, with `make clock-noise` running beside it, in 
 beside a clean clone, in 903 s and 73.7 CPU-minutes (72.4 user, 1.3 system). Their
 transient figures differ from those of the first run by at most 0.002 us and
 0.0001 % FS, and their other figures are the same. The cause of that scatter between
-runs of the same circuits was not traced. The configurations of the three drawn blocks took under a minute together. On a
-2-core machine the run should take about 40 minutes of wall time, an estimate from the
-CPU time that has not been measured.
+runs of the same circuits was not traced. The configurations of the three drawn blocks
+took under a minute together. On a 2-core machine the run should take about 40 minutes of
+wall time, an estimate from the CPU time that has not been measured.
 
 The model's sweeps are run outside CI: `make grid linearity-full temperature-curve
 model-mismatch`, in one make call on commit 5b5b48c, took 12.6 minutes of wall time and
