@@ -86,6 +86,16 @@ meas tran imulmin min v(imul) from=$&begin to=$&finish
 let midcharge = begin + 0.4m
 meas tran isencharge find v(isen) at=$&midcharge
 let vsgd2 = vsupply - isencharge
+
+* discharge settling: cp's settled slope extrapolated back to the start of the discharge
+let dsgstart = begin + 0.5m
+let early = dsgstart + 100u
+let late = dsgstart + 400u
+meas tran cpstart find v(cp) at=$&dsgstart
+meas tran cpearly find v(cp) at=$&early
+meas tran cplate find v(cp) at=$&late
+let slope = (cpearly - cplate)/(late - early)
+let lost = 1e6*((cpstart - cpearly)/slope - (early - dsgstart))
 meas tran itotal avg i(vsupply) from=$&period to=$&finish
 meas tran isinks avg @isensor[current] from=$&period to=$&finish
 meas tran isinkm avg @imultiple[current] from=$&period to=$&finish
@@ -95,6 +105,7 @@ let iown = (-itotal - isinks - isinkm - 1u)*1e6
 echo "tpw_us = $&tpw"
 echo "error_pct = $&err"
 echo "qout_after_trip_v = $&qoutafter"
+echo "settling_us = $&lost"
 echo "cp_swing_mv = $&swing"
 echo "cp_max_v = $&cpmax"
 echo "cp_min_v = $&cpmin"

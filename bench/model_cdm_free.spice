@@ -10,11 +10,12 @@ ibias_src bias 0 {ibias}
 vr_src vr_in 0 {vr}
 rvr vr_in vr 1k
 
-* follower drains: a 2 uA difference from 160 to 210 us, the discharge input from 210 us
+* follower drains: a 2 uA difference from 160 to 210 us, the discharge input from 210 us,
+* stepped in 1 us as the multiple-input loop does when its pair changes with MS2
 isensor isen 0 pwl(0 {ios_level} 159u {ios_level} 160u {ios_level + 2u})
 rsensor isen 0 1g
 csensor isen 0 100f
-imultiple imul 0 pwl(0 {ios_level} 209u {ios_level} 210u {idsg_level})
+imultiple imul 0 pwl(0 {ios_level} 210u {ios_level} 211u {idsg_level})
 rmultiple imul 0 1g
 cmultiple imul 0 100f
 
@@ -79,6 +80,11 @@ let discharge_slope = (early_v - late_v)/30u
 let trip_offset = trip_v - vr_v
 let fall_us = fall_time*1e6
 echo "discharge_slope_v_per_s = $&discharge_slope"
+
+* time the discharge runs early while the mirrors settle: the settled slope back to 210 us
+meas tran start_v find v(cp) at=210u
+let lost = (start_v - early_v)/discharge_slope - (early - 210u)
+echo "settling_s = $&lost"
 echo "cmp_fall_offset_v = $&trip_offset"
 echo "cmp_fall_us = $&fall_us"
 .endc

@@ -45,8 +45,8 @@ right, bottom = unit_array(charge, "pmos", 3.0, charge.bottom() - 4.5, 1.5, 90,
 rights.append(right)
 cursor = bottom - 1.5
 
-# imul diode and the copy into isen in two rows of finger pairs, each row symmetric and
-# the second the first's complement, between dummies; the copy into dsgin beside them
+# offset diode and the copy into isen in two rows of finger pairs, each row symmetric and
+# the second the first's complement, between dummies
 def diode_fingers(pairs):
     columns = ["VDDA", "VDDA"]
     for net in pairs:
@@ -57,8 +57,8 @@ def diode_fingers(pairs):
 FINGER_W, FINGER_L = 8.5, 28
 diodes = Channel()
 rights.append(row(diodes, "pmos", cursor, 3.0, [
-    fet(12 * FINGER_W, FINGER_L, None, "IMUL", None, ng=12,
-        columns=diode_fingers(["IMUL", "ISEN", "IMUL", "ISEN", "IMUL"]),
+    fet(12 * FINGER_W, FINGER_L, None, "offsetgate", None, ng=12,
+        columns=diode_fingers(["offsetdrain", "ISEN", "offsetdrain", "ISEN", "offsetdrain"]),
         others={0: "VDDA", 11: "VDDA"}),
     fet(4, 4, "BIAS", "BIAS", "VDDA"),
     fet(2, 4, "casn", "BIAS", "VDDA"),
@@ -69,14 +69,35 @@ cursor = diodes.bottom() - 1.5
 
 copies = Channel()
 rights.append(row(copies, "pmos", cursor, 3.0, [
-    fet(12 * FINGER_W, FINGER_L, None, "IMUL", None, ng=12,
-        columns=diode_fingers(["ISEN", "IMUL", "ISEN", "IMUL", "ISEN"]),
+    fet(12 * FINGER_W, FINGER_L, None, "offsetgate", None, ng=12,
+        columns=diode_fingers(["ISEN", "offsetdrain", "ISEN", "offsetdrain", "ISEN"]),
         others={0: "VDDA", 11: "VDDA"}),
-    fet(FINGER_W, FINGER_L, "dsgin", "IMUL", "VDDA"),
 ]))
 channels.append(copies)
 cursor = copies.bottom() - 1.5
-edge = rights[-1]
+
+# discharge diode in three rows of half-width fingers, its two-finger copy into dsgin at the
+# centre of the middle row, so that the copy sits on the diode's centroid
+HALF_W = FINGER_W / 2
+outer = ["VDDA", "VDDA"] + ["dsgdrain", "VDDA"] * 4 + ["VDDA"]
+middle = ["VDDA", "VDDA", "dsgdrain", "VDDA", "dsgin", "VDDA", "dsgdrain", "VDDA", "VDDA"]
+for columns, others, shift in (
+        (outer, {0: "VDDA", 9: "VDDA"}, 0.0),
+        (middle, {0: "VDDA", 3: "copygate", 4: "copygate", 7: "VDDA"}, FINGER_L + 0.38),
+        (outer, {0: "VDDA", 9: "VDDA"}, 0.0)):
+    ng = len(columns) - 1
+    devices = [fet(ng * HALF_W, FINGER_L, None, "dsggate", None, ng=ng, columns=columns, others=others)]
+
+    # The copy's held gate must not couple to dsgdrain, which swings by a volt when the
+    # diode is held: its switch sits at the end of the row and its track above a VDDA one.
+    # Beside dsgdrain's track, 42 fF moved the held gate by 56 mv.
+    if "copygate" in others.values():
+        devices.append(fet(0.3, 0.5, "copygate", "holddsg", "dsggate"))
+    channel = Channel(first=["copygate", "VDDA"])
+    rights.append(row(channel, "pmos", cursor, 3.0 + shift, devices))
+    channels.append(channel)
+    cursor = channel.bottom() - 1.5
+edge = max(rights)
 
 # comparator and logic, p side, at the right so that their tracks to the spines are short
 logic_p = Channel()
@@ -101,6 +122,16 @@ logic_p_devices = [
     fet(0.5, 0.5, "dischargeb", "CMP", "VDDA"),
     fet(2, 0.5, "discharge", "dischargeb", "VDDA"),
     fet(2, 0.5, "QOUT_HV", "dischargeb", "VDDA"),
+    fet(2, 0.5, "offsetdrain", "holdoffset", "IMUL"),
+    fet(0.3, 0.5, "offsetgate", "holdoffset", "IMUL"),
+    fet(2, 0.5, "dsgdrain", "holddsg", "IMUL"),
+    fet(0.3, 0.5, "dsggate", "holddsg", "IMUL"),
+    fet(1, 0.5, "disbar", "DIS", "VDDA"),
+    fet(1, 0.5, "disbbar", "DISB", "VDDA"),
+    fet(1, 0.5, "holdoffsetmid", "DISB", "VDDA"),
+    fet(1, 0.5, "holdoffset", "disbar", "holdoffsetmid"),
+    fet(1, 0.5, "holddsgmid", "DIS", "VDDA"),
+    fet(1, 0.5, "holddsg", "disbbar", "holddsgmid"),
 ]
 rights.append(row(logic_p, "pmos", cursor, edge - row_length(logic_p_devices), logic_p_devices))
 channels.append(logic_p)
@@ -145,6 +176,12 @@ logic_n_devices = [
     fet(1, 0.6, "gatemid2", "CMP", "VSSA"),
     fet(1, 0.6, "discharge", "dischargeb", "VSSA"),
     fet(1, 0.6, "QOUT_HV", "dischargeb", "VSSA"),
+    fet(0.5, 0.6, "disbar", "DIS", "VSSA"),
+    fet(0.5, 0.6, "disbbar", "DISB", "VSSA"),
+    fet(0.5, 0.6, "holdoffset", "disbar", "VSSA"),
+    fet(0.5, 0.6, "holdoffset", "DISB", "VSSA"),
+    fet(0.5, 0.6, "holddsg", "disbbar", "VSSA"),
+    fet(0.5, 0.6, "holddsg", "DIS", "VSSA"),
 ]
 rights.append(row(logic_n, "nmos", cursor, edge - row_length(logic_n_devices), logic_n_devices))
 channels.append(logic_n)

@@ -92,10 +92,11 @@ class Channel:
     """Metal3 tracks, one a net, between a row above and an array below; Metal2 drops
     come down or up into them."""
 
-    def __init__(self):
+    def __init__(self, first=()):
         self.top_y = None
         self.drops = []
         self.reserved = set()
+        self.first = list(first)
 
     def drop(self, x, y, net):
         self.drops.append((x, y, net))
@@ -104,7 +105,11 @@ class Channel:
         self.reserved.update(nets)
 
     def nets(self):
-        return sorted({net for _, _, net in self.drops} | self.reserved)
+        """The nets in track order: those named in first at the top, in that order, then
+        the rest by name."""
+        nets = {net for _, _, net in self.drops} | self.reserved
+        first = [net for net in self.first if net in nets]
+        return first + sorted(nets - set(first))
 
     def bottom(self):
         return self.top_y - TRACK_PITCH * (len(self.nets()) - 1)

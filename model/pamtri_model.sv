@@ -22,6 +22,8 @@ module pamtri_model #(
     parameter real CHARGE_RATIO_SLOPE    = 0.0,
     parameter real DISCHARGE_RATIO       = 200.0,
     parameter real DISCHARGE_RATIO_SLOPE = 0.0,
+    // time by which the discharge runs early while its mirrors settle after MS2 rises
+    parameter real SETTLING              = 0.0,
     parameter real CP                    = 20.0e-12,
     parameter real LEAKAGE               = 0.0,
     // comparator; it falls below VR + TRIP_OFFSET and rises above that plus HYSTERESIS
@@ -47,6 +49,7 @@ module pamtri_model #(
     logic decision = 1'b0;
     logic cmp = 1'b0;
     logic latch = 1'b0;
+    logic settling = 1'b0;
     realtime decision_time = 0.0;
 
     // CTAT offset voltage
@@ -72,6 +75,8 @@ module pamtri_model #(
 
     // discharge latch
     always @(posedge ms2) latch <= 1'b1;
+    always @(posedge ms2) settling <= 1'b1;
+    always @(negedge ms2) settling <= 1'b0;
     always @(negedge ms2) latch <= 1'b0;
     always @(negedge cmp) latch <= 1'b0;
 
@@ -85,6 +90,12 @@ module pamtri_model #(
             vcp = VR;
         end else begin
             vcp = vcp + (icharge - idischarge - LEAKAGE) * TIME_STEP / CP;
+        end
+
+        // the settling's charge, taken at the first step of the discharge
+        if (settling && qout) begin
+            vcp = vcp - idischarge * SETTLING / CP;
+            settling = 1'b0;
         end
 
         // comparator with hysteresis, output after its delay

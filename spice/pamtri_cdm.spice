@@ -13,13 +13,51 @@ xbiasn casp casn VSSA VSSA sg13_hv_nmos w=1u l=4u
 * sized for about 0.2 v across the charge units at every corner
 xcaspdiode casp casp VDDA VDDA sg13_hv_pmos w=2u l=4u
 
-* imul diode and its two copies
+* imul steering
+* The follower's current goes to the offset diode while MS2 is low and to the discharge
+* diode while it is high. Each diode holds its gate while the other one is fed, so the
+* charge and discharge mirrors see no step at the MS2 edges and need not settle.
+* Both paths conduct while DIS and DISB overlap, so IMUL is never left floating.
+* The hold switches go from the gates to IMUL, not to the drains, because a held diode's
+* drain rises to VDDA and a switch there leaks at VSG = 0.
+* wide input switches keep the drop at 5 ua below 50 mv, minimum hold switches keep the
+* injected charge on the gates below 0.3 mv
+xinoffset offsetdrain holdoffset IMUL VDDA sg13_hv_pmos w=2u l=0.5u
+xholdoffset offsetgate holdoffset IMUL VDDA sg13_hv_pmos w=0.3u l=0.5u
+xindsg dsgdrain holddsg IMUL VDDA sg13_hv_pmos w=2u l=0.5u
+xholddsg dsggate holddsg IMUL VDDA sg13_hv_pmos w=0.3u l=0.5u
+
+* offset diode and its copy into isen
 * 2400 um2 on each side for 0.09 % sigma of the copy into isen, which counts 2.7 times at
 * mid-scale; w/l of 3 keeps the saturation voltage of the earlier 30 um / 10 um
-xd1 IMUL IMUL VDDA VDDA sg13_hv_pmos w=8.5u l=28u m=10
-xcopysen ISEN IMUL VDDA VDDA sg13_hv_pmos w=8.5u l=28u m=10
-* one finger of d1, so the discharge input gets imul/10 and 200:1 is made in two stages
-xcopydsg dsgin IMUL VDDA VDDA sg13_hv_pmos w=8.5u l=28u m=1
+xd1 offsetdrain offsetgate VDDA VDDA sg13_hv_pmos w=8.5u l=28u m=10
+xcopysen ISEN offsetgate VDDA VDDA sg13_hv_pmos w=8.5u l=28u m=10
+
+* discharge diode and its copy into dsgin, 10:1, so 200:1 is made in two stages
+* 20 fingers of half width round a copy of two, all of one size, for the ratio's centroid
+xd4 dsgdrain dsggate VDDA VDDA sg13_hv_pmos w=4.25u l=28u m=20
+xcopydsg dsgin copygate VDDA VDDA sg13_hv_pmos w=4.25u l=28u m=2
+
+* copy gate held apart
+* A held diode leaves saturation as its drain rises to VDDA, and its gate follows its
+* channel by about 60 mv until the drain comes back. The copy keeps its own gate
+* through that time, so the slow discharge mirror below never sees the swing.
+xpassdsg copygate holddsg dsggate VDDA sg13_hv_pmos w=0.3u l=0.5u
+
+* hold controls
+* holdoffset = dis and not disb, holddsg = disb and not dis, so both are low in the overlap
+xdisbarn disbar DIS VSSA VSSA sg13_hv_nmos w=0.5u l=0.6u
+xdisbarp disbar DIS VDDA VDDA sg13_hv_pmos w=1u l=0.5u
+xdisbbarn disbbar DISB VSSA VSSA sg13_hv_nmos w=0.5u l=0.6u
+xdisbbarp disbbar DISB VDDA VDDA sg13_hv_pmos w=1u l=0.5u
+xholdoffsetn1 holdoffset disbar VSSA VSSA sg13_hv_nmos w=0.5u l=0.6u
+xholdoffsetn2 holdoffset DISB VSSA VSSA sg13_hv_nmos w=0.5u l=0.6u
+xholdoffsetp1 holdoffsetmid DISB VDDA VDDA sg13_hv_pmos w=1u l=0.5u
+xholdoffsetp2 holdoffset disbar holdoffsetmid VDDA sg13_hv_pmos w=1u l=0.5u
+xholddsgn1 holddsg disbbar VSSA VSSA sg13_hv_nmos w=0.5u l=0.6u
+xholddsgn2 holddsg DIS VSSA VSSA sg13_hv_nmos w=0.5u l=0.6u
+xholddsgp1 holddsgmid DIS VDDA VDDA sg13_hv_pmos w=1u l=0.5u
+xholddsgp2 holddsg disbbar holddsgmid VDDA sg13_hv_pmos w=1u l=0.5u
 
 * charge mirror, 100:1
 * w/l of 1/60 as before, so vsg and the isen headroom stay; 1.5 um against the 3 nm width
@@ -32,8 +70,7 @@ xchgcas chgout casp chgmid VDDA sg13_hv_pmos w=2u l=2u m=1
 
 * discharge mirror, 20:1 from imul/10
 * w/l of 1/100 lifts the 10 nA units out of weak inversion, for 0.9 % sigma of the ratio
-* against 2.8 % with the earlier 1 um / 20 um units; longer units settle too slowly when
-* imul steps down at the start of the discharge, about -0.1 % fs for every 10 um
+* against 2.8 % with the earlier 1 um / 20 um units
 xd3 dsgbot dsgin VSSA VSSA sg13_hv_nmos w=1u l=100u m=20
 xd3cas dsgin casn dsgbot VSSA sg13_hv_nmos w=1u l=5u m=20
 xdsgunit dsgmid dsgin VSSA VSSA sg13_hv_nmos w=1u l=100u m=1
