@@ -20,12 +20,16 @@ vdsg_src vdsg_in 0 {vdsg}
 rdsg vdsg_in vdsg 1k
 
 * phase controls at VDDA levels, charge on, Cp held mid-swing; the select of the
-* multiple-input converter has its own sources, so the module stays in its charge phase
+* multiple-input converter has its own sources
+* DIS and DISB are both high, as in the overlap of the shifters' edges, so both of the
+* module's IMUL diodes conduct and none of its gates is held. A held gate has no DC
+* solution, and with the same gates held at their sampled level the currents agree to
+* 3e-5.
 vsel sel 0 0
 vselb selb 0 {vdd}
 vchg chg 0 {vdd}
 vchgb chgb 0 0
-vdis dis 0 0
+vdis dis 0 {vdd}
 vdisb disb 0 {vdd}
 vpre pre 0 0
 vpreb preb 0 {vdd}
