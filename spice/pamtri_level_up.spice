@@ -1,7 +1,7 @@
 .subckt pamtri_level_up VDDL VSSL VDDA VSSA IN OUT OUTB
 
 * input inverter
-xinn INB IN VSSL VSSL sg13_lv_nmos w=0.5u l=0.13u
+xinn INB IN VSSL VSSA sg13_lv_nmos w=0.5u l=0.13u    ; body on VSSA, because without an isolated well it is the substrate, which the readout ties to VSSA
 xinp INB IN VDDL VDDL sg13_lv_pmos w=1u l=0.13u
 
 * pull-downs, gates at vddl only
