@@ -74,7 +74,6 @@ tap: all extracted
 
 # the drawn blocks, each from the kit's PCells by layout/BLOCK.py
 PYTHON_EXE ?= python3
-
 DRAWN      := cdm converters ctat bias level_up level_down
 LAYOUT_GDS := $(foreach block,$(DRAWN),build/gds/pamtri_$(block).gds)
 

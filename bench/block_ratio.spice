@@ -1,6 +1,8 @@
 charge-discharge module, mirror ratios and copies of imul at dc
 
 .options reltol=1e-7 abstol=1e-15
+* 10 fS from every node gives the CDM's held gates a DC solution
+.options rshunt=1e14
 
 * supplies, cp held at the middle of its swing at tt
 vsupply vdda 0 {vdd}

@@ -3,6 +3,10 @@ Pamtri model parameters, charge-discharge module with Cp free, Cp, leakage and t
 
 .param ios_level=5.24u idsg_level=2u known=20n edge=20n
 
+* 10 fS from every node gives the discharge side's gates, held while DIS is low, a DC
+* solution at the start
+.options rshunt=1e14
+
 vdda_src vdda_in 0 {vdd}
 rvdda vdda_in vdda 1
 cvdda_pad vdda 0 10p
@@ -10,25 +14,31 @@ ibias_src bias 0 {ibias}
 vr_src vr_in 0 {vr}
 rvr vr_in vr 1k
 
-* follower drains: a 2 uA difference from 160 to 210 us, the discharge input from 210 us,
-* stepped in 1 us as the multiple-input loop does when its pair changes with MS2
-isensor isen 0 pwl(0 {ios_level} 159u {ios_level} 160u {ios_level + 2u})
+* follower drains: a 2 uA difference throughout, so the charge mirror sits at a working
+* current, and the discharge input from 1 to 8 us and from 210 us, each step 1 us long
+* after its DIS edge, as the multiple-input loop makes it
+isensor isen 0 {ios_level + 2u}
 rsensor isen 0 1g
 csensor isen 0 100f
-imultiple imul 0 pwl(0 {ios_level} 210u {ios_level} 211u {idsg_level})
+imultiple imul 0 pwl(0 {ios_level} 1u {ios_level} 2u {idsg_level} 8u {idsg_level} 9u {ios_level}
++ 210u {ios_level} 211u {idsg_level})
 rmultiple imul 0 1g
 cmultiple imul 0 100f
 
 * Cp precharged to VR until 10 us, then a known current in and out with every gate off
 iknown 0 cp pwl(0 0 15u 0 15.1u {known} 60u {known} 60.1u 0 110u 0 110.1u {-known} 160u {-known} 160.1u 0)
 
-* phase controls at VDDA levels through 1 kohm: charge 160 to 210 us, discharge 210 to 380 us
+* phase controls at VDDA levels through 1 kohm: a discharge phase from 1 to 8 us, under
+* PRE, in which the discharge diode takes its level, charge 160 to 210 us, discharge 210 to
+* 380 us
 vpre pre_in 0 pwl(0 {vdd} 10u {vdd} {10u + edge} 0)
 vpreb preb_in 0 pwl(0 0 10u 0 {10u + edge} {vdd})
 vchg chg_in 0 pwl(0 0 160u 0 {160u + edge} {vdd} 210u {vdd} {210u + edge} 0)
 vchgb chgb_in 0 pwl(0 {vdd} 160u {vdd} {160u + edge} 0 210u 0 {210u + edge} {vdd})
-vdis dis_in 0 pwl(0 0 210u 0 {210u + edge} {vdd} 380u {vdd} {380u + edge} 0)
-vdisb disb_in 0 pwl(0 {vdd} 210u {vdd} {210u + edge} 0 380u 0 {380u + edge} {vdd})
+vdis dis_in 0 pwl(0 0 1u 0 {1u + edge} {vdd} 8u {vdd} {8u + edge} 0 210u 0 {210u + edge} {vdd}
++ 380u {vdd} {380u + edge} 0)
+vdisb disb_in 0 pwl(0 {vdd} 1u {vdd} {1u + edge} 0 8u 0 {8u + edge} {vdd} 210u {vdd} {210u + edge} 0
++ 380u 0 {380u + edge} {vdd})
 rpre pre_in pre 1k
 rpreb preb_in preb 1k
 rchg chg_in chg 1k

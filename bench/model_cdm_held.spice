@@ -4,6 +4,11 @@ Pamtri model parameters, charge-discharge module with Cp held, mirror ratios and
 * ios_level is Vos/R at this corner, from the CTAT and converter runs before
 .param ios_level=5.24u idsg_level=2u isen_level=6.33u
 
+* The gates held while DIS is low have no DC solution of their own, and ngspice's
+* transient fallback left the charge currents wrong. 10 fS from every node settles them
+* and moves no figure by more than 4e-5.
+.options rshunt=1e14
+
 vdda_src vdda_in 0 {vdd}
 rvdda vdda_in vdda 1
 cvdda_pad vdda 0 10p
@@ -19,12 +24,13 @@ imultiple imul 0 dc {ios_level} pwl(0 {idsg_level} 1 {idsg_level})
 rmultiple imul 0 1g
 cmultiple imul 0 100f
 
-* phase controls at VDDA levels through 1 kohm; the transient arms the latch with DIS low,
+* phase controls at VDDA levels through 1 kohm; the transient starts with DIS high, so the
+* discharge diode and its copy start at their level, arms the latch with DIS low from 2 us,
 * then discharges from 10 to 100 us
 vchg chg_in 0 dc {vdd} pwl(0 0 1 0)
 vchgb chgb_in 0 dc 0 pwl(0 {vdd} 1 {vdd})
-vdis dis_in 0 dc 0 pwl(0 0 10u 0 10.02u {vdd} 100u {vdd} 100.02u 0)
-vdisb disb_in 0 dc {vdd} pwl(0 {vdd} 10u {vdd} 10.02u 0 100u 0 100.02u {vdd})
+vdis dis_in 0 dc 0 pwl(0 {vdd} 2u {vdd} 2.02u 0 10u 0 10.02u {vdd} 100u {vdd} 100.02u 0)
+vdisb disb_in 0 dc {vdd} pwl(0 0 2u 0 2.02u {vdd} 10u {vdd} 10.02u 0 100u 0 100.02u {vdd})
 rchg chg_in chg 1k
 rchgb chgb_in chgb 1k
 rdis dis_in dis 1k
