@@ -27,13 +27,15 @@ clock-noise: all extracted
 	$(SIGNOFF) sim $(CONFIG) clock_noise --corner tt
 	tclsh tools/tpw_shift.tcl $(addsuffix /post.log,$(CLOCK_RUNS))
 
-test:
+# the extraction test reads the drawn CTAT generator
+test: build/gds/pamtri_ctat.gds
 	tclsh tests/test_pulse_width.tcl
 	tclsh tests/test_tpw_shift.tcl
 	tclsh tests/test_flow_figures.tcl
 	tclsh tests/test_model_tools.tcl
 	tclsh tests/test_datasheet_plots.tcl
 	$(PYTHON_EXE) tests/test_merge.py
+	$(PYTHON_EXE) tests/test_extract.py
 
 # ten rippled frames with the phase in steps of about 1 us at each corner, outside CI; each
 # run is about 25 ms of simulated time, two run at a time

@@ -3,7 +3,8 @@
 Magic extracts the devices and the wiring capacitance of the flattened layout but has no
 isolbox device, so each well that the kit's isolbox PCell drew (nBuLay, Recog.diode and its
 isolbox text) is added as one, sized as drawn, on the nets that Magic finds on its p-well, its
-n-well ring and the substrate. The ports are the schematic's, in its order.
+n-well ring and the substrate. Those nets are printed for each well and repeated at the head
+of the netlist. The ports are the schematic's, in its order.
 
     python3 layout/extract.py build/gds/pamtri_ctat.gds spice/pamtri_ctat.spice build/extracted/pamtri_ctat.spice
 """
@@ -103,9 +104,13 @@ def main(gds, schematic, target):
         if re.search(r"\bsg13_\w\w_[np]mos\b", line):
             terminals.append("pre_layout=0")
         body.append(" ".join(terminals))
+    rings = []
     for index, (outside, _) in enumerate(wells):
-        body.append(f"Xisolbox{index} {node(nets['WELL', index])} {node(nets['RING', index])} {node(substrate)} isolbox "
+        well, ring = node(nets['WELL', index]), node(nets['RING', index])
+        body.append(f"Xisolbox{index} {well} {ring} {node(substrate)} isolbox "
                     f"w={outside.height():.6g}u l={outside.width():.6g}u")
+        rings.append(f"isolbox {index} at ({outside.left:.6g}, {outside.bottom:.6g}) um: p-well {well}, "
+                     f"n-well ring {ring}, substrate {node(substrate)}")
 
     ports = schematic_ports(schematic, cell)
 
@@ -120,9 +125,11 @@ def main(gds, schematic, target):
     body += [f"Rfloat{index} {name} 0 1e15" for index, name in enumerate(loose)]
     with open(target, "w") as out:
         out.write(f"* {cell}, extracted by layout/extract.py: Magic's devices and wiring, an isolbox for each drawn well\n")
+        out.write("".join(f"* {line}\n" for line in rings))
         out.write(f".subckt {cell} {' '.join(ports)}\n" + "\n".join(body) + f"\n.ends {cell}\n")
     print(f"{target}: {len(body) - len(wells) - len(loose)} elements from Magic, {len(wells)} isolbox, "
           f"{len(loose)} floating nodes tied off")
+    print("\n".join(rings))
 
 
 if __name__ == "__main__":
