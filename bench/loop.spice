@@ -114,74 +114,79 @@ foreach case 1 2 3 4 5
   if $case = 4
     echo "vos_highest_tap_v = $&vos_case"
   end
-  ac dec 20 100 1g
 
+  * One loop is driven at a time. With both test sources on, each loop gain held a little
+  * of the other loop's injection.
   foreach side 1 2
-    if $side = 1
-      let t = -v(srcsen)/v(fbsen)
-    else
-      let t = -v(srcmul)/v(fbmul)
-    end
-    let mag = db(t)
-    let ph = 180 + 180/pi*cph(t)
-    let f = real(frequency)
-    let n = length(mag)
-    let i = 0
-    let hit = 0
-    let pm = 0
-    let ugf = 0
-    while i < n - 1
-      if mag[i] >= 0 and mag[i+1] < 0 and hit = 0
-        let k = mag[i]/(mag[i] - mag[i+1])
-        let pm = ph[i] + k*(ph[i+1] - ph[i])
-        let ugf = f[i]*exp(k*ln(f[i+1]/f[i]))
-        let hit = 1
-      end
-      let i = i + 1
-    end
-
-    if $side = 1
-      let lp = 1
-    else
-      let lp = 2
-    end
-    let ugf_khz = ugf/1e3
-    if $case = 5
-      let lp = 3
+    if $side = 2 or $case < 3
       if $side = 1
-        let lp = 0
-      end
-    end
-    if $side = 1 and $case > 2
-      let lp = 0
-    end
-    if lp = 1
-      if hit = 0
-        set miss1 = 1
+        alter vacsen ac=1
+        alter vacmul ac=0
       else
-        if pm < $pm1
-          set pm1 = "$&pm"
-          set ugf1 = "$&ugf_khz"
+        alter vacsen ac=0
+        alter vacmul ac=1
+      end
+      ac dec 20 100 1g
+      if $side = 1
+        let t = -v(srcsen)/v(fbsen)
+      else
+        let t = -v(srcmul)/v(fbmul)
+      end
+      let mag = db(t)
+      let ph = 180 + 180/pi*cph(t)
+      let f = real(frequency)
+      let n = length(mag)
+      let i = 0
+      let hit = 0
+      let pm = 0
+      let ugf = 0
+      while i < n - 1
+        if mag[i] >= 0 and mag[i+1] < 0 and hit = 0
+          let k = mag[i]/(mag[i] - mag[i+1])
+          let pm = ph[i] + k*(ph[i+1] - ph[i])
+          let ugf = f[i]*exp(k*ln(f[i+1]/f[i]))
+          let hit = 1
+        end
+        let i = i + 1
+      end
+
+      if $side = 1
+        let lp = 1
+      else
+        let lp = 2
+      end
+      let ugf_khz = ugf/1e3
+      if $case = 5
+        let lp = 3
+      end
+      if lp = 1
+        if hit = 0
+          set miss1 = 1
+        else
+          if pm < $pm1
+            set pm1 = "$&pm"
+            set ugf1 = "$&ugf_khz"
+          end
         end
       end
-    end
-    if lp = 2
-      if hit = 0
-        set miss2 = 1
-      else
-        if pm < $pm2
-          set pm2 = "$&pm"
-          set ugf2 = "$&ugf_khz"
+      if lp = 2
+        if hit = 0
+          set miss2 = 1
+        else
+          if pm < $pm2
+            set pm2 = "$&pm"
+            set ugf2 = "$&ugf_khz"
+          end
         end
       end
-    end
-    if lp = 3
-      if hit = 0
-        set miss3 = 1
-      else
-        if pm < $pm3
-          set pm3 = "$&pm"
-          set ugf3 = "$&ugf_khz"
+      if lp = 3
+        if hit = 0
+          set miss3 = 1
+        else
+          if pm < $pm3
+            set pm3 = "$&pm"
+            set ugf3 = "$&ugf_khz"
+          end
         end
       end
     end
