@@ -34,6 +34,7 @@ test: build/gds/pamtri_ctat.gds
 	tclsh tests/test_flow_figures.tcl
 	tclsh tests/test_model_tools.tcl
 	tclsh tests/test_datasheet_plots.tcl
+	tclsh tests/test_noise_tpw.tcl
 	$(PYTHON_EXE) tests/test_merge.py
 	$(PYTHON_EXE) tests/test_extract.py
 
