@@ -8,6 +8,9 @@ pamtri v-i loop gain into the charge-discharge module, broken at the follower so
 .include spice/pamtri_ctat.spice
 .include build/extracted/pamtri_cdm.merged.spice
 
+* 10 fS from every node gives the CDM's held gates a DC solution
+.options rshunt=1e14
+
 * supplies
 vsup vsup 0 {vdd}
 rsup vsup vdda 1

@@ -6,6 +6,9 @@ pamtri noise of the v-i loops and the comparator, input-referred, into the charg
 .include spice/pamtri_ctat.spice
 .include build/extracted/pamtri_cdm.merged.spice
 
+* 10 fS from every node gives the CDM's held gates a DC solution
+.options rshunt=1e14
+
 * supplies, with noiseless bench sources and bias currents
 vsup vsup 0 {vdd}
 rsup vsup vdda 1
@@ -23,8 +26,6 @@ vchgb chgb 0 dc 0
 vpre pre 0 dc 0
 vpreb preb 0 dc {vdd}
 
-* The discharge latch is bistable once DIS is high. DISB is held high with DIS, as in the
-* overlap at the shifters' edges, so the dc point finds it armed.
 vdis dis 0 dc 0
 vdisb disb 0 dc {vdd}
 
@@ -49,6 +50,11 @@ vcp cp 0 dc 1.4
 hsen sensed 0 vmsen 1e5
 hmul mulsensed 0 vmmul 1e5
 hcp cpsensed 0 vcp 1e7
+
+* The discharge latch holds no state in a dc solution with DIS high and DISB low, so the
+* discharge phase is read at VR, where its mirror's output goes while the latch is off. CHG
+* stays high there, so the charge mirror's output goes to Cp and not to VR.
+hvr vrsensed 0 vref 1e7
 
 .control
 set num_threads=1
@@ -97,9 +103,8 @@ alter vsen ac=0
 * discharge phase
 alter vsel dc=$vdv
 alter vselb dc=0
-alter vchg dc=0
-alter vchgb dc=$vdv
 alter vdis dc=$vdv
+alter vdisb dc=0
 op
 let cmp_v = v(cmp)
 echo "cmp_discharge_v = $&cmp_v"
@@ -108,7 +113,7 @@ alter vdsg ac=1
 noise v(mulsensed) vdsg dec 20 1 1g
 setplot previous
 wrdata discharge_loop.txt inoise_spectrum onoise_spectrum
-noise v(cpsensed) vdsg dec 20 1 1g
+noise v(vrsensed) vdsg dec 20 1 1g
 setplot previous
 wrdata discharge.txt inoise_spectrum onoise_spectrum
 alter vdsg ac=0
@@ -130,7 +135,7 @@ let cp_high = trip_rise_v + 1m
 set cp_high = "$&cp_high"
 alter vcp dc=$cp_high
 op
-let idsg_na = abs(i(vcp))*1e9
+let idsg_na = abs(i(vref))*1e9
 echo "discharge_na = $&idsg_na"
 set idsg_na = "$&idsg_na"
 alter vcp ac=1
