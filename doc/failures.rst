@@ -106,10 +106,41 @@ Mirror ratios under mismatch
    Imul steps down at the start of the discharge. On the schematic, 160 um units moved
    the error by -1.05 % FS and 100 um units by -0.45 % FS.
 
+Discharge mirror settling at MS2 rising
+   D3 carried a copy of Imul/10, which steps from Vos/(10R) to Vdsg/(10R) when MS2 rises.
+   Its 100 um gates and the Imul node settled over 10 to 15 us, so the discharge started
+   up to 2.7 times too strong and the pulse lost 6.80, 6.62 and 7.18 us at tt, slow_cold
+   and fast_hot (Cp's settled slope extrapolated back to MS2 rising on the extracted CDM of
+   commit 3771ada). The follower's current is now steered to an offset diode while MS2 is
+   low and to a discharge diode while it is high, each holding its gate while the other is
+   fed, and the copy into D3 holds a gate of its own, so neither mirror steps. The cdm
+   bench now prints the lost time (``cdm.settling_us``), and the extracted CDM reads
+   -0.20, -0.06 and -0.49 us (``signoff sim signoff/cdm.toml cdm --corner C --samples 0``,
+   commit c19a1bc).
+
+Held gate followed its diode's channel
+   In the first version of the steering each hold switch joined its diode's gate to its
+   drain. The held discharge diode's gate read 63 mV high at the next MS2 rising, and the
+   copy into D3 carried 56 % of its current through the hold, so the discharge started
+   weak (-0.97 us, schematic, ``signoff sim signoff/cdm.toml cdm --corner tt --schematic
+   --samples 0``). With the switch taken to IMUL the gate still rose by 64 mV at the
+   moment of the hold. A held diode's drain rises to VDDA, the diode leaves saturation, and
+   its floating gate follows the channel until the drain comes back. The copy into D3 now
+   has its own gate behind a third switch, which stays put through the hold (+0.68 us,
+   schematic, same bench).
+
 Latch-up spacing across long channels
    The middle of a 60 um charge unit was 30 um from its column's well tie, and LU.a
    failed. Four rows of well ties now cross the charge array, placed symmetrically about
    the output unit.
+
+Held copy gate coupled to the swinging drain
+   In the first drawing of the discharge diode the held copy gate's Metal3 track ran beside
+   dsgdrain's along the row, with 42 fF between them. dsgdrain swings by about a volt when
+   the diode is held, which moved the copy gate by 56 mV and the copy's current by -40 %
+   through the hold (extracted CDM, ``signoff sim signoff/cdm.toml cdm --corner tt
+   --samples 0``). The copy's switch now sits at the end of its row and its track above a
+   VDDA track, which leaves 0.5 fF, and the lost time at tt went from -0.48 to -0.20 us.
 
 Converter layout
 ----------------
@@ -247,6 +278,30 @@ Discharge ratio read after DIS fell
    The model bench averaged the discharge current with Cp high over 100 to 110 us, after
    DIS had fallen at 100 us, so the ratio came out as 8.8 and every frame of the model
    overran. The current is now averaged over 90 to 100 us.
+
+Held gates in DC solutions
+   The CDM's held gates have no DC solution of their own, and every ``op`` with DIS static
+   fell back to ngspice's transient operating point. In the model's held-CDM run that
+   fallback read a charge current of -0.23 nA where 20.0 nA flows, so the charge ratio was
+   wrong (model bench at tt, circuits of commit c19a1bc). The DC benches now set ``rshunt``
+   to 1e14 ohm, 10 fS from every node, which settles the held gates and moves no figure by
+   more than 4e-5. The converter run of the model bench holds DIS and DISB both high, as in
+   the overlap at the shifters' edges, so no gate is held at all.
+
+Free CDM run disturbed by its own sampling
+   The free CDM run needs its discharge diode sampled before the discharge it times, so a
+   discharge phase was added at the start. It disturbed the charge mirror, which sat at no
+   current while the known currents were applied, and the slow recovery read as 19 pA of
+   leakage, which put the model row at 0.61 % FS (model bench at tt). The charge mirror now
+   carries a 2 uA difference throughout, the discharge phase runs from 1 to 8 us under PRE
+   after a DC start in the charge phase, and the leakage reads 0 and the model row
+   0.25 % FS.
+
+Noise bench read half the discharge current
+   The noise bench armed the discharge latch by holding DISB high with DIS. With the
+   steered diodes that state feeds both of them, so the discharge current at Cp read
+   5.03 nA instead of 10 nA. The discharge phase is now read at VR with DIS high and DISB
+   low, where the discharge mirror's output goes while the latch is off (10.01 nA).
 
 Icarus constructs that compile but do not run
    ``wait ($realtime >= t)`` never wakes, because ``$realtime`` is not an event, so the
