@@ -86,6 +86,8 @@ layout: $(LAYOUT_GDS)
 build/gds/pamtri_%.gds: layout/%.py layout/drawing.py
 	$(PYTHON_EXE) layout/$*.py
 
+build/gds/pamtri_level_up.gds build/gds/pamtri_level_down.gds: layout/shifters.py
+
 # Magic's netlist of each drawn block with its parallel units and dummies merged, which
 # every bench simulates. The extraction empties merged, because the configuration refuses
 # an extracted netlist that is not there yet.

@@ -302,3 +302,53 @@ CTAT, extracted CDM). The README gives the figures of the drawn blocks.
        at tt, slow_cold and fast_hot (``doc/ripple_sweep.txt``), against 0.507, 0.576 and 0.400 us in the
        ripple bench of the CI run. The 1 us steps do not land on every phase of the
        bench, so neither figure bounds the other.
+   * - 33
+     - The discharge mirror's input D3 follows Imul/10, which steps from Vos/(10R) to
+       Vdsg/(10R) when MS2 rises. Its long gates and the Imul node settle over 10 to 15 us,
+       so the discharge starts up to 2.7 times too strong and the pulse loses 3.7 to 8.8 us
+       against the settling budget of 2 us.
+     - serious
+     - The follower's current is steered to an offset diode while MS2 is low and to a
+       discharge diode while it is high. Each diode holds its gate while the other is fed,
+       and the copy into D3 holds a gate of its own, so neither mirror steps at MS2. The
+       cdm bench prints the lost time, and the model carries it as a term fitted from the
+       free CDM run.
+     - Row ``cdm_settling`` of ``signoff/cdm.toml`` at every corner (at most ±2 us), rows
+       conversion_typical and model, and ``make conversion-mismatch`` (16 samples at tt,
+       ``doc/conversion_mismatch.txt``).
+   * - 34
+     - The uncalibrated yield of the datasheet was centred on the model, which left out the
+       settling, while the transistors read -0.90 % FS at mid-scale.
+     - serious
+     - ``make model-mismatch`` rerun with the settling in the model, and the fractions of
+       dice outside ±3 % FS restated.
+     - ``doc/mismatch_model.csv`` and the datasheet's section on mismatch and calibration.
+   * - 35
+     - The one-finger Imul/10 copy sat at the end of D1's second row, about 185 um from
+       D1's centroid.
+     - minor
+     - The discharge diode is drawn in three rows of half-width fingers with its
+       two-finger copy at the centre of the middle row. The kit's mismatch models hold no
+       gradients, so no simulation shows what the placement gains.
+     - LVS of ``signoff/cdm.toml`` (the copy and the diode as drawn).
+   * - 36
+     - No LVS covers the CTAT's isolbox rings, which the kit's deck leaves on unnamed nets.
+     - minor
+     - ``layout/extract.py`` prints the nets of each isolbox's p-well, ring and substrate
+       and writes them at the head of its netlist.
+     - ``tests/test_extract.py`` in ``make test`` (rings on STACK and MID2, as the
+       schematic's xiso1 and xiso2), beside the 'tool:' row of ``signoff/pending``.
+   * - 37
+     - The loop bench drove both loops' test sources in one AC run, so each loop gain held
+       a little of the other's injection.
+     - minor
+     - One loop is driven at a time.
+     - Rows pm_sensor, pm_offset and pm_discharge at every corner. At tt the margins moved
+       by at most 0.012° (``signoff sim signoff/pamtri.toml loop``).
+   * - 38
+     - Stale comments on the CDM's fingers and on the discharge units' settling, and a
+       settling budget in the plan that the design did not meet.
+     - minor
+     - The comments are corrected with the redesign of finding 33, and the settling now has
+       a row of its own.
+     - ``spice/pamtri_cdm.spice``, ``signoff/pamtri.toml`` and row ``cdm_settling``.
