@@ -464,9 +464,9 @@ The first two curves are the transistor runs of the linearity and drift benches 
 three corners in the CI run of commit 5b5b48c (extracted converters, CTAT and CDM), drawn
 by ``tools/datasheet_plots.tcl`` from its run folders (``make datasheet-plots``). The
 others come from the model with the parameters of the model bench at tt, run on commit
-5b5b48c (``make grid``, ``make linearity-full`` and ``make temperature-curve``, run in one
-make call with ``make model-mismatch``, 12.6 minutes of wall time in all), whose data are in ``doc/grid.csv``, ``doc/linearity_full.csv`` and
-``doc/temperature_curve.csv``.
+221de2e (``make grid``, ``make linearity-full`` and ``make temperature-curve``, run in one
+make call with ``make model-mismatch``), whose data are in ``doc/grid.csv``,
+``doc/linearity_full.csv`` and ``doc/temperature_curve.csv``.
 
 .. figure:: tpw_error.png
 
@@ -483,7 +483,7 @@ make call with ``make model-mismatch``, 12.6 minutes of wall time in all), whose
 
    Tpw at pH 6.6 from 0 to 70 °C on the model, with the tap held (compensated) and with
    VOS held at its 27 °C value. The slopes over 10 to 50 °C are 0.38 us/°C and
-   8.97 us/°C.
+   8.96 us/°C.
 
 .. figure:: grid.png
 
@@ -495,7 +495,7 @@ make call with ``make model-mismatch``, 12.6 minutes of wall time in all), whose
 .. figure:: linearity_full.png
 
    Tpw and end-point INL on the model from 30 to 300 mV in 1 mV steps at 27 °C. The
-   model's INL, 0.004 % FS, is well below the transistor INL above, which is the figure
+   model's INL, 0.002 % FS, is well below the transistor INL above, which is the figure
    for the design.
 
 .. figure:: cdm_layout.png
@@ -623,6 +623,67 @@ VOS in the conversion bench of the CI run is 0.786 V at tt, 0.939 V at slow_cold
 and 0.578 V at fast_hot (70 °C). A shift of Vos moves Tpw by 3.33 us a millivolt and is
 not cancelled by the frame.
 
+Noise
+=====
+
+The noise of the pulse is an estimate from ngspice ``.noise`` at the DC point of each
+phase, because ngspice has no periodic noise analysis and its devices are silent in
+transient. The charge-phase noise is averaged over Tsw (0.5 ms, a sinc² window with its
+first null at 2 kHz), the discharge-phase noise over Tpw at mid-scale (0.55 ms), and noise
+below 1 Hz is left to drift. The comparator's rms input noise over its first stage's band
+is divided by the discharge slope and counted twice in power, because each frame starts
+where the last one tripped. That also counts its slow noise twice, so the comparator term
+errs high. The Vos loop's figure holds the CTAT's own noise on VOS. The figures come from
+``signoff sim signoff/pamtri.toml noise --corner tt,slow_cold,fast_hot`` on commit 221de2e,
+with every analog block extracted, and the pH values from 2.303 (kT/q) α with α = 0.9 at
+27 °C, 178.7 us a pH unit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part, us rms
+     - tt
+     - slow_cold
+     - fast_hot
+   * - sensor loop
+     - 0.028
+     - 0.028
+     - 0.029
+   * - Vos loop with the CTAT
+     - 0.040
+     - 0.040
+     - 0.042
+   * - charge mirrors of the CDM
+     - 0.073
+     - 0.087
+     - 0.057
+   * - Vdsg loop
+     - 0.015
+     - 0.014
+     - 0.016
+   * - discharge mirrors of the CDM
+     - 0.083
+     - 0.092
+     - 0.083
+   * - comparator
+     - 0.266
+     - 0.359
+     - 0.183
+   * - total
+     - 0.293
+     - 0.384
+     - 0.216
+   * - total as pH
+     - 0.0016
+     - 0.0021
+     - 0.0012
+
+The input-referred densities at tt are 122 nV/√Hz at 1 kHz and 1.02 uV/√Hz at 10 Hz for
+the sensor loop, 183 nV/√Hz and 1.42 uV/√Hz for the Vos loop, 117 nV/√Hz and
+0.99 uV/√Hz for the Vdsg loop, and 202 nV/√Hz and 2.40 uV/√Hz for the comparator. The
+kit's rhigh resistors give 27 % of the sensor loop's noise power near 1 kHz. The count's
+4 us step is far coarser than any of these.
+
 Mismatch and calibration
 ========================
 
@@ -632,17 +693,17 @@ converters' offsets, so under mismatch every die has its own offset and gain. Th
 samples at mid-scale (figures under Electrical characteristics). The whole chain is too
 long to sample in CI, so ``make model-mismatch`` draws the model's converter offsets and
 resistors, the copy of Imul, the two mirror ratios, the comparator's trip point and Vos at
-the held tap 1000 times (seed 1), each with the sigma of 30 mismatch samples of the model bench's block
-runs at tt, and converts sensor voltages 30, 165 and 300 mV above the nominal Vos with
-every draw, so that a drawn Vos moves the input as on a die. The block runs were made on
-commit 5b5b48c (model, with parameters from the merged extracted converters, CTAT and
-CDM, whose merged arrays draw once and whose resistor segments draw one by one), and the
-draws by ``tools/model_mismatch.tcl`` of commit c9e461a on those samples. The result is
-``doc/mismatch_model.csv``. The sigmas drawn are 0.22 % for the copy of Imul, 0.42 % for
-the charge ratio, 0.78 % for the discharge ratio, 0.13 % for each converter's resistor,
-0.65 to 0.73 mV for each converter's offset, 2.0 mV for the trip point and 2.1 mV for
-Vos. The same samples give the slope of Vos a σ of 6.3 uV/°C, which the draws leave out
-because they run at 27 °C; by 3.33 us a millivolt it is 0.021 us/°C of drift.
+the held tap 1000 times (seed 1), each with the sigma of 30 mismatch samples of the model
+bench's block runs at tt, and converts sensor voltages 30, 165 and 300 mV above the
+nominal Vos with every draw, so that a drawn Vos moves the input as on a die. The block
+runs and the draws were made on commit 221de2e (model with the settling term, parameters
+from the merged extracted converters, CTAT and CDM, whose merged arrays draw once and
+whose resistor segments draw one by one), and the result is ``doc/mismatch_model.csv``.
+The sigmas drawn are 0.22 % for the copy of Imul, 0.27 % for the charge ratio, 0.85 % for
+the discharge ratio, 0.13 % for each converter's resistor, 0.65 to 0.73 mV for each
+converter's offset, 1.9 mV for the trip point and 2.1 mV for Vos. The same samples give
+the slope of Vos a σ of 6.3 uV/°C, which the draws leave out because they run at 27 °C;
+by 3.33 us a millivolt it is 0.021 us/°C of drift.
 
 .. list-table::
    :header-rows: 1
@@ -654,42 +715,54 @@ because they run at 27 °C; by 3.33 us a millivolt it is 0.021 us/°C of drift.
      - Mean - 3σ
      - Mean + 3σ
    * - 30 mV
-     - -0.14 % FS
-     - -0.16 % FS
-     - 1.07 % FS
-     - -3.39 % FS
-     - 3.06 % FS
+     - -0.13 % FS
+     - -0.15 % FS
+     - 1.08 % FS
+     - -3.40 % FS
+     - 3.09 % FS
    * - 165 mV
      - -0.31 % FS
      - -0.35 % FS
-     - 1.21 % FS
-     - -3.98 % FS
-     - 3.29 % FS
+     - 1.22 % FS
+     - -4.01 % FS
+     - 3.32 % FS
    * - 300 mV
-     - -0.49 % FS
+     - -0.50 % FS
      - -0.54 % FS
-     - 1.46 % FS
-     - -4.92 % FS
-     - 3.85 % FS
+     - 1.47 % FS
+     - -4.97 % FS
+     - 3.88 % FS
    * - gain error
-     - -0.39 %
-     - -0.42 %
-     - 0.93 %
-     - -3.22 %
-     - 2.38 %
+     - -0.41 %
+     - -0.43 %
+     - 0.95 %
+     - -3.28 %
+     - 2.41 %
 
-Uncalibrated, the readout therefore misses ±3 % FS over the whole range. A normal
-distribution with the mean and σ above puts about 2 % of dice outside ±3 % FS at 165 mV
-and about 5 % at 300 mV. The error grows with the input because the ratios and resistors
-set the gain, while the offsets alone, Vos the largest of them (2.1 mV, 0.69 % FS),
-set the error at 30 mV. The pH scale must be calibrated in the
-system at two buffer solutions, which removes the offset, the gain error and the
-tolerance of ICTAT at the calibration temperature. With the two ends of the range as the
-calibration points, the model leaves 0.004 % FS at mid-scale, so after calibration the
-transistor INL (under Electrical characteristics) and the drift over temperature are what
-remain. The model leaves out the slow settling of the discharge mirror at MS2 rising, so
-its nominal error at mid-scale (-0.31 % FS) is smaller than that of the transistors in
-the conversion bench, and the spread above is taken about the model's nominal.
+The model's nominal lies 0.24, 0.16 and 0.19 % FS below the transistors at 30, 165 and
+300 mV (model bench at tt, same commit), so the spread is centred on the transistors by
+moving each mean up by that much. A normal distribution with those means and the σ above
+puts about 0.6 % of dice outside ±3 % FS at 30 mV, 1.5 % at 165 mV and 4.8 % at 300 mV
+(1.8 % and 5.6 % about the model's own nominal). Uncalibrated, the readout therefore
+misses ±3 % FS over the whole range on a few percent of dice. The error grows with the
+input because the ratios and resistors set the gain, while the offsets alone, Vos the
+largest of them (2.1 mV, 0.69 % FS), set the error at 30 mV.
+
+The whole conversion on transistors was also run under mismatch, 16 fixed-seed samples at
+tt on the merged extracted netlists (``make conversion-mismatch``, commit 221de2e,
+``doc/conversion_mismatch.txt``, 30 CPU-minutes). Its errors range from -1.81 to
++1.14 % FS with a mean of +0.01 % FS and a σ of 0.87 % FS, so mean and 3σ reach -2.60 and
++2.61 % FS. Each of those runs sets its sensor input 165 mV above its own VOS, which takes
+out the spread of Vos. Without Vos the model's draws give about 1.0 % FS of σ at
+165 mV, which 16 samples do not tell apart from 0.87.
+
+The pH scale must be calibrated in the system at two buffer solutions, which removes the
+offset, the gain error and the tolerance of ICTAT at the calibration temperature. With the
+two ends of the range as the calibration points, the model leaves 0.001 % FS at mid-scale,
+so after calibration the transistor INL (under Electrical characteristics) and the drift
+over temperature are what remain. The kit's mismatch models hold no gradients, so the
+common-centroid arrays (``layout/cdm.py``, ``layout/converters.py``) are not credited in
+any figure here.
 
 Sequencer and count
 ===================
@@ -840,8 +913,6 @@ Open items
 - The model holds its converter offsets, ratios and leakage at their values at the bench
   temperature, and varies only Vos with temperature. Curves over temperature from the
   model therefore leave out the drift of the ratios and of the leakage on Cp.
-- The noise of the clocked circuit is not given, because ngspice has no periodic noise
-  analysis and its devices are silent in transient.
 - The ripple under 100 mVpp on VDDA meets the specification's 5 us, but it misses the
   0.5 us that the repair of the CTAT wells aimed at: 0.519 and 0.606 us at tt and
   slow_cold in the CI run (four phases), and 0.500, 0.477 and 0.316 us at tt, slow_cold and fast_hot over ten phases in
