@@ -8,9 +8,6 @@ pamtri v-i loop gain into the charge-discharge module, broken at the follower so
 .include spice/pamtri_ctat.spice
 .include build/extracted/pamtri_cdm.merged.spice
 
-* 10 fS from every node gives the CDM's held gates a DC solution
-.options rshunt=1e14
-
 * supplies
 vsup vsup 0 {vdd}
 rsup vsup vdda 1
@@ -26,7 +23,6 @@ vdsg vdsg0 0 dc 0.3
 rdsg vdsg0 vdsg 1k
 
 * phase controls at vdda level, in the charge phase until the control block moves them
-* SEL and SELB are the CDM's DIS and DISB, as in pamtri_top
 vsel sel0 0 dc 0
 rsel sel0 sel 100
 vselb selb0 0 dc {vdd}
@@ -51,7 +47,13 @@ vtap2 tap2 0 dc {vdd*floor(tap_code/4)}
 xbias vdda 0 ibias bsen bdual bcdm pamtri_bias
 xconverters vdda 0 vsen vos vdsg sel selb isen imul bsen bdual srcsen fbsen srcmul fbmul pamtri_converters
 xctat vdda 0 ictat tap0 tap1 tap2 vos pamtri_ctat
-xcdm vdda 0 isen imul vr chg chgb sel selb pre preb cmp qout bcdm cp pamtri_cdm
+* The CDM's DIS and DISB are both high, as in the overlap of the shifters' edges, so both
+* of its IMUL diodes conduct and none of its gates is held, which a DC solution cannot
+* settle. With the held gates settled by 10 fS a node instead, the margins at tt were the
+* same to 0.015 degrees, but at slow_cold no operating point was found.
+vdis dis 0 dc {vdd}
+vdisb disb 0 dc {vdd}
+xcdm vdda 0 isen imul vr chg chgb dis disb pre preb cmp qout bcdm cp pamtri_cdm
 
 * loop breaks, dc closed through the inductor
 * The test source drives only a gate, so 1 uF is enough. With 1 F the AC solution of the
