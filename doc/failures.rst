@@ -288,6 +288,24 @@ Held gates in DC solutions
    more than 4e-5. The converter run of the model bench holds DIS and DISB both high, as in
    the overlap at the shifters' edges, so no gate is held at all.
 
+Loop bench without an operating point at slow_cold
+   With the held gates settled by ``rshunt`` (10 fS a node) the loop bench found its
+   operating points at tt and fast_hot, but at slow_cold every ``op`` failed, the transient
+   fallback included, and the three margin rows had no figure (first CI run of commit
+   27dee12, 493 s for the failing corner). The CDM in the loop bench now has DIS and DISB
+   both high, as in the overlap of the shifters' edges, so both IMUL diodes conduct and no
+   gate is held. At tt the margins agree with the held state to 0.015° (84.874°, 76.196°
+   and 82.999° against 84.876°, 76.184° and 82.984°, ``signoff sim signoff/pamtri.toml
+   loop``).
+
+Shifter fault on a schematic that no longer matched its layout
+   The planted fault of the up-shifter's hold removed its sense stage and hold devices from
+   the schematic alone. Once the up-shifter was drawn and simulated extracted, the fault
+   run stopped on the extraction no longer matching the schematic, so the row gave no
+   figure instead of failing (first CI run of commit 27dee12). The fault now puts the hold
+   NMOS on XB in the schematic and the layout together, and its build draws and extracts
+   the layout again.
+
 Free CDM run disturbed by its own sampling
    The free CDM run needs its discharge diode sampled before the discharge it times, so a
    discharge phase was added at the start. It disturbed the charge mirror, which sat at no
