@@ -62,10 +62,12 @@ read against the specification by hand.
      - typical
      - level shifters
 
-Every figure below is from the schematic. All but the CDM and level shifter tables come from one run of ``make crossings`` at
-commit 894c567, which calls ``signoff sim crossings/crossings.toml BENCH --corner CORNER``
-for each testbench and corner and keeps each log in ``build/crossings/``. The whole run
-took 1.9 minutes of CPU time. Every block works at every crossing, and no limit of the
+Every figure below is from the schematic. ``make crossings`` calls ``signoff sim
+crossings/crossings.toml BENCH --corner CORNER`` for each testbench and corner and keeps
+each log in ``build/crossings/``. The CDM and loop tables are from its run on commit
+59d5767 (2.6 minutes of wall time and 2.9 CPU-minutes for every block), and the others
+from its run on commit 894c567, except where a table names its own run. Since then those
+blocks have changed only in the up-shifter, whose lv input NMOS has its body on VSSA. Every block works at every crossing, and no limit of the
 specification is missed, so no block was changed for the crossings.
 
 Bias network
@@ -177,8 +179,9 @@ rhigh corner and cancel in the pulse width, which uses one resistor value for ev
 
 ``bench/loop.spice`` gives the phase margins of the specification's rows (at least 55°).
 Each loop drives the charge-discharge module as in the readout. The figures are from
-``signoff sim crossings/crossings.toml loop --corner C`` on the circuits of commit 4d2f2f1
-(schematic), after the loads of the bench became the CDM itself.
+``signoff sim crossings/crossings.toml loop --corner C`` in ``make crossings`` on commit
+59d5767 (schematic), with the CDM's DIS and DISB both high, so that none of its gates is
+held in the DC solution.
 
 .. list-table::
    :header-rows: 1
@@ -190,24 +193,24 @@ Each loop drives the charge-discharge module as in the readout. The figures are 
      - ff_slow_passives
    * - Phase margin, sensor loop (°)
      - 92.3
-     - 83.6
+     - 83.7
      - 81.3
      - 92.1
    * - Phase margin, loop on Vos (°)
      - 83.6
-     - 76.9
-     - 74.4
-     - 83.8
+     - 76.8
+     - 74.3
+     - 83.7
    * - Phase margin, loop on Vdsg (°)
      - 91.8
      - 83.9
-     - 81.8
-     - 91.8
+     - 81.7
+     - 91.7
    * - Unity-gain frequency, loop on Vos (kHz)
      - 336
      - 286
      - 359
-     - 266
+     - 267
 
 Tail steering
 -------------
@@ -443,10 +446,10 @@ Charge-discharge module
 ``bench/block_cdm.spice`` feeds the module with bench currents at mid-scale (1 uA of
 difference current, 2 uA of discharge current). A short frame after the precharge leaves
 Cp at the comparator's trip, and the pulse of the frame that follows is read. This table
-is from ``signoff sim crossings/crossings.toml cdm --corner C`` on the circuits of commit
-c702ad5 (schematic, with the mirrors of the mismatch redesign; the drawn CDM is judged in
-``signoff/cdm.toml``). The error is about -0.8 % FS against -0.16 % FS with the first
-release's mirrors, which settle faster when IMUL steps down at the start of the discharge.
+is from ``signoff sim crossings/crossings.toml cdm --corner C`` in ``make crossings`` on
+commit 59d5767 (schematic, with the held offset and discharge diodes; the drawn CDM is judged
+in ``signoff/cdm.toml``). The lost time is Cp's settled discharge slope extrapolated back
+to MS2 rising, positive when the discharge starts too strong.
 
 .. list-table::
    :header-rows: 1
@@ -457,29 +460,34 @@ release's mirrors, which settle faster when IMUL steps down at the start of the 
      - ss_fast_passives
      - ff_slow_passives
    * - Tpw (us, 500 expected)
-     - 491.25
-     - 492.53
-     - 491.33
-     - 492.28
+     - 495.69
+     - 498.90
+     - 495.71
+     - 498.80
    * - Error (% FS)
-     - -0.875
-     - -0.747
-     - -0.867
-     - -0.772
+     - -0.431
+     - -0.110
+     - -0.429
+     - -0.120
+   * - Lost time at MS2 rising (us)
+     - 0.64
+     - 0.61
+     - 0.64
+     - 0.48
    * - Cp swing (mV)
      - 250
      - 250
      - 277
      - 227
    * - Lowest ISEN (V)
-     - 1.79
-     - 1.93
-     - 1.79
-     - 2.53
+     - 1.96
+     - 2.12
+     - 1.96
+     - 2.72
    * - Lowest IMUL (V)
-     - 1.91
+     - 1.88
      - 2.06
-     - 1.91
+     - 1.88
      - 2.66
    * - VSG of D2 (V)
      - 0.93
@@ -487,10 +495,10 @@ release's mirrors, which settle faster when IMUL steps down at the start of the 
      - 0.93
      - 0.76
    * - VDDA current of the module less the bench currents and IBIAS, from 0.1 ms before the frame to its end (uA)
-     - 4.26
-     - 4.24
-     - 4.27
-     - 4.25
+     - 4.14
+     - 4.13
+     - 4.16
+     - 4.14
    * - QOUT after the trip (nV)
      - 0.01
      - 33
