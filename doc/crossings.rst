@@ -65,9 +65,13 @@ read against the specification by hand.
 Every figure below is from the schematic. ``make crossings`` calls ``signoff sim
 crossings/crossings.toml BENCH --corner CORNER`` for each testbench and corner and keeps
 each log in ``build/crossings/``. The CDM and loop tables are from its run on commit
-59d5767 (2.6 minutes of wall time and 2.9 CPU-minutes for every block), and the others
-from its run on commit 894c567, except where a table names its own run. Since then those
-blocks have changed only in the up-shifter, whose lv input NMOS has its body on VSSA. Every block works at every crossing, and no limit of the
+59d5767 (2.6 minutes of wall time and 2.9 CPU-minutes), and the other tables from its
+earlier run on commit 894c567, except where a table names its own run. Several blocks have
+changed since those earlier runs, so their tables are not current. The run on 59d5767
+covered every block: all 36 runs completed, and the figures that carry a limit were read
+from its logs (up-shifter flipping at every corner with a pull-down to load ratio of 15.8
+to 46.4, its hold at most 1.1 mV, VOS 0.705 to 0.862 V, each bias output within
+0.001 % of 1 uA, the CDM's error within -0.43 % FS and every loop margin at least 74.3°). Every block works at every crossing, and no limit of the
 specification is missed, so no block was changed for the crossings.
 
 Bias network
