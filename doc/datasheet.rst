@@ -45,6 +45,15 @@ QOUT, so the comparator can chatter after the trip without a second pulse. Each
 conversion starts where the last one tripped, so the comparator's offset, hysteresis and
 delay cancel to first order.
 
+Inside the CDM the multiple-input converter's current goes to an offset diode while MS2 is
+low and to a discharge diode while MS2 is high, with both paths on while the shifters'
+outputs overlap at each edge. Each diode holds its gate while the other is fed, and the
+copy of Imul/10 into the discharge mirror holds a gate of its own, so neither mirror sees
+Imul step at MS2 and the discharge starts at its settled current. The held gates are set
+again in every frame. Their drift while conversions pause was not simulated, so the first
+frame after a pause in the frame sequence should be discarded, as the frame after RESET
+is.
+
 Frame timing
 ============
 

@@ -30,6 +30,10 @@ The analog part is sg13_hv on VDDA (3.0 to 3.6 V); the sequencer runs on VDDL
 
 The sensor converter (sensor_vi) and the multiple-input converter (dual_vi) are one
 block, `pamtri_converters`, because their resistors are drawn interdigitated in one array.
+In the CDM the multiple-input converter's current goes to an offset diode while MS2 is
+low and to a discharge diode while it is high. Each diode holds its gate while the other
+is fed, so neither mirror steps when Imul changes from Vos/R to Vdsg/R at MS2, and the
+discharge does not lose time while long-channel mirrors settle.
 
 ## Run it and test it
 
@@ -174,8 +178,9 @@ Antenna rules are not run.
 | Item | Layout |
 |---|---|
 | charge mirror, 100:1 | units of 1.5 um / 90 um in 3 columns of 35 in common centroid, the output unit at the centre, dummies all round, a cascode beside each unit, and four rows of well ties across the array |
-| Imul diode and the copy into ISEN | two rows of 12 fingers of 8.5 um / 28 um; the drain columns of the first row are IMUL ISEN IMUL ISEN IMUL and the second row is its complement, with a dummy finger at each end of each row |
-| copy of Imul/10 into the discharge mirror | one finger of the same size beside the second row |
+| offset diode and the copy into ISEN | two rows of 12 fingers of 8.5 um / 28 um; the drain columns of the first row are offsetdrain ISEN offsetdrain ISEN offsetdrain and the second row is its complement, with a dummy finger at each end of each row |
+| discharge diode and its copy of Imul/10 into the discharge mirror | three rows of 4.25 um / 28 um fingers, 8, 4 and 8 fingers of the diode, with the copy's two fingers at the centre of the middle row and a dummy finger at each end of each row |
+| IMUL steering and hold switches, hold logic | in the comparator and logic rows; the copy's own hold switch at the end of the middle row of the discharge diode, with the copy's gate track above a VDDA track, away from the diode's swinging drain |
 | discharge mirror, 20:1 | one column of 10 + 1 + 10 units of 1 um / 100 um, the output unit at the centre, a cascode beside each unit and a dummy at each end |
 | comparator input pair | A B B A in an n-well of its own on the tail |
 | Cp | four MIM plates of 57.7 um square (a plate may not exceed 5625 um²) |
@@ -219,6 +224,33 @@ the schematic estimated, and each loop's phase margin is 3.3 to 6.5° lower than
 schematic at the three corners (`signoff sim signoff/converters.toml loop` with and
 without `--schematic`, commit 5b5b48c).
 
+### Bias block
+
+![Bias layout](doc/bias_layout.png)
+
+| Item | Layout |
+|---|---|
+| sinks, 2 um / 16 um | one row of dummy, BCDM, BSEN, reference, BDUAL, dummy, so that the converters' sinks sit either side of the reference |
+| cascodes, 2 um / 8 um | one row above, each centred over its sink, with dummies at the ends |
+| ties | a substrate tie strip along each row |
+| ports | all 6 labelled on Metal4 |
+
+### Level shifters
+
+![Up-shifter layout](doc/level_up_layout.png)
+
+![Down-shifter layout](doc/level_down_layout.png)
+
+| Item | Layout |
+|---|---|
+| up-shifter's cross-coupled loads, 0.5 um / 10 um | side by side, the second mirrored so that the ends on XB meet in the middle; X and XB rise straight down where their tracks overlap, and each complement track lies below every true net, because a net and its complement swing apart |
+| up-shifter's pull-downs, VDDL sense, hold and buffers | rows below the loads; the lv input inverter in wells of its own clear of the thick oxide |
+| ties | the up-shifter's substrate ties on VSSA, the down-shifter's on VSSL, its only ground |
+| ports | all labelled on Metal4 |
+
+The up-shifter's lv input NMOS has its body on VSSA in the schematic, because without an
+isolated well its body is the substrate, which the readout ties to VSSA.
+
 ### CTAT generator
 
 ![CTAT layout](doc/ctat_layout.png)
@@ -247,7 +279,7 @@ wiring in it. Every tap's Vos and slope on the extraction are within 0.02 mV and
 | Command | What it does |
 |---|---|
 | `make` | builds the sequencer's co-simulation image for ngspice from `rtl/` |
-| `make layout` | draws the CDM, the converters and the CTAT generator from the kit's PCells (`build/gds/pamtri_*.gds`, `doc/*_layout.png`) |
+| `make layout` | draws the six analog leaves (CDM, converters, CTAT generator, bias block, up-shifter, down-shifter) from the kit's PCells (`build/gds/pamtri_*.gds`, `doc/*_layout.png`) |
 | `make extracted` | extracts the drawn blocks with Magic, adds the CTAT's isolboxes (`layout/extract.py`) and merges parallel units (`build/extracted/pamtri_*.merged.spice`) |
 | `make conversion` | one whole-circuit conversion at tt, printing Tpw and its error |
 | `make clock-noise` | the valid frame at tt with and without the clock chain at transistor level, and the Tpw shift (about 83 CPU-minutes) |
@@ -263,6 +295,7 @@ wiring in it. Every tap's Vos and slope on the extraction are within 0.02 mV and
 | `make grid` | the model over pH 4 to 9 and 0 to 70 °C (`doc/grid.csv`, `doc/grid.png`) |
 | `make linearity-full` | the model from 30 to 300 mV in 1 mV steps (`doc/linearity_full.*`) |
 | `make temperature-curve` | the model at pH 6.6 from 0 to 70 °C with the tap held and with VOS held (`doc/temperature_curve.*`) |
+| `make conversion-mismatch` | the whole conversion at tt under 16 fixed-seed mismatch samples on the merged netlists (`doc/conversion_mismatch.txt`, about 30 CPU-minutes) |
 | `make model-mismatch` | the model's offsets, resistors, ratios and Vos drawn 1000 times (seed 1) from the spread of 30 block-run samples at tt, converting 30, 165 and 300 mV with each draw (`doc/mismatch_model.csv`) |
 | `make datasheet-plots` | the datasheet's transistor curves from the run folders of `make check` (`tools/datasheet_plots.tcl SPEC_FOLDER OUTPUT_FOLDER` reads any folder that holds the linearity and drift runs) |
 
