@@ -50,14 +50,15 @@ op
 let charge_working = i(vcp)
 set charge_working = $&charge_working
 
-* The discharge latch holds either state with DIS high and CMP high, and an op may pick
-* the wrong one. DISB is therefore left high too, which sets the latch and opens the gate.
-alter vchg dc=0
-alter vchgb dc=$supply
+* The discharge latch holds no state in a DC solution with DIS high and DISB low, and with
+* both high the two IMUL diodes share the current. The discharge output is therefore read
+* at VR, where it goes while the latch is off, and CHG stays high, so the charge output
+* goes to Cp and not to VR.
 alter vdis dc=$supply
+alter vdisb dc=0
 alter imultiple dc=2e-6
 op
-let discharge_working = -i(vcp)
+let discharge_working = -i(vref)
 let ground_working = i(vground)
 set discharge_working = $&discharge_working
 set ground_working = $&ground_working

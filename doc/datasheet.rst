@@ -197,14 +197,13 @@ Electrical characteristics
 ==========================
 
 Every transistor figure below comes from ``signoff run`` in the CI run of a clean clone
-of commit 5b5b48c (``.ci/run``), read from ``build/signoff/*/spec/values.csv``. The
-charge-discharge module, the two V-I converters and the CTAT generator are their
-extracted layouts (Magic's netlists of ``layout/*.py`` with parallel units merged, and the
-CTAT's isolated wells added by ``layout/extract.py``), and the bias block and the level
-shifters are schematics. The nets between the blocks carry estimated wire loads. Corners
-are tt (27 °C, 3.3 V, VDDL 1.2 V), slow_cold (ss, 0 °C, 3.0 V, wcs passives, VDDL
-1.08 V) and fast_hot (ff, 70 °C, 3.6 V, bcs passives, VDDL 1.32 V). Every pulse bench
-sets its input 165 mV above the VOS of the same run.
+of commit 3f1a3e2 (``.ci/run``), read from ``build/signoff/*/spec/values.csv``. Every
+analog block is its extracted layout (Magic's netlists of ``layout/*.py`` with parallel
+units merged, and the CTAT's isolated wells added by ``layout/extract.py``). The nets
+between the blocks carry estimated wire loads. Corners are tt (27 °C, 3.3 V, VDDL 1.2 V),
+slow_cold (ss, 0 °C, 3.0 V, wcs passives, VDDL 1.08 V) and fast_hot (ff, 70 °C, 3.6 V,
+bcs passives, VDDL 1.32 V). Every pulse bench sets its input 165 mV above the VOS of the
+same run.
 
 .. list-table::
    :header-rows: 1
@@ -218,85 +217,85 @@ sets its input 165 mV above the VOS of the same run.
      - Source
    * - conversion error at mid-scale, CMP and QOUT
      - ±2 % FS at tt, ±3 % FS
-     - -0.901 % FS
-     - -1.121 % FS
-     - -0.687 % FS
+     - -0.147 % FS
+     - -0.139 % FS
+     - -0.219 % FS
      - extracted
    * - first valid frame after power-up, RESET and overrange
      - ±3 % FS
-     - -0.901 % FS
-     - -1.121 % FS
-     - -0.687 % FS
+     - -0.148 % FS
+     - -0.139 % FS
+     - -0.219 % FS
      - extracted
    * - INL over 30 to 300 mV, end-point line
      - 1 % FS
-     - 0.016 % FS
-     - 0.012 % FS
+     - 0.018 % FS
+     - 0.008 % FS
      - 0.055 % FS
      - extracted
    * - compensated drift at pH 6.6, 10 to 50 °C
      - 2.5 us/°C (stretch 1.0)
-     - 0.284 us/°C
-     - 0.332 us/°C
-     - 0.339 us/°C
+     - 0.313 us/°C
+     - 0.299 us/°C
+     - 0.368 us/°C
      - extracted
    * - Tpw shift under 100 mVpp, 100 kHz ripple on VDDA
      - 5 us
-     - 0.519 us
-     - 0.606 us
-     - 0.405 us
+     - 0.710 us
+     - 0.921 us
+     - 0.432 us
      - extracted
    * - Tpw change from 3.0 to 3.6 V (stretch)
      - 2 us
-     - 1.433 us
-     - 1.390 us
-     - 1.516 us
+     - 1.366 us
+     - 1.316 us
+     - 1.445 us
      - extracted
    * - phase margin, sensor loop
      - at least 55°
      - 84.87°
-     - 98.51°
-     - 71.64°
+     - 98.50°
+     - 71.65°
      - extracted
    * - phase margin, multiple-input loop on Vos
      - at least 55°
-     - 76.24°
-     - 87.90°
-     - 65.46°
+     - 76.20°
+     - 87.85°
+     - 65.41°
      - extracted
    * - phase margin, multiple-input loop on Vdsg
      - at least 55°
-     - 83.04°
-     - 95.30°
-     - 71.24°
+     - 83.00°
+     - 95.26°
+     - 71.19°
      - extracted
    * - input-referred offset, mean and 3σ of 30 samples
      - ±15 mV
-     - -5.97 to 6.50 mV
-     - -6.69 to 7.57 mV
-     - -5.32 to 4.92 mV
+     - -5.82 to 5.61 mV
+     - -6.64 to 6.61 mV
+     - -5.12 to 4.18 mV
      - extracted, merged
    * - VDDA current over a frame
      - 100 uA
-     - 32.18 uA
+     - 32.05 uA
      -
      -
      - extracted
    * - highest MS1, MS2 or PRE at the CDM while VDDL ramps (project row ``startup_hold``)
      - 0.3 V
-     - 0.052 V
-     - 0.038 V
-     - 0.071 V
+     - 0.056 V
+     - 0.234 V
+     - 0.065 V
      - extracted
    * - highest up-shifter output while VDDL is below 0.6 V (project row ``shifter_hold``)
      - 0.3 V
-     - 0.99 mV
-     - 1.04 mV
-     - 1.05 mV
-     - schematic
+     - 4.93 mV
+     - 4.47 mV
+     - 4.96 mV
+     - extracted
    * - model against transistors, five inputs
      - 1 % FS
-     - 0.589 % FS
+     - 0.248 % FS
      -
      -
      - model and extracted blocks
@@ -335,16 +334,16 @@ The offset is the spread of one fixed-seed mismatch run of 30 samples on the mer
 extracted netlists: each converter's input pair halves, load mirror halves and follower
 draw once a device, each of the eight resistor segments on its own, and each array of
 the CDM once. The stretch row on the supply is met at every corner. The ripple row meets
-the specification at every corner, but at tt and slow_cold it misses the 0.5 us that the
-repair of the CTAT wells aimed at (Open items). The sequencer's rows are judged once (no
-analog corner bears on them), and the flow times its own slow (1.08 V, 125 °C) and fast
-(1.32 V, -40 °C) libraries. The routed netlist also passes the reset test in Icarus with
-the PDK's cell models (``make gate-reset``, zero delay), with no unknown output over 9967
-clock edges.
+the specification at every corner, but misses the 0.5 us that the repair of the CTAT
+wells aimed at (Open items). The sequencer's rows are judged once (no analog corner bears
+on them), and the flow times its own slow (1.08 V, 125 °C) and fast (1.32 V, -40 °C)
+libraries. The routed netlist also passes the reset test in Icarus with the PDK's cell
+models (``make gate-reset``, zero delay), with no unknown output over 9967 clock edges.
 
-The conversion error is about -0.9 % FS at tt, against -0.3 % FS with the first
-release's CDM: the long-channel mirrors that hold the ratios under mismatch (Mismatch and
-calibration) settle more slowly when MS2 rises and Imul steps from Ios to Idsg.
+The conversion error is -0.15 to -0.22 % FS at every corner. The CDM's held diodes keep
+the discharge from starting on a mirror that is still settling, which cost 6.6 to 7.2 us
+(-0.7 to -1.1 % FS) in the release before. Under mismatch the whole conversion reads a
+mean of +0.01 % FS and a σ of 0.87 % FS over 16 samples at tt (Mismatch and calibration).
 
 Each drawn block is also signed off alone in the same CI run:
 
@@ -360,39 +359,45 @@ Each drawn block is also signed off alone in the same CI run:
      - Source
    * - CDM alone, Tpw error against its bench currents (``cdm.toml``)
      - ±3 % FS
-     - -0.916 % FS
-     - -0.867 % FS
-     - -0.981 % FS
+     - -0.272 % FS
+     - -0.259 % FS
+     - -0.203 % FS
      - extracted
    * - CDM alone under mismatch, mean and 3σ of 30 samples
      - ±3 % FS
-     - -2.44 to +0.85 % FS
+     - -2.41 to +1.76 % FS
      -
      -
      - extracted, merged
+   * - CDM alone, time the discharge runs early while it settles after MS2 rises (project row ``cdm_settling``)
+     - ±2 us
+     - -0.20 us
+     - -0.06 us
+     - -0.49 us
+     - extracted
    * - CDM alone, QOUT_HV after the trip (project row ``single_pulse``)
      - 0.3 V
-     - 0.51 nV
-     - 0.09 nV
+     - 0.47 nV
+     - 0.054 nV
      - 28 nV
      - extracted
    * - converters alone, phase margin of the sensor loop (``converters.toml``)
      - at least 55°
      - 84.87°
-     - 98.51°
-     - 71.64°
+     - 98.50°
+     - 71.65°
      - extracted
    * - converters alone, phase margin on Vos
      - at least 55°
-     - 75.67°
-     - 86.98°
-     - 65.17°
+     - 75.63°
+     - 86.93°
+     - 65.11°
      - extracted
    * - converters alone, phase margin on Vdsg
      - at least 55°
-     - 83.04°
-     - 95.30°
-     - 71.24°
+     - 83.00°
+     - 95.26°
+     - 71.19°
      - extracted
    * - CTAT alone, Vos at the held tap and 27 °C (``ctat.toml``)
      - 0.7 to 0.9 V
@@ -400,34 +405,56 @@ Each drawn block is also signed off alone in the same CI run:
      -
      -
      - extracted
+   * - bias block alone, largest copy error of IBIAS, outputs at their loads' voltage (``bias.toml``)
+     - 3 %
+     - 0.0002 %
+     - 0.0004 %
+     - 0.0008 %
+     - extracted
+   * - up-shifter alone, slower of rise and fall into 50 fF (``level_up.toml``)
+     - 40 ns
+     - 20.18 ns
+     - 23.96 ns
+     - 18.74 ns
+     - extracted
+   * - down-shifter alone, slower of rise and fall into a sg13g2_buf_1 (``level_down.toml``)
+     - 20 ns
+     - 1.06 ns
+     - 2.03 ns
+     - 0.72 ns
+     - extracted
 
-The CDM is DRC clean, matches LVS with 73 devices and 15 ports, and takes 600.9 um ×
-294.6 um (177,025 um²). The converters are DRC clean, match LVS with 46 devices and 15
-ports, and take 284.8 um × 124.9 um (35,575 um²). Their loops run with the CTAT and the
-bias block as schematics in ``converters.toml`` and with the extracted CTAT in the
-readout, hence the small difference on Vos. The CTAT generator is DRC clean and takes
-229.7 um × 89.3 um (20,509 um²). Its LVS is open, because the sign-off tool cannot run the
-kit's deck on a schematic that holds an isolbox, and its simulated netlist is the
-project's own extraction with an isolbox on each drawn well, which the tool's pex check
-matches to the schematic (Open items). A merged array draws its mismatch once, with the
-kit's threshold and mobility spread scaled by 1/sqrt(m W L) but its 3 nm width and length
-spread unscaled, so the two mismatch figures read somewhat pessimistic.
+The CDM is DRC clean, matches LVS with 91 devices and 15 ports, and takes 607.8 um × 339.5 um
+(206,320 um²). The converters are DRC clean, match LVS with 46 devices and 15 ports,
+and take 284.8 um × 124.9 um (35,575 um²). Their loops run with the CTAT and the bias
+block as schematics in ``converters.toml`` and with them extracted in the readout, hence
+the small difference on Vos. The CTAT generator is DRC clean and takes 229.7 um × 89.3 um
+(20,509 um²). Its LVS is open, because the sign-off tool cannot run the kit's deck on a
+schematic that holds an isolbox, and its simulated netlist is the project's own
+extraction with an isolbox on each drawn well, which the tool's pex check matches to the
+schematic (Open items). The bias block (127.4 um × 24.1 um), the up-shifter (76.8 um ×
+39.8 um) and the down-shifter (20.8 um × 19.2 um) are DRC clean and match LVS with 8, 18
+and 4 devices. The up-shifter falls in 18.7 to 24.0 ns extracted, against 14.3 to 17.8 ns
+on the schematic, because its drawn nodes carry more capacitance. A merged array draws
+its mismatch once, with the kit's threshold and mobility spread scaled by 1/sqrt(m W L)
+but its 3 nm width and length spread unscaled, so the two mismatch figures read somewhat
+pessimistic.
 
 The model's parameters come from block runs inside the model bench at tt, in the same CI
-run (extracted converters, CTAT and CDM): R of 150.025 kΩ (sensor), 150.020 kΩ (Vos) and
-150.071 kΩ (Vdsg), converter offsets under 0.1 mV, a copy ratio of 1.00044, charge and
-discharge ratios of 100.126 and 199.459, Cp of 20.23 pF, a leakage of -0.58 pA, a trip
-point 1.98 mV below VR with 3.96 mV of hysteresis and 3.45 us of delay, and Vos of
-0.78571 V at 27 °C with -2.664 mV/°C. The model reads 0.50 to 0.59 % FS (5.0 to 5.9 us)
-longer than the transistors at every input, which is about the settling of the discharge
-mirror at MS2 rising that the model leaves out.
+run (every block extracted): R of 150.019 kΩ (sensor), 150.023 kΩ (Vos) and 150.083 kΩ
+(Vdsg), converter offsets under 0.2 mV, a copy ratio of 1.00052, charge and discharge
+ratios of 100.126 and 199.455, a settling of -0.45 us, Cp of 20.22 pF, no leakage
+that the free run resolves, a trip point 1.93 mV below VR with 3.86 mV of hysteresis
+and 2.60 us of delay, and Vos of 0.78571 V at 27 °C with -2.664 mV/°C. The model
+reads about 1.7 us shorter than the transistors at every input and 2.5 us at 30 mV
+(model row), and that difference is not traced.
 
 Views of each block
 ===================
 
-Each analog block has a schematic, and the three drawn ones a layout and an extracted
-netlist, which every bench simulates. The model takes its parameters from block runs of
-the extracted blocks. CI is the CI run of commit 5b5b48c.
+Each analog block has a schematic, a layout and an extracted netlist, which every bench
+simulates. The model takes its parameters from block runs of the extracted blocks. CI is
+the CI run of commit 3f1a3e2.
 
 .. list-table::
    :header-rows: 1
@@ -442,23 +469,36 @@ the extracted blocks. CI is the CI run of commit 5b5b48c.
      - phase margins 88.85°, 80.67° and 88.65° at tt (``signoff sim signoff/pamtri.toml
        loop --corner tt --schematic``, commit 5b5b48c)
      - 284.8 um × 124.9 um, DRC clean, LVS 46 devices and 15 ports (CI)
-     - 1047 fF of wiring, phase margins 84.87°, 76.24° and 83.04° at tt (CI)
-     - R of 150.025, 150.020 and 150.071 kΩ, offsets under 0.1 mV (model bench, CI)
+     - phase margins 84.87°, 76.20° and 83.00° at tt (CI)
+     - R of 150.019, 150.023 and 150.083 kΩ, offsets under 0.2 mV (model bench, CI)
    * - CTAT generator
      - Vos 0.78571 V, -2.680 mV/°C at tap 3 (``signoff sim signoff/pamtri.toml ctat
        --corner tt --schematic``, commit 5b5b48c)
      - 229.7 um × 89.3 um, DRC clean, LVS open (Open items) (CI)
-     - 1441 fF of wiring, two isolboxes, Vos 0.7857 V and -2.680 mV/°C at tap 3 (CI)
+     - two isolboxes with their rings on STACK and MID2, Vos 0.7857 V at tap 3 (CI)
      - Vos of 0.78571 V at 27 °C and -2.664 mV/°C (model bench, CI)
    * - CDM
-     - the schematic of the comparator included
-     - 600.9 um × 294.6 um, DRC clean, LVS 73 devices and 15 ports (CI)
-     - 5530 fF of wiring, Tpw error -0.916 % FS at tt on its bench currents (CI)
-     - copy 1.00044, ratios 100.126 and 199.459, Cp 20.23 pF (model bench, CI)
-   * - bias, level shifters
-     - hold rows of the up-shifter in CI
-     - not drawn
-     - none
+     - the schematic of the comparator included; Tpw error -0.024 % FS and lost time
+       +0.68 us at tt on its bench currents (``signoff sim signoff/cdm.toml cdm --corner tt
+       --schematic``, commit c19a1bc)
+     - 607.8 um × 339.5 um, DRC clean, LVS 91 devices and 15 ports (CI)
+     - Tpw error -0.272 % FS and lost time -0.20 us at tt on its bench currents (CI)
+     - copy 1.00052, ratios 100.126 and 199.455, Cp 20.22 pF,
+       settling -0.45 us (model bench, CI)
+   * - bias
+     - hold of each output at its load's voltage in the bias bench
+     - 127.4 um × 24.1 um, DRC clean, LVS 8 devices and 6 ports (CI)
+     - copy error 0.0002 % at tt (CI)
+     - not modelled
+   * - up-shifter
+     - rises in 0.71 ns and falls in 15.2 ns at tt (bench ``level``, commit 9d4c197)
+     - 76.8 um × 39.8 um, DRC clean, LVS 18 devices and 7 ports (CI)
+     - slower delay 20.18 ns at tt (CI)
+     - not modelled
+   * - down-shifter
+     - its hv input inverter and lv output inverter on VDDL
+     - 20.8 um × 19.2 um, DRC clean, LVS 4 devices and 4 ports (CI)
+     - slower delay 1.06 ns at tt (CI)
      - not modelled
    * - sequencer
      - RTL, logic bench and reset test in CI
@@ -470,7 +510,7 @@ Curves
 ======
 
 The first two curves are the transistor runs of the linearity and drift benches at the
-three corners in the CI run of commit 5b5b48c (extracted converters, CTAT and CDM), drawn
+three corners in the CI run of commit 3f1a3e2 (every analog block extracted), drawn
 by ``tools/datasheet_plots.tcl`` from its run folders (``make datasheet-plots``). The
 others come from the model with the parameters of the model bench at tt, run on commit
 221de2e (``make grid``, ``make linearity-full`` and ``make temperature-curve``, run in one
@@ -523,6 +563,21 @@ make call with ``make model-mismatch``), whose data are in ``doc/grid.csv``,
    Layout of the CTAT generator (``make layout``): xs2 and xs1 in their isolated wells and
    xs0 in the substrate (top), the tap string (top right), and the bias mirror, select
    inverters and tap selection tree (bottom).
+
+.. figure:: bias_layout.png
+
+   Layout of the bias block (``make layout``): the cascodes over the sinks, the reference
+   between the two converters' sinks, dummies at the ends.
+
+.. figure:: level_up_layout.png
+
+   Layout of the up-shifter (``make layout``): the VDDL sense load (top), the
+   cross-coupled loads side by side with the output, hold and sense stages, and the
+   pull-downs below.
+
+.. figure:: level_down_layout.png
+
+   Layout of the down-shifter (``make layout``).
 
 .. figure:: sequencer_layout.png
 
@@ -912,21 +967,23 @@ The slope tap is chosen once at the typical corner and held. Rail-to-rail gates 
 Open items
 ==========
 
-- The bias block and the level shifters are not drawn and are simulated from their
-  schematics, the nets between the blocks carry estimated wire loads, and antenna rules
-  are not run.
+- The nets between the blocks carry estimated wire loads, and antenna rules are not run.
+  The readout's top level is not drawn, and ``pamtri_top`` keeps VSSA and VSSL apart
+  although the substrate joins them on the die.
 - The CTAT generator's LVS is open, because the sign-off tool refuses a schematic that
   holds an isolbox before it runs the kit's deck, and the kit's deck, run by hand, leaves
   each isolbox ring an unnamed net. The tool's pex check matches the project's own
-  extraction, with an isolbox on each drawn well, to the schematic in its place.
+  extraction, with an isolbox on each drawn well, to the schematic in its place, and the
+  project's extraction states the rings' nets (STACK and MID2), which a test checks.
 - The model holds its converter offsets, ratios and leakage at their values at the bench
   temperature, and varies only Vos with temperature. Curves over temperature from the
-  model therefore leave out the drift of the ratios and of the leakage on Cp.
+  model therefore leave out the drift of the ratios and of the leakage on Cp. The model
+  row reads 0.248 % FS against an aim of 0.2 % FS.
 - The ripple under 100 mVpp on VDDA meets the specification's 5 us, but it misses the
-  0.5 us that the repair of the CTAT wells aimed at: 0.519 and 0.606 us at tt and
-  slow_cold in the CI run (four phases), and 0.500, 0.477 and 0.316 us at tt, slow_cold and fast_hot over ten phases in
-  ``make ripple-sweep`` (``doc/ripple_sweep.txt``, commit 5b5b48c). With the wells' rings
-  on an ideal clean source the frames were the same (schematic CTAT), so the remainder
-  comes from outside the wells; its path has not been traced.
-- The model leaves out the settling of the discharge mirror when MS2 rises, and reads
-  0.589 % FS long in the model row (limit 1 % FS).
+  0.5 us that the repair of the CTAT wells aimed at: 0.710, 0.921 and 0.433 us at tt,
+  slow_cold and fast_hot in the CI run (four phases), and 0.620, 0.713 and 0.439 us over
+  ten phases in ``make ripple-sweep`` (``doc/ripple_sweep.txt``, commit 9997db2). The held
+  diodes of the CDM added 0.03 to 0.32 us of it, and the rest has not been traced.
+- The startup_hold row reads 0.234 V at slow_cold against 0.3 V, because the drawn
+  up-shifters release PRE_HV more slowly as VDDA passes 1 V.
+- The drift of the CDM's held gates while conversions pause was not simulated.

@@ -320,6 +320,8 @@ Noise bench read half the discharge current
    steered diodes that state feeds both of them, so the discharge current at Cp read
    5.03 nA instead of 10 nA. The discharge phase is now read at VR with DIS high and DISB
    low, where the discharge mirror's output goes while the latch is off (10.01 nA).
+   The ratio bench armed its latch the same way and read the copy of Imul/10 half as
+   large (-50 %), and now reads its discharge at VR as well.
 
 Icarus constructs that compile but do not run
    ``wait ($realtime >= t)`` never wakes, because ``$realtime`` is not an event, so the

@@ -89,14 +89,14 @@ set key bottom left
 set output '[file join $output tpw_error.png]'
 set xlabel 'Vsen - Vos (mV)'
 set ylabel 'Tpw - 2 (Vsen - Vos) Tsw / Vdsg (us)'
-set title 'Pulse error against input, transistors, extracted CDM'
+set title 'Pulse error against input, transistors, extracted blocks'
 plot '[file join $output linearity_tt.dat]' using 1:3 with linespoints title 'tt', \\
      '[file join $output linearity_slow_cold.dat]' using 1:3 with linespoints title 'slow\\_cold', \\
      '[file join $output linearity_fast_hot.dat]' using 1:3 with linespoints title 'fast\\_hot'
 set output '[file join $output tpw_temperature_transistors.png]'
 set xlabel 'temperature (C)'
 set ylabel 'Tpw (us)'
-set title 'Tpw at pH 6.6, tap and reference bias held, transistors, extracted CDM'
+set title 'Tpw at pH 6.6, tap and reference bias held, transistors, extracted blocks'
 plot '[file join $output drift_tt.dat]' using 1:2 with linespoints title 'tt', \\
      '[file join $output drift_slow_cold.dat]' using 1:2 with linespoints title 'slow\\_cold', \\
      '[file join $output drift_fast_hot.dat]' using 1:2 with linespoints title 'fast\\_hot'"

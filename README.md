@@ -41,11 +41,11 @@ On a fresh machine with the tools below, two commands run the IP and test it:
 
 | Command | What it does | Measured time |
 |---|---|---|
-| `make conversion` | builds the sequencer's co-simulation image, draws and extracts the CDM, the converters and the CTAT generator, and runs one whole-circuit conversion at tt, printing Tpw and its error | 73 s wall, 69.8 s user and 2.6 s system, on a fresh clone of commit 5b5b48c, with three other ngspice runs on the machine |
-| `make check` | the tools' tests, the routed reset test, then `signoff run` on `signoff/cdm.toml`, `signoff/converters.toml`, `signoff/ctat.toml` and `signoff/pamtri.toml`; the last line of each run is its verdict | 904 s wall, 73.2 CPU-minutes (72.0 user, 1.2 system) on 8 cores, as `.ci/run` on a clean clone of commit 5b5b48c |
+| `make conversion` | builds the sequencer's co-simulation image, draws and extracts the six analog leaves, and runs one whole-circuit conversion at tt, printing Tpw and its error | 123 s wall, 122.6 s user and 4.0 s system, on a fresh clone of commit 3f1a3e2, alone on the machine |
+| `make check` | the tools' tests, the routed reset test, then `signoff run` on every configuration in `signoff/` (`bias`, `cdm`, `converters`, `ctat`, `level_down`, `level_up`, `pamtri`); the last line of each run is its verdict | 1371 s wall, 104.7 CPU-minutes (103.6 user, 1.1 system) on 8 cores, as `.ci/run` on a clean clone of commit 3f1a3e2 |
 
 `.ci/run` installs what CI needs and then runs `make check`. On a 2-core machine the same
-run should take about 40 minutes of wall time, an estimate from the CPU time that has not
+run should take about 55 minutes of wall time, an estimate from the CPU time that has not
 been measured.
 
 Only `SIGNOFF PASS` from the sign-off tool `signoff` is signed off. The project needs
@@ -61,71 +61,92 @@ with every figure's source and run, the curves, the tap table and application no
 ## Results
 
 Every figure of the table is from `signoff run` in the CI run of a clean clone of commit
-5b5b48c (`.ci/run`), read from `build/signoff/*/spec/values.csv`. It ended with
-`SIGNOFF PASS` for `pamtri`, `cdm` and `converters`, and with `SIGNOFF OPEN` for `ctat`,
-whose LVS is pending for a fault of the sign-off tool (Not done yet). The CDM (comparator
-included), the two V-I converters and the CTAT generator are simulated from their drawn
+3f1a3e2 (`.ci/run`), read from `build/signoff/*/spec/values.csv`. It ended with
+`SIGNOFF PASS` for `pamtri`, `cdm`, `converters`, `bias`, `level_up` and `level_down`, and
+with `SIGNOFF OPEN` for `ctat`, whose LVS is pending for a fault of the sign-off tool (Not
+done yet). All six analog leaves (the CDM with its comparator, the two V-I converters, the
+CTAT generator, the bias block and both level shifters) are simulated from their drawn
 layouts in every bench: each is Magic's netlist of its layout with parallel units merged
 into one kit device with m=, shorted dummies and resistor bodies dropped, and every other
-wiring capacitor kept (`make extracted`). The bias block and the level shifters are
-simulated from their schematics, and the nets between the blocks carry estimated wire
-loads (`spice/pamtri_top.spice`), because no top-level layout is drawn. Only the model row
+wiring capacitor kept (`make extracted`). The nets between the blocks carry estimated wire
+loads (`spice/pamtri_top.spice`), because no top-level layout is drawn. signoff marks a row
+"schematic" whenever a deck also holds kit cells with no layout (the sequencer's stdcell
+drivers); the analog leaves in those decks are the extracted ones. Only the model row
 compares the model with the transistors. Each pulse bench sets its sensor input 165 mV
 above the VOS of the same run (mid-scale), so every corner runs at 165.0 mV of input.
 
 | Row | Limit | tt | slow_cold | fast_hot | Netlist |
 |---|---|---|---|---|---|
-| conversion error at mid-scale, read at CMP and QOUT | ±2 % FS (tt), ±3 % FS | -0.901 % FS | -1.121 % FS | -0.687 % FS | extracted |
-| start-up, first valid frame after each event | ±3 % FS | -0.901 % FS | -1.121 % FS | -0.687 % FS | extracted |
-| INL over 30 to 300 mV, end-point line | 1 % FS | 0.016 % FS | 0.012 % FS | 0.055 % FS | extracted |
-| compensated drift at pH 6.6, 10 to 50 °C | 2.5 us/°C (stretch 1.0) | 0.284 us/°C | 0.332 us/°C | 0.339 us/°C | extracted |
-| Tpw shift under 100 mVpp ripple | 5 us | 0.519 us | 0.606 us | 0.405 us | extracted |
-| Tpw change from 3.0 to 3.6 V, stretch | 2 us | 1.433 us | 1.390 us | 1.516 us | extracted |
-| phase margin, sensor loop | 55° | 84.87° | 98.51° | 71.64° | extracted |
-| phase margin, multiple-input loop on Vos | 55° | 76.24° | 87.90° | 65.46° | extracted |
-| phase margin, multiple-input loop on Vdsg | 55° | 83.04° | 95.30° | 71.24° | extracted |
-| input-referred offset, mean and 3σ of 30 samples | ±15 mV | -5.97 to 6.50 mV | -6.69 to 7.57 mV | -5.32 to 4.92 mV | extracted, merged |
-| VDDA current over a frame | 100 uA | 32.18 uA | | | extracted |
-| MS1, MS2 and PRE at the CDM while VDDL ramps (own row `startup_hold`) | 0.3 V | 0.052 V | 0.038 V | 0.071 V | extracted |
-| up-shifter outputs while VDDL is absent (own row `shifter_hold`) | 0.3 V | 0.99 mV | 1.04 mV | 1.05 mV | schematic |
-| model against transistors, five inputs over 30 to 300 mV | 1 % FS | 0.589 % FS | | | model and extracted blocks |
+| conversion error at mid-scale, read at CMP and QOUT | ±2 % FS (tt), ±3 % FS | -0.147 % FS | -0.139 % FS | -0.219 % FS | extracted |
+| start-up, first valid frame after each event | ±3 % FS | -0.148 % FS | -0.139 % FS | -0.219 % FS | extracted |
+| INL over 30 to 300 mV, end-point line | 1 % FS | 0.018 % FS | 0.008 % FS | 0.055 % FS | extracted |
+| compensated drift at pH 6.6, 10 to 50 °C | 2.5 us/°C (stretch 1.0) | 0.313 us/°C | 0.299 us/°C | 0.368 us/°C | extracted |
+| Tpw shift under 100 mVpp ripple | 5 us | 0.710 us | 0.921 us | 0.432 us | extracted |
+| Tpw change from 3.0 to 3.6 V, stretch | 2 us | 1.366 us | 1.316 us | 1.445 us | extracted |
+| phase margin, sensor loop | 55° | 84.87° | 98.50° | 71.65° | extracted |
+| phase margin, multiple-input loop on Vos | 55° | 76.20° | 87.85° | 65.41° | extracted |
+| phase margin, multiple-input loop on Vdsg | 55° | 83.00° | 95.26° | 71.19° | extracted |
+| input-referred offset, mean and 3σ of 30 samples | ±15 mV | -5.82 to 5.61 mV | -6.64 to 6.61 mV | -5.12 to 4.18 mV | extracted, merged |
+| VDDA current over a frame | 100 uA | 32.05 uA | | | extracted |
+| MS1, MS2 and PRE at the CDM while VDDL ramps (own row `startup_hold`) | 0.3 V | 0.056 V | 0.234 V | 0.065 V | extracted |
+| up-shifter outputs while VDDL is absent (own row `shifter_hold`) | 0.3 V | 4.93 mV | 4.47 mV | 4.96 mV | extracted |
+| model against transistors, five inputs over 30 to 300 mV | 1 % FS | 0.248 % FS | | | model and extracted blocks |
 | sequencer counts against the model, mismatches (Icarus) | 0 | 0 | | | RTL |
 | unknown outputs after reset (Icarus) | 0 | 0 | | | RTL |
 | routed sequencer, DRC and unrouted nets | 0 | 0 | | | OpenROAD flow |
 | routed sequencer, worst setup slack, slow and fast, 5 % derate | 0 ns | 2399 ns | | | OpenROAD flow |
 | routed sequencer, worst hold slack, slow and fast, 5 % derate | 0 ns | 0.113 ns | | | OpenROAD flow |
-| CDM alone, Tpw error against its bench currents (`cdm.toml`) | ±3 % FS | -0.916 % FS | -0.867 % FS | -0.981 % FS | extracted |
-| CDM alone under mismatch, mean and 3σ of 30 samples (`cdm.toml`) | ±3 % FS | -2.44 to +0.85 % FS | | | extracted, merged |
-| CDM alone, QOUT_HV after the trip (`cdm.toml`, own row) | 0.3 V | 0.51 nV | 0.09 nV | 28 nV | extracted |
-| converters alone, phase margin of the sensor loop (`converters.toml`) | 55° | 84.87° | 98.51° | 71.64° | extracted |
-| converters alone, phase margin on Vos (`converters.toml`) | 55° | 75.67° | 86.98° | 65.17° | extracted |
-| converters alone, phase margin on Vdsg (`converters.toml`) | 55° | 83.04° | 95.30° | 71.24° | extracted |
+| CDM alone, Tpw error against its bench currents (`cdm.toml`) | ±3 % FS | -0.272 % FS | -0.259 % FS | -0.203 % FS | extracted |
+| CDM alone under mismatch, mean and 3σ of 30 samples (`cdm.toml`) | ±3 % FS | -2.41 to +1.76 % FS | | | extracted, merged |
+| CDM alone, time lost while the discharge settles (`cdm.toml`, own row `cdm_settling`) | ±2 us | -0.20 us | -0.06 us | -0.49 us | extracted |
+| CDM alone, QOUT_HV after the trip (`cdm.toml`, own row) | 0.3 V | 0.47 nV | 0.054 nV | 28 nV | extracted |
+| converters alone, phase margin of the sensor loop (`converters.toml`) | 55° | 84.87° | 98.50° | 71.65° | extracted |
+| converters alone, phase margin on Vos (`converters.toml`) | 55° | 75.63° | 86.93° | 65.11° | extracted |
+| converters alone, phase margin on Vdsg (`converters.toml`) | 55° | 83.00° | 95.26° | 71.19° | extracted |
 | CTAT alone, Vos at the held tap, 27 °C (`ctat.toml`) | 0.7 to 0.9 V | 0.7857 V | | | extracted |
+| bias block alone, largest copy error of IBIAS (`bias.toml`) | 3 % | 0.0002 % | 0.0004 % | 0.0008 % | extracted |
+| up-shifter alone, slower delay into 50 fF (`level_up.toml`) | 40 ns | 20.18 ns | 23.96 ns | 18.74 ns | extracted |
+| down-shifter alone, slower delay into a stdcell input (`level_down.toml`) | 20 ns | 1.06 ns | 2.03 ns | 0.72 ns | extracted |
 
 Every row is met at every corner it names, the stretch rows included. The converters'
 rows in `converters.toml` run their loops with the CTAT and the bias block as schematics,
-and those of `pamtri.toml` with the extracted CTAT, so the margin on Vos differs by up to
-0.9°. Both mismatch rows run 30 fixed-seed samples on merged extracted netlists. A merged
-array draws its mismatch once (the kit scales the threshold and mobility spread by
-1/sqrt(m W L) but not its 3 nm width and length spread), so both read somewhat
-pessimistic. In the offset row each converter's input pair, load mirror and follower
-draw once a device, and each of the eight resistor segments draws on its own; the CDM's
-arrays draw once each. On the schematic converters the same row read -7.46 to 5.79 mV at
-tt (CI run of commit c702ad5). The fixed seeds fall on other devices in another netlist,
-so the two runs are different samples. The conversion error is about -0.9 % FS, against -0.3 %
-FS with the first release's CDM, because the long-channel mirrors that hold the ratios
-under mismatch settle more slowly when MS2 rises; the model leaves that settling out, and
-reads 0.50 to 0.59 % FS long against the transistors (model row).
+and those of `pamtri.toml` with the extracted CTAT and bias block, so the margin on Vos
+differs by up to 0.9°. Both mismatch rows run 30 fixed-seed samples on merged extracted
+netlists. A merged array draws its mismatch once (the kit scales the threshold and
+mobility spread by 1/sqrt(m W L) but not its 3 nm width and length spread), so both read
+somewhat pessimistic. In the offset row each converter's input pair, load mirror and
+follower draw once a device, and each of the eight resistor segments draws on its own;
+the CDM's arrays draw once each. The fixed seeds fall on other devices in another netlist,
+so runs on different netlists are different samples. The bias block's row holds each
+output at a copy of its load without mismatch, so it shows the cascoded sinks' systematic
+error only; 30 mismatch samples of the same bench gave 0.34 to 1.83 % (`signoff sim
+signoff/bias.toml bias --corner tt --samples 30`, commit 7b0e94a).
+
+The conversion error is now -0.15 to -0.22 % FS at every corner, against -0.69 to
+-1.12 % FS in the release before, whose discharge lost 6.6 to 7.2 us while its
+long-channel mirrors settled after MS2 rose. The CDM's held diodes (described at the top
+of this file) leave -0.06 to -0.49 us of settling. The model, which now carries that term,
+differs from the transistors by 0.248 % FS at worst (model row), against 0.589 % FS
+before. The aim for the model row was 0.2 % FS. The model is about 1.7 us shorter than the
+transistors at every input and 2.5 us shorter at 30 mV, and that difference is not traced. The whole conversion
+under mismatch, 16 fixed-seed samples at tt (`make conversion-mismatch`, commit 9997db2,
+`doc/conversion_mismatch.txt`), reads -1.81 to +1.14 % FS, mean +0.01 and σ 0.87 % FS,
+so mean and 3σ stay within ±2.61 % FS, against -3.6 % FS before.
 
 Each n-well ring of the CTAT stack's isolated wells sits on the drain of its own stack
-device, where the supply ripple does not reach: on VDDA the rings coupled the ripple into
-the stack, and on a low-pass copy of VDDA part of it still came through
-(`doc/failures.rst`). On the extracted generator the ring-to-well junctions stay
-reverse-biased by at least 0.32 V and the lower well 0.32 V above the substrate at every
-corner (`signoff sim signoff/ctat.toml ctat --corner tt,slow_cold,fast_hot` on commit
-5b5b48c). The ripple row meets the specification's 5 us at every corner, but at tt
-(0.519 us) and slow_cold (0.606 us) it misses the 0.5 us aim of the repair (under Not done
-yet).
+device, where the supply ripple does not reach (`doc/failures.rst`). On the extracted
+generator the ring-to-well junctions stay reverse-biased by at least 0.32 V and the lower
+well 0.32 V above the substrate at every corner (`signoff sim signoff/ctat.toml ctat
+--corner tt,slow_cold,fast_hot` on commit 5b5b48c). The ripple row meets the
+specification's 5 us at every corner. With the held diodes it grew from 0.519, 0.606 and
+0.405 us to the figures above, further from the 0.5 us aim of the CTAT wells' repair
+(under Not done yet). A held gate follows VDDA through its capacitance only in part, so
+the copy that it holds moves with the ripple while its diode is not fed.
+
+The startup_hold row at slow_cold is 0.234 V, against 0.038 V with the schematic
+shifters. PRE_HV reaches 0.42 V as VDDA passes 0.9 V, before the window of the row opens
+at 1 V, and has fallen to 1 mV by 9.5 us: the drawn shifters' nodes carry more capacitance
+than the schematic estimated, and the weak sense stage takes longer to pull X low.
 
 The sequencer's logic bench runs 17 frames with the model over the input range,
 overrange, and RESET in the charge and the discharge phase, and finds every count within
@@ -134,14 +155,18 @@ over 9967 clock edges (bench `sequencer`). The routed netlist passes the same re
 with the PDK's cell models (`make gate-reset`, run in `make check`, zero delay). At the
 crossings of the ranges (slow and cold, fast and hot at 3.0 V, passives against
 transistors, and sf and fs for the level shifters) every block works and meets the
-specification (`make crossings`, `doc/crossings.rst`, schematic).
+specification (`make crossings` on commit 59d5767, `doc/crossings.rst`, schematic).
 
 With the clock chain toggling at transistor level on VDDL and VSSA and VSSL joined through
-0.3 Ω and 1 nH, the valid frame at tt moves by -0.001 us (541.081 against 541.082 us)
+0.3 Ω and 1 nH, the valid frame at tt moves by -0.001 us (548.656 against 548.657 us)
 against the same frame without the chain (`make clock-noise`, run outside CI on commit
-5b5b48c with the converters, the CTAT and the CDM extracted; 85 minutes of wall time and
-83.3 CPU-minutes). The shared ground return swings 20.9 mV peak to peak with the chain and
-3.6 mV without it.
+9997db2 with every analog leaf extracted; 114 minutes of wall time and 110.7 CPU-minutes
+with other runs on the machine). The shared ground return swings 20.4 mV peak to peak with
+the chain and 2.4 mV without it.
+
+The noise of the pulse, an estimate from `.noise` because ngspice has no periodic noise
+analysis, is 0.29, 0.38 and 0.22 us rms at tt, slow_cold and fast_hot, 0.0016, 0.0021 and
+0.0012 pH, most of it the comparator's (bench `noise`, datasheet section Noise).
 
 The slope tap is code 3 (-2.68 mV/°C, 0.786 V at 27 °C on the extracted generator), and
 the reference-electrode bias at tt is 1.2045 V (`make tap`). The CTAT stack devices xs1
@@ -157,11 +182,12 @@ blocks at tt. Figures name their run: CI is the CI run of commit 5b5b48c.
 
 | Block | Schematic | Layout | Extracted | Model |
 |---|---|---|---|---|
-| converters | `spice/pamtri_converters.spice`; phase margins 88.85°, 80.67° and 88.65° at tt (`signoff sim signoff/pamtri.toml loop --corner tt --schematic`, commit 5b5b48c) | `layout/converters.py`, 284.8 um × 124.9 um (35,575 um²), DRC clean, LVS 46 devices and 15 ports (CI) | 1047 fF of wiring; phase margins 84.87°, 76.24° and 83.04° at tt (CI) | R of 150.025, 150.020 and 150.071 kΩ, offsets under 0.1 mV (model bench, CI) |
-| CTAT generator | `spice/pamtri_ctat.spice`; Vos 0.78571 V, -2.680 mV/°C at tap 3 (`signoff sim signoff/pamtri.toml ctat --corner tt --schematic`, commit 5b5b48c) | `layout/ctat.py`, 229.7 um × 89.3 um (20,509 um²), DRC clean, LVS pending (tool fault) (CI) | 1441 fF of wiring, two isolboxes; Vos 0.7857 V, -2.680 mV/°C at tap 3 (CI and `signoff sim signoff/ctat.toml ctat`, commit 5b5b48c) | Vos of 0.78571 V at 27 °C, -2.664 mV/°C (model bench, CI) |
-| CDM | `spice/pamtri_cdm.spice` and `spice/pamtri_comparator.spice` | `layout/cdm.py`, 600.9 um × 294.6 um (177,025 um²), DRC clean, LVS 73 devices and 15 ports (CI) | 5530 fF of wiring; Tpw error -0.916 % FS at tt against its bench currents (CI) | copy 1.00044, ratios 100.126 and 199.459, Cp 20.23 pF, trip 1.98 mV below VR (model bench, CI) |
-| bias | `spice/pamtri_bias.spice` | not drawn | none | not modelled |
-| level shifters | `spice/pamtri_level_up.spice`, `spice/pamtri_level_down.spice`; hold rows in CI | not drawn | none | not modelled |
+| converters | `spice/pamtri_converters.spice`; phase margins 88.85°, 80.67° and 88.65° at tt (`signoff sim signoff/pamtri.toml loop --corner tt --schematic`, commit 5b5b48c) | `layout/converters.py`, 284.8 um × 124.9 um (35,575 um²), DRC clean, LVS 46 devices and 15 ports (CI) | phase margins 84.87°, 76.20° and 83.00° at tt (CI) | R of 150.019, 150.023 and 150.083 kΩ, offsets under 0.2 mV (model bench, CI) |
+| CTAT generator | `spice/pamtri_ctat.spice`; Vos 0.78571 V, -2.680 mV/°C at tap 3 (`signoff sim signoff/pamtri.toml ctat --corner tt --schematic`, commit 5b5b48c) | `layout/ctat.py`, 229.7 um × 89.3 um (20,509 um²), DRC clean, LVS pending (tool fault) (CI) | two isolboxes with their rings on STACK and MID2; Vos 0.7857 V at tap 3 (CI) | Vos of 0.78571 V at 27 °C, -2.664 mV/°C (model bench, CI) |
+| CDM | `spice/pamtri_cdm.spice` and `spice/pamtri_comparator.spice`; Tpw error -0.024 % FS and lost time +0.68 us at tt on its bench currents (`signoff sim signoff/cdm.toml cdm --corner tt --schematic`, commit c19a1bc) | `layout/cdm.py`, 607.8 um × 339.5 um (206,320 um²), DRC clean, LVS 91 devices and 15 ports (CI) | Tpw error -0.272 % FS and lost time -0.20 us at tt on its bench currents (CI) | copy 1.00052, ratios 100.126 and 199.455, Cp 20.22 pF, settling -0.45 us (model bench, CI) |
+| bias | `spice/pamtri_bias.spice` | `layout/bias.py`, 127.4 um × 24.1 um (3,071 um²), DRC clean, LVS 8 devices and 6 ports (CI) | copy error 0.0002 % at tt (CI) | not modelled |
+| up-shifter | `spice/pamtri_level_up.spice`; rises in 0.71 ns and falls in 15.2 ns at tt (bench `level`) | `layout/level_up.py`, 76.8 um × 39.8 um (3,061 um²), DRC clean, LVS 18 devices and 7 ports (CI) | slower delay 20.18 ns at tt (CI) | not modelled |
+| down-shifter | `spice/pamtri_level_down.spice` | `layout/level_down.py`, 20.8 um × 19.2 um (400 um²), DRC clean, LVS 4 devices and 4 ports (CI) | slower delay 1.06 ns at tt (CI) | not modelled |
 | sequencer | `rtl/pamtri_sequencer.sv` | routed by the OpenROAD flow, 143.9 um × 143.9 um (CI) | routed netlist in the reset test (CI) | the RTL itself in Icarus |
 
 ## Layout
@@ -189,18 +215,18 @@ Antenna rules are not run.
 
 In the CI run, `signoff run signoff/cdm.toml` gave SIGNOFF PASS: the kit's KLayout
 DRC deck finds no error (LU.a, LU.b and the wide-metal spacing among its rules), LVS
-matches 73 devices and 15 ports, the block is 600.9 um × 294.6 um (177,025 um², against
-101,848 um² for the first release's mirrors), and the planted layout fault is caught by
-LVS. Antenna rules are not run.
+matches 91 devices and 15 ports, the block is 607.8 um × 339.5 um (206,320 um², against
+177,025 um² before the held diodes), and the planted layout fault is caught by LVS.
+Antenna rules are not run.
 
 The DC bench `ratio` gives the sigma of each ratio on the drawn block as its part of the
 Tpw error at mid-scale. Run as `signoff sim signoff/cdm.toml ratio --corner tt --samples
-30` on the circuits of commit 7ca56e7, whose CDM is that of this revision (extracted,
-merged; 25 s of wall time), it
-gave 0.200 % FS for the copy into ISEN, 0.261 % FS for the
-charge mirror, 0.120 % FS for the copy of Imul/10, 0.365 % FS for the discharge mirror,
-and 0.551 % FS together. The `cdm` bench also prints the lowest ISEN voltage and the charge units'
-source-gate voltage of every run, which show the mirrors' headroom.
+30` on commit 3f1a3e2 with the bench's discharge read at VR (extracted, merged; 11 s of
+wall time), it gave 0.218 % FS for the copy into ISEN, 0.194 % FS for the charge mirror,
+0.117 % FS for the copy of Imul/10, 0.423 % FS for the discharge mirror, and 0.508 % FS
+together, against 0.551 % FS before the held diodes. The `cdm` bench also prints the
+lowest ISEN voltage and the charge units' source-gate voltage of every run, which show the
+mirrors' headroom.
 
 ### V-I converters
 
@@ -382,8 +408,10 @@ costs about 83 CPU-minutes for two frames. The benches `clock_noise` and `clock_
 The loop bench runs each converter's loop at its corner's own VOS from the CTAT
 generator, the sensor loop 30 and 300 mV above it and the multiple-input loop on the
 lowest and highest taps, and the phase-margin rows take the smallest margin of these.
-Each follower drives the CDM itself, in the charge phase or, for the loop on Vdsg, in the
-discharge phase, as in the readout. The loop is broken at the follower's source into the
+Each follower drives the CDM itself, with the CDM's DIS and DISB both high, as in the
+overlap of the shifters' edges, so that both of its IMUL diodes conduct and no gate is
+held in the DC solution, which it could not settle at slow_cold. At tt the margins agree
+with the held state to 0.015°. The loop is broken at the follower's source into the
 feedback gate, closed at DC through 1 kH and driven through 1 uF.
 The bench `bias_sources` steps IBIAS and ICTAT by 1 % each in the gap before a frame and
 reads the change of that frame's Tpw; the datasheet derives from it the accuracy, supply
@@ -401,49 +429,49 @@ model with its default parameters. `flow/run.tcl` runs the stock OpenROAD flow w
 slow and fast libraries of the PDK and a 5 % derate, and times the routed block one corner
 at a time (`tools/flow_figures.tcl`, tested by `tests/test_flow_figures.tcl`).
 
-Six planted faults are caught in every `signoff run`, four in `pamtri.toml` and one each in
-`cdm.toml` and `converters.toml`. `tests/faults/layout_d1_finger_to_isen.patch` wires a
-finger pair of D1 to the ISEN copy in `layout/cdm.py`, which LVS finds.
+Seven planted faults are caught in every `signoff run`, four in `pamtri.toml` and one each
+in `cdm.toml`, `converters.toml` and `level_up.toml`.
+`tests/faults/layout_d1_finger_to_isen.patch` wires a finger pair of the offset diode to
+the ISEN copy in `layout/cdm.py`, which LVS finds.
 `tests/faults/layout_sensor_segment_to_dual.patch` joins a segment of the sensor string in
 `layout/converters.py` to the multiple-input string, which LVS finds as a fifth resistor
-on the wrong net. `tests/faults/circuit_miller_side.patch` draws the Miller capacitor of
-the multiple-input converter at 22 um a side instead of 44 um, in the schematic and the
-layout together, and the fault's build draws and extracts the layout again. The phase
-margin on Vos of the extracted converters then drops to 45.3° at fast_hot (row
-`pm_offset`).
+on the wrong net. `tests/faults/layout_level_up_pair_gate.patch` ties the gate of one
+load of the up-shifter's cross-coupled pair to its own drain, which LVS finds.
+`tests/faults/circuit_miller_side.patch` draws the Miller capacitor of the multiple-input
+converter at 22 um a side instead of 44 um, in the schematic and the layout together, and
+the fault's build draws and extracts the layout again. The phase margin on Vos of the
+extracted converters then drops below 55° at fast_hot (row `pm_offset`).
 `tests/faults/circuit_ctat_tap_order.patch` wires the CTAT generator's tap pins in reverse
 order in `spice/pamtri_top.spice`, so code 3 selects code 6 and VOS is about 0.871 V
 against the model's 0.786 V, about 28 % FS of error in the model row by the datasheet's
 tap table. No other bench sees it, because every pulse bench sets its input from the VOS of
 its own run. `tests/faults/logic_counter_width.patch` declares the QOUT accumulator 8 bits
 wide, so counts above 255 wrap, and the logic bench finds three mismatches.
-`tests/faults/circuit_shifter_hold.patch` takes the VDDL sense stage and the hold devices
-out of the up-shifter, which then drives its output to VDDA while VDDL is absent, and row
-`shifter_hold` fails.
+`tests/faults/circuit_shifter_hold.patch` puts the up-shifter's hold NMOS on XB instead of
+X, in the schematic and the layout together, and its build draws and extracts the layout
+again. Both shifters of the hold bench then drive OUT to about VDDA while VDDL is absent
+(3.0 to 3.6 V at the three corners), and row `shifter_hold` fails.
 
-The CI run of a clean clone of commit 5b5b48c on 8 cores, with nothing else running,
-took 904 s of wall time and 73.2 minutes of CPU time (72.0 minutes user, 1.2 minutes
-system), as `.ci/run` prints them and as `/usr/bin/time` around `bash .ci/run` measured
-them (907 s). The rows of `pamtri.toml` took 667 s of its wall time and its four faults
-124 s. Two later CI runs on the same circuits ended with the same verdicts: on
-the documentation commit 39190f9, with `make clock-noise` running beside it, in 1027 s and
-79.3 CPU-minutes, and on commit fb0724a, alone on the machine and with `../shared` copied
-beside a clean clone, in 903 s and 73.7 CPU-minutes (72.4 user, 1.3 system). Their
-transient figures differ from those of the first run by at most 0.002 us and
-0.0001 % FS, and their other figures are the same. The cause of that scatter between
-runs of the same circuits was not traced. The configurations of the three drawn blocks
-took under a minute together. On a 2-core machine the run should take about 40 minutes of
+The CI run of a clean clone of commit 3f1a3e2 on 8 cores, with `../shared` copied beside
+it and nothing else running, took 1371 s of wall time and 104.7 minutes of CPU time
+(103.6 minutes user, 1.1 minutes system), as `.ci/run` prints them and as `/usr/bin/time`
+around `bash .ci/run` measured them (1373 s). The rows of `pamtri.toml` took 1024 s of its
+wall time, most of it the three ripple runs (10 to 13 minutes each), and its four faults
+192 s. The six drawn blocks' configurations took about two minutes together. A
+first CI run on commit 27dee12 failed: the loop bench found no operating point at
+slow_cold, and the shifter fault ran on a schematic that no longer matched its drawn
+layout (`doc/failures.rst`). On a 2-core machine the run should take about 55 minutes of
 wall time, an estimate from the CPU time that has not been measured.
 
-The model's sweeps are run outside CI: `make grid linearity-full temperature-curve
-model-mismatch`, in one make call on commit 5b5b48c, took 12.6 minutes of wall time and
-28.1 CPU-minutes at three jobs, the model bench at tt included. The draws were then made
-again on the same block-run samples after Vos joined the drawn parameters
-(`tools/model_mismatch.tcl -j 4`, 4.3 minutes of wall time and 17.3 CPU-minutes), and
-`doc/mismatch_model.csv` is from that run. Their results and plots
-(`doc/grid.*`, `doc/linearity_full.*`, `doc/temperature_curve.*`,
-`doc/mismatch_model.csv`), `doc/power_up.txt` and `doc/ripple_sweep.txt` are committed
-as generated files in `doc/`, each naming its generator.
+The model's sweeps are run outside CI: `make model-mismatch grid linearity-full
+temperature-curve`, in one make call on commit 9997db2, took 18.8 minutes of wall time and
+41.6 CPU-minutes at three jobs, the model bench at tt included, with other long runs on the
+machine. `make power-up` on the same commit completed all 32 runs, each settled (10.7
+minutes of wall time beside the other runs), and `make ripple-sweep` took 58.5 minutes of
+wall time and 89.0 CPU-minutes. Their results and plots (`doc/grid.*`,
+`doc/linearity_full.*`, `doc/temperature_curve.*`, `doc/mismatch_model.csv`,
+`doc/conversion_mismatch.txt`), `doc/power_up.txt` and `doc/ripple_sweep.txt` are
+committed as generated files in `doc/`, each naming its generator.
 
 ## Not done yet
 
@@ -452,22 +480,26 @@ These items stand in `signoff/pending` with their reasons:
 - the project's own script measuring LU.b and the wide-metal spacing, for the reason below;
 - the CTAT generator's LVS (`ctat:lvs:pamtri_ctat`), which the sign-off tool cannot run on
   a schematic that holds an isolbox. In its place the tool's pex check matches the
-  project's own extraction, with an isolbox on each drawn well, to the schematic.
+  project's own extraction, with an isolbox on each drawn well, to the schematic, and
+  `layout/extract.py` states the nets of each well's ring (STACK and MID2), which
+  `tests/test_extract.py` checks against the schematic;
+- the substrate that joins VSSA and VSSL: `pamtri_top` keeps them as separate nets, while
+  the analog blocks and the up-shifters tie the substrate to VSSA and the down-shifter and
+  the sequencer's cells to VSSL. Each drawn leaf is signed off alone with one ground, so
+  no check meets this before the macro is drawn.
 
-The ripple under 100 mVpp on VDDA meets the specification's 5 us at every corner, but
-it misses the 0.5 us aim that the repair of the CTAT wells set itself: 0.519, 0.606 and
-0.405 us at tt, slow_cold and fast_hot in the CI run (four rippled frames), and
-0.500, 0.477 and 0.316 us at tt, slow_cold and fast_hot in `make ripple-sweep`. Three ties of the wells' rings are recorded
-in `doc/failures.rst`; with the rings on an ideal clean source the bench gave the same
-frames as on the drains (0.574 against 0.576 us at slow_cold, schematic CTAT), so what
-remains comes from outside the wells. Its path has not been traced. With the three blocks
-drawn the shift grew by 0.012 us at tt and 0.030 us at slow_cold.
+The ripple under 100 mVpp on VDDA meets the specification's 5 us at every corner, but it
+misses the 0.5 us aim that the repair of the CTAT wells set itself: 0.710, 0.921 and
+0.433 us at tt, slow_cold and fast_hot in the CI run (four rippled frames), and 0.620,
+0.713 and 0.439 us in `make ripple-sweep` (ten frames, commit 9997db2). Before the held
+diodes the same figures were 0.519, 0.606 and 0.405 us and 0.500, 0.477 and 0.316 us. The
+part that the wells leave has not been traced, and the part that the held gates add has
+not been reduced.
 
-The bias block and the level shifters are not drawn, the wire loads between the blocks
-are estimates, and antenna rules are not run. The model holds its offsets, ratios and
-leakage at the bench temperature and varies only Vos with temperature, and it leaves out
-the settling of the discharge mirror when MS2 rises (0.589 % FS in the model row, against
-the row's 1 % FS). The kit's DRC deck, which signoff runs on every drawn block, checks
-LU.b and the wide-metal spacing rules, so the project has no rule script of its own for
-them, because that would be a check that sign-off makes. The crossings of
-`doc/crossings.rst` are run on schematic blocks.
+The model row misses its aim of 0.2 % FS (0.248 % FS, limit 1 % FS), and the model holds
+its offsets, ratios and leakage at the bench temperature and varies only Vos with
+temperature. The wire loads between the blocks are estimates, and antenna rules are not
+run. The kit's DRC deck, which signoff runs on every drawn block, checks LU.b and the
+wide-metal spacing rules, so the project has no rule script of its own for them, because
+that would be a check that sign-off makes. Of the crossings in `doc/crossings.rst`, only
+the CDM and loop tables come from a run on the present circuits (schematic).
