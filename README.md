@@ -178,7 +178,7 @@ the device's drain) with the body on the source, drawn 56.5 um by 49 um each.
 Each analog block has a schematic in `spice/`, and the drawn ones a layout script in
 `layout/` and an extracted netlist in `build/extracted/` (`make layout extracted`). The
 model (`model/pamtri_model.sv`) takes its parameters from block runs of the extracted
-blocks at tt. Figures name their run: CI is the CI run of commit 5b5b48c.
+blocks at tt. Figures name their run: CI is the CI run of commit 3f1a3e2.
 
 | Block | Schematic | Layout | Extracted | Model |
 |---|---|---|---|---|
@@ -186,7 +186,7 @@ blocks at tt. Figures name their run: CI is the CI run of commit 5b5b48c.
 | CTAT generator | `spice/pamtri_ctat.spice`; Vos 0.78571 V, -2.680 mV/°C at tap 3 (`signoff sim signoff/pamtri.toml ctat --corner tt --schematic`, commit 5b5b48c) | `layout/ctat.py`, 229.7 um × 89.3 um (20,509 um²), DRC clean, LVS pending (tool fault) (CI) | two isolboxes with their rings on STACK and MID2; Vos 0.7857 V at tap 3 (CI) | Vos of 0.78571 V at 27 °C, -2.664 mV/°C (model bench, CI) |
 | CDM | `spice/pamtri_cdm.spice` and `spice/pamtri_comparator.spice`; Tpw error -0.024 % FS and lost time +0.68 us at tt on its bench currents (`signoff sim signoff/cdm.toml cdm --corner tt --schematic`, commit c19a1bc) | `layout/cdm.py`, 607.8 um × 339.5 um (206,320 um²), DRC clean, LVS 91 devices and 15 ports (CI) | Tpw error -0.272 % FS and lost time -0.20 us at tt on its bench currents (CI) | copy 1.00052, ratios 100.126 and 199.455, Cp 20.22 pF, settling -0.45 us (model bench, CI) |
 | bias | `spice/pamtri_bias.spice` | `layout/bias.py`, 127.4 um × 24.1 um (3,071 um²), DRC clean, LVS 8 devices and 6 ports (CI) | copy error 0.0002 % at tt (CI) | not modelled |
-| up-shifter | `spice/pamtri_level_up.spice`; rises in 0.71 ns and falls in 15.2 ns at tt (bench `level`) | `layout/level_up.py`, 76.8 um × 39.8 um (3,061 um²), DRC clean, LVS 18 devices and 7 ports (CI) | slower delay 20.18 ns at tt (CI) | not modelled |
+| up-shifter | `spice/pamtri_level_up.spice`; rises in 0.71 ns and falls in 15.2 ns at tt (bench `level`, commit 9d4c197) | `layout/level_up.py`, 76.8 um × 39.8 um (3,061 um²), DRC clean, LVS 18 devices and 7 ports (CI) | slower delay 20.18 ns at tt (CI) | not modelled |
 | down-shifter | `spice/pamtri_level_down.spice` | `layout/level_down.py`, 20.8 um × 19.2 um (400 um²), DRC clean, LVS 4 devices and 4 ports (CI) | slower delay 1.06 ns at tt (CI) | not modelled |
 | sequencer | `rtl/pamtri_sequencer.sv` | routed by the OpenROAD flow, 143.9 um × 143.9 um (CI) | routed netlist in the reset test (CI) | the RTL itself in Icarus |
 
@@ -194,7 +194,7 @@ blocks at tt. Figures name their run: CI is the CI run of commit 5b5b48c.
 
 Each drawn block has its own KLayout script on the kit's PCells, with the drawing helpers
 in `layout/drawing.py`. `make layout` writes `build/gds/pamtri_BLOCK.gds` and the picture
-`doc/BLOCK_layout.png` of each. The figures below are from the CI run of commit 5b5b48c.
+`doc/BLOCK_layout.png` of each. The figures below are from the CI run of commit 3f1a3e2.
 Antenna rules are not run.
 
 ### Charge-discharge module
@@ -375,20 +375,21 @@ fall, and at QOUT as well. Its tests are `tests/test_pulse_width.tcl` and
 `tests/test_tpw_shift.tcl`, on the cases in `tests/cases/`. The ripple bench steps the
 ripple phase by a quarter period from frame to frame over four rippled frames.
 `make ripple-sweep` steps it by about 1 us over ten rippled frames, a whole ripple period,
-and writes `doc/ripple_sweep.txt`. On commit 5b5b48c (extracted converters, CTAT and CDM)
-the sweep gave a largest shift of 0.500, 0.477 and 0.316 us at tt, slow_cold and fast_hot
-(35.5 minutes of wall time and 53.3 CPU-minutes, two corners at a time), against 0.519,
-0.606 and 0.405 us from the four frames of the ripple bench in CI. The sweep's
+and writes `doc/ripple_sweep.txt`. On commit 9997db2 (every analog block extracted) the
+sweep gave a largest shift of 0.620, 0.713 and 0.439 us at tt, slow_cold and fast_hot
+(58.5 minutes of wall time and 89.0 CPU-minutes, two corners at a time, beside other
+runs), against 0.710, 0.921 and 0.433 us from the four frames of the ripple bench in CI. The sweep's
 1 us steps do not land on every phase of the ripple bench, and the largest shift moves
 sharply with the phase (with the rings on a low-pass copy of VDDA the bench found 0.959 us at slow_cold
 where the sweep found 0.605 us), so neither figure bounds the other.
 
 `make power-up` powers the whole circuit up from zero at every tap code at 0, 27, 40 and
 70 °C at tt, with the reference electrode about 300 mV above VOS, and runs to 95 us, one
-ngspice run after another. On commit 5b5b48c (extracted converters, CTAT and CDM) all 32
-runs completed, and from 75 to 95 us none of VOS and the two follower sources moved by
-0.0005 mV or more (the table, `doc/power_up.txt`, prints 0.000 mV for every run); the run
-took 3.6 minutes of wall time and 3.4 CPU-minutes. The same sweep had also completed on
+ngspice run after another. On commit 9997db2 (every analog block extracted, the CDM with
+its held diodes) all 32 runs completed, and from 75 to 95 us none of VOS and the two
+follower sources moved by 0.0005 mV or more (the table, `doc/power_up.txt`, prints
+0.000 mV for every run); the run took 10.7 minutes of wall time and 10.5 CPU-minutes
+beside other runs. The same sweep had also completed on
 the schematic converters and CTAT (commit c702ad5) and with the rings on the low-pass
 copy of VDDA (commit 7ca56e7), with 0.017 to 0.041 mV of movement there. The stopped power-up of the release review (tap code 0, 40 °C) was not
 reproduced on any ring tie (`doc/failures.rst`).
