@@ -4,8 +4,8 @@ Writes build/gds/pamtri_bias.gds and the generated picture doc/bias_layout.png.
 Run with $PYTHON_EXE, which has the klayout module, from the project's root.
 """
 
-from drawing import (Channel, Spines, finish, label, mos, mos_geometry, open_cell, rect,
-                     tap_strip)
+from drawing import (Channel, Spines, shared_nets, finish, label, mos, mos_geometry,
+                     open_cell, rect, tap_strip)
 
 open_cell("pamtri_bias")
 
@@ -62,11 +62,7 @@ channels = [cascodes, sinks]
 rect("ThickGateOx", -1.0, floor, right + 1.5, 1.0)
 
 # spines for ports and for nets that leave their channel
-count = {}
-for channel in channels:
-    for net in channel.nets():
-        count[net] = count.get(net, 0) + 1
-spine_nets = PORTS + sorted(net for net in count if count[net] > 1 and net not in PORTS)
+spine_nets = shared_nets(channels, PORTS)
 spines = Spines(right + 4.0, spine_nets)
 
 # VDDA reaches no device here, and its spine only carries the port's label

@@ -4,9 +4,9 @@ Writes build/gds/pamtri_cdm.gds and the generated picture doc/cdm_layout.png.
 Run with $PYTHON_EXE, which has the klayout module, from the project's root.
 """
 
-from drawing import (Channel, Spines, centroid_grid, column_pitch, fet, finish, label, mim,
-                     open_cell, rect, row, row_length, square, top_stack, unit_array,
-                     array_nets)
+from drawing import (Channel, Spines, shared_nets, centroid_grid, column_pitch, fet, finish,
+                     label, mim, open_cell, rect, row, row_length, square, top_stack,
+                     unit_array, array_nets)
 
 open_cell("pamtri_cdm")
 
@@ -214,11 +214,7 @@ floor = bottom - 3.0
 rect("ThickGateOx", -1.0, floor, max(rights) + 1.0, 1.0)
 
 # spines for nets that leave their channel
-count = {}
-for channel in channels:
-    for net in channel.nets():
-        count[net] = count.get(net, 0) + 1
-spine_nets = PORTS + sorted(net for net in count if count[net] > 1 and net not in PORTS)
+spine_nets = shared_nets(channels, PORTS)
 spine_nets += ["stage"] if "stage" not in spine_nets else []
 spines = Spines(max(rights) + 4.0, spine_nets)
 for channel in channels:

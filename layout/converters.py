@@ -4,8 +4,9 @@ Writes build/gds/pamtri_converters.gds and the generated picture doc/converters_
 Run with $PYTHON_EXE, which has the klayout module, from the project's root.
 """
 
-from drawing import (Channel, Spines, array_nets, fet, finish, label, mim, open_cell, rect,
-                     resistor, row, square, stack, top_stack, unit_array, via)
+from drawing import (Channel, Spines, shared_nets, array_nets, fet, finish, label, mim,
+                     open_cell, rect, resistor, row, square, stack, top_stack, unit_array,
+                     via)
 
 open_cell("pamtri_converters")
 
@@ -103,12 +104,7 @@ floor = dual_out.bottom() - 2.0
 rect("ThickGateOx", -1.0, floor, max(rights) + 1.0, 1.0)
 
 # spines for ports, probed nets and nets that leave their channel
-count = {}
-for channel in channels:
-    for net in channel.nets():
-        count[net] = count.get(net, 0) + 1
-spine_nets = PORTS + sorted(net for net in count if (count[net] > 1 or net in PROBED)
-                            and net not in PORTS)
+spine_nets = shared_nets(channels, PORTS, PROBED)
 spines = Spines(max(rights) + 4.0, spine_nets)
 for channel in channels:
     channel.draw(spines)

@@ -4,8 +4,8 @@ Writes build/gds/pamtri_ctat.gds and the generated picture doc/ctat_layout.png.
 Run with $PYTHON_EXE, which has the klayout module, from the project's root.
 """
 
-from drawing import (TRACK_PITCH, Channel, Spines, fet, finish, label, mos, open_cell, place, rect, row,
-                     tap_strip, via)
+from drawing import (TRACK_PITCH, Channel, Spines, shared_nets, fet, finish, label, mos,
+                     open_cell, place, rect, row, tap_strip, via)
 
 open_cell("pamtri_ctat")
 
@@ -138,11 +138,7 @@ floor = tree.bottom() - 2.0
 rect("ThickGateOx", -1.0, floor, n_right + 1.0, row_top + 0.5)
 
 # spines for ports and for nets that leave their channel
-count = {}
-for channel in channels:
-    for net in channel.nets():
-        count[net] = count.get(net, 0) + 1
-spine_nets = PORTS + sorted(net for net in count if count[net] > 1 and net not in PORTS)
+spine_nets = shared_nets(channels, PORTS)
 spines = Spines(max(rights) + 4.0, spine_nets)
 for net in PORTS:
     spines.reach(net, row_top)

@@ -144,6 +144,16 @@ class Channel:
             rect("Metal3", min(xs), track_y - 0.1, max(right, min(xs) + 0.8), track_y + 0.1)
 
 
+def shared_nets(channels, ports, probed=()):
+    """The ports, then by name every net that more than one channel uses or that is probed."""
+    count = {}
+    for channel in channels:
+        for net in channel.nets():
+            count[net] = count.get(net, 0) + 1
+    return list(ports) + sorted(net for net in count if (count[net] > 1 or net in probed)
+                                and net not in ports)
+
+
 class Spines:
     """Metal4 verticals, one a net, that join the channels, caps and ports."""
 

@@ -4,7 +4,7 @@ Writes build/gds/pamtri_level_down.gds and the generated picture doc/level_down_
 Run with $PYTHON_EXE, which has the klayout module, from the project's root.
 """
 
-from drawing import Channel, Spines, finish, label, open_cell, rect
+from drawing import Channel, Spines, finish, shared_nets, label, open_cell, rect
 from shifters import fet, rights, row, thick
 
 open_cell("pamtri_level_down")
@@ -30,11 +30,7 @@ for box in thick:
     rect("ThickGateOx", *box)
 
 # spines for the ports and for nets that leave their channel
-count = {}
-for channel in channels:
-    for net in channel.nets():
-        count[net] = count.get(net, 0) + 1
-spine_nets = PORTS + sorted(net for net in count if count[net] > 1 and net not in PORTS)
+spine_nets = shared_nets(channels, PORTS)
 spines = Spines(max(rights) + 4.0, spine_nets)
 for channel in channels:
     channel.draw(spines)

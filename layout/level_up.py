@@ -5,7 +5,7 @@ Run with $PYTHON_EXE, which has the klayout module, from the project's root.
 """
 
 import drawing
-from drawing import Spines, finish, label, open_cell, rect, snap, via
+from drawing import Spines, finish, shared_nets, label, open_cell, rect, snap, via
 from shifters import fet, rights, row, thick
 
 open_cell("pamtri_level_up")
@@ -98,11 +98,7 @@ for box in thick:
 
 # spines for the ports and for nets that leave their channel; X and XB go straight down
 # between the pair and the pull-downs to keep their capacitance low
-count = {}
-for channel in channels:
-    for net in channel.nets():
-        count[net] = count.get(net, 0) + 1
-spine_nets = PORTS + sorted(net for net in count if count[net] > 1 and net not in PORTS)
+spine_nets = shared_nets(channels, PORTS)
 risers = {net: meeting(net) for net in ("X", "XB")}
 if abs(risers["X"] - risers["XB"]) < 0.8:
     raise SystemExit("the risers of X and XB meet")
