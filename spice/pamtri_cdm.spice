@@ -18,10 +18,11 @@ xcaspdiode casp casp VDDA VDDA sg13_hv_pmos w=2u l=4u
 * diode while it is high. Each diode holds its gate while the other one is fed, so the
 * charge and discharge mirrors see no step at the MS2 edges and need not settle.
 * Both paths conduct while DIS and DISB overlap, so IMUL is never left floating.
-* The hold switches go from the gates to IMUL, not to the drains, because a held diode's
-* drain rises to VDDA and a switch there leaks at VSG = 0.
-* wide input switches keep the drop at 5 ua below 50 mv, minimum hold switches keep the
-* injected charge on the gates below 0.3 mv
+* The hold switches go from the gates to IMUL, not to the drains. A held diode's drain
+* rises to VDDA, where an open switch would sit at VSG = 0, while at IMUL its gate is
+* about 0.9 v above both ends.
+* wide input switches for a small drop at 5 ua, minimum hold switches for little injected
+* charge
 xinoffset offsetdrain holdoffset IMUL VDDA sg13_hv_pmos w=2u l=0.5u
 xholdoffset offsetgate holdoffset IMUL VDDA sg13_hv_pmos w=0.3u l=0.5u
 xindsg dsgdrain holddsg IMUL VDDA sg13_hv_pmos w=2u l=0.5u
