@@ -42,7 +42,7 @@ On a fresh machine with the tools below, two commands run the IP and test it:
 | Command | What it does | Measured time |
 |---|---|---|
 | `make conversion` | builds the sequencer's co-simulation image, draws and extracts the six analog leaves, and runs one whole-circuit conversion at tt, printing Tpw and its error | 123 s wall, 122.6 s user and 4.0 s system, on a fresh clone of commit 3f1a3e2, alone on the machine |
-| `make check` | the tools' tests, the routed reset test, then `signoff run` on every configuration in `signoff/` (`bias`, `cdm`, `converters`, `ctat`, `level_down`, `level_up`, `pamtri`); the last line of each run is its verdict | 1371 s wall, 104.7 CPU-minutes (103.6 user, 1.1 system) on 8 cores, as `.ci/run` on a clean clone of commit 3f1a3e2; 1560 s and 118.9 CPU-minutes in a second run of the same circuits (commit 64cb3a4) |
+| `make check` | the tools' tests, the routed reset test, then `signoff run` on every configuration in `signoff/` (`bias`, `cdm`, `converters`, `ctat`, `level_down`, `level_up`, `pamtri`); the last line of each run is its verdict | 1371 s wall, 104.7 CPU-minutes (103.6 user, 1.1 system) on 8 cores, as `.ci/run` on a clean clone of commit 3f1a3e2; 1560 s and 118.9 CPU-minutes, then 1619 s and 123.0 CPU-minutes, in two later runs of the same circuits (commits 64cb3a4 and 627fb30) |
 
 `.ci/run` installs what CI needs and then runs `make check`. On a 2-core machine the same
 run should take about 55 to 65 minutes of wall time, an estimate from the CPU time that has
@@ -463,10 +463,12 @@ run on commit 64cb3a4, whose circuits and benches in CI are those of 3f1a3e2, al
 on the machine, ended with the same verdicts in 1560 s of wall time and 118.9 CPU-minutes
 (117.5 user, 1.4 system); its rows took 1145 s and its faults 235 s. The same work thus
 took 14 % more CPU time from one run to the next, for a cause that was not traced, and
-the second run is over the 110 CPU-minutes that a CI run is meant to stay under. A
+the second run is over the 110 CPU-minutes that a CI run is meant to stay under. A third
+run on commit 627fb30 (layout scripts refactored with every GDS unchanged, comments) took
+1619 s and 123.0 CPU-minutes (121.5 user, 1.4 system), with the same verdicts. A
 first CI run on commit 27dee12 failed: the loop bench found no operating point at
 slow_cold, and the shifter fault ran on a schematic that no longer matched its drawn
-layout (`doc/failures.rst`). On a 2-core machine the run should take about 55 to 65
+layout (`doc/failures.rst`). On a 2-core machine the run should take about 55 to 70
 minutes of wall time, an estimate from the CPU time that has not been measured.
 
 The model's sweeps are run outside CI: `make model-mismatch grid linearity-full
