@@ -45,7 +45,7 @@ On a fresh machine with the tools below, two commands run the IP and test it:
 | `make check` | the tools' tests, the routed reset test, then `signoff run` on every configuration in `signoff/` (`bias`, `cdm`, `converters`, `ctat`, `level_down`, `level_up`, `pamtri`); the last line of each run is its verdict | 1371 s wall, 104.7 CPU-minutes (103.6 user, 1.1 system) on 8 cores, as `.ci/run` on a clean clone of commit 3f1a3e2; 1560 s and 118.9 CPU-minutes, then 1619 s and 123.0 CPU-minutes, in two later runs of the same circuits (commits 64cb3a4 and 627fb30) |
 
 `.ci/run` installs what CI needs and then runs `make check`. On a 2-core machine the same
-run should take about 55 to 65 minutes of wall time, an estimate from the CPU time that has
+run should take about 55 to 70 minutes of wall time, an estimate from the CPU time that has
 not been measured.
 
 Only `SIGNOFF PASS` from the sign-off tool `signoff` is signed off. The project needs
