@@ -349,7 +349,8 @@ half of its rail. The current ratio
 is that of the pull-down to the cross-coupled PMOS at the moment the latch flips, which must
 be at least 3.
 
-Each up-shifter holds OUT low and OUTB high until VDDL is high enough to drive its latch.
+With VDDA up first, each up-shifter holds OUT low and OUTB high until VDDL is high enough
+to drive its latch.
 ``bench/block_hold.spice`` ramps VDDA and then VDDL as the startup bench does, with one
 input asked high from the start and one low. The release is the VDDL at which the first
 one's OUT passes half of VDDA. The highest OUT while held is read while VDDA is above 1 V

@@ -281,13 +281,13 @@ same run.
      -
      -
      - extracted
-   * - highest MS1, MS2 or PRE at the CDM while VDDL ramps (project row ``startup_hold``)
+   * - highest MS1, MS2 or PRE at the CDM while VDDL ramps, VDDA up first and both down together (project row ``startup_hold``)
      - 0.3 V
      - 0.056 V
      - 0.234 V
      - 0.065 V
      - extracted
-   * - highest up-shifter output while VDDL is below 0.6 V (project row ``shifter_hold``)
+   * - highest up-shifter output while VDDL is below 0.6 V, VDDA up first (project row ``shifter_hold``)
      - 0.3 V
      - 4.93 mV
      - 4.47 mV
@@ -953,12 +953,16 @@ microseconds.
 VR must not exceed VDDA + 0.3 V, also during power-up, because the precharge and dump
 gates would then forward-bias. Bring VR up with VDDA or after it.
 
-VDDA and VDDL can come up in either order. RESET must be held until both supplies and the
-bench voltages are stable. Each up-shifter holds CHG, DIS and PRE_HV low until VDDL
-reaches 0.74 to 0.91 V (``bench/block_hold.spice`` at the locked and crossing corners,
-schematic), and follows the sequencer above that level, so RESET must be asserted before
-VDDL reaches 0.74 V. PRE then keeps Cp at VR, and the first frame after RESET is flagged
-not valid.
+VDDA and VDDL can come up in either order. RESET must be asserted from power-up and held
+until both supplies and the bench voltages are stable; this rule holds for every order.
+PRE then keeps Cp at VR, and the first frame after RESET is flagged not valid.
+
+With VDDA up before VDDL, each up-shifter holds CHG, DIS and PRE_HV low until VDDL reaches
+0.74 to 0.91 V (``bench/block_hold.spice`` at the locked and crossing corners, schematic),
+and follows the sequencer above that level. The hold fails when the two supplies ramp up
+together: its VDDL sense compares VDDL with a fraction of VDDA, so its trip is lower while
+VDDA is still low, and each up-shifter releases at a lower VDDL and can pass the
+sequencer's outputs to CHG, DIS and PRE_HV before they are defined.
 
 The slope tap is chosen once at the typical corner and held. Rail-to-rail gates see up to
 3.6 V against the PDK's 3.3 V rating of hv devices, and their lengths are at least 0.6 um

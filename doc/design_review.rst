@@ -263,9 +263,11 @@ CTAT, extracted CDM). The README gives the figures of the drawn blocks.
      - A power-up at tap code 0 and 40 °C stopped with a timestep too small in the upper
        isolbox, and MS2 at the CDM went high while VDDL ramped.
      - serious
-     - Each up-shifter senses VDDL on VDDA and holds its outputs low until VDDL passes
-       0.74 to 0.91 V. The stopped power-up was not reproduced on any ring tie
-       (``doc/failures.rst``), so no circuit change was made for it.
+     - Each up-shifter senses VDDL on VDDA and, with VDDA up before VDDL, holds its
+       outputs low until VDDL passes 0.74 to 0.91 V. When the two supplies ramp up
+       together the hold fails: it releases at a lower VDDL, and RESET asserted from
+       power-up is the rule for every order. The stopped power-up was not reproduced on
+       any ring tie (``doc/failures.rst``), so no circuit change was made for it.
      - Rows ``startup_hold`` (whole circuit) and ``shifter_hold`` (shifter alone) at every
        corner in CI, the planted case ``circuit_shifter_hold``, and ``make power-up``
        (32 runs at tt, all completed and settled).

@@ -363,12 +363,13 @@ Outputs at the CDM went high while VDDL ramped
    defined until RESET is taken. In the startup bench (schematic blocks and the extracted
    CDM) DIS and PRE_HV went to the VDDA rail at tt and fast_hot and PRE_HV to 2.95 V at
    slow_cold, all while VDDL was still below 0.6 V. Each up-shifter now has a weak hv
-   inverter on VDDA with VDDL as its input, which holds X low and XB high, so that CHG, DIS
-   and PRE_HV stay low until VDDL reaches 0.74 to 0.91 V over the locked and crossing
-   corners (``bench/block_hold.spice``). The highest of the three while VDDA is above 1 V
-   and VDDL below 0.6 V fell from 3.30, 2.95 and 3.60 V to 0.047, 0.034 and 0.065 V at tt,
-   slow_cold and fast_hot (``signoff sim signoff/pamtri.toml startup --corner C``). The
-   sense stages add 0.49 uA to the analog supply current at tt (34.36 to 34.85 uA,
+   inverter on VDDA with VDDL as its input, which holds X low and XB high, so that with
+   VDDA up first CHG, DIS and PRE_HV stay low until VDDL reaches 0.74 to 0.91 V over the
+   locked and crossing corners (``bench/block_hold.spice``). The highest of the three while
+   VDDA is above 1 V and VDDL below 0.6 V fell from 3.30, 2.95 and 3.60 V to 0.047, 0.034
+   and 0.065 V at tt, slow_cold and fast_hot
+   (``signoff sim signoff/pamtri.toml startup --corner C``). The sense stages add 0.49 uA
+   to the analog supply current at tt (34.36 to 34.85 uA,
    ``signoff sim signoff/pamtri.toml supply --corner tt``).
 
 Whole circuit

@@ -22,8 +22,8 @@ xobp OUTB X VDDA VDDA sg13_hv_pmos w=2u l=0.5u
 
 * vddl sense
 * With VDDL absent or too low to drive the pull-downs the latch can settle either way, so
-* X is held low and XB high until VDDL passes about 0.8 V. Each shifter has its own sense
-* stage, which keeps the block safe on its own for 0.16 uA more at 3.3 V.
+* X is held low and XB high until VDDL passes about 0.8 V with VDDA up first; the trip is set
+* against VDDA, so lower while both ramp up. Each shifter has its own sense, 0.16 uA at 3.3 V.
 xsn SENSE VDDL VSSA VSSA sg13_hv_nmos w=0.3u l=4u    ; weak, so it trips above the pull-downs
 xsp SENSE VDDL VDDA VDDA sg13_hv_pmos w=0.3u l=60u    ; sets the static current with vddl up
 xbn HOLDB SENSE VSSA VSSA sg13_hv_nmos w=0.3u l=0.6u    ; rail gate

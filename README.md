@@ -88,8 +88,8 @@ above the VOS of the same run (mid-scale), so every corner runs at 165.0 mV of i
 | phase margin, multiple-input loop on Vdsg | 55° | 83.00° | 95.26° | 71.19° | extracted |
 | input-referred offset, mean and 3σ of 30 samples | ±15 mV | -5.82 to 5.61 mV | -6.64 to 6.61 mV | -5.12 to 4.18 mV | extracted, merged |
 | VDDA current over a frame | 100 uA | 32.05 uA | | | extracted |
-| MS1, MS2 and PRE at the CDM while VDDL ramps (own row `startup_hold`) | 0.3 V | 0.056 V | 0.234 V | 0.065 V | extracted |
-| up-shifter outputs while VDDL is absent (own row `shifter_hold`) | 0.3 V | 4.93 mV | 4.47 mV | 4.96 mV | extracted |
+| MS1, MS2 and PRE at the CDM while VDDL ramps, VDDA up first and both down together (own row `startup_hold`) | 0.3 V | 0.056 V | 0.234 V | 0.065 V | extracted |
+| up-shifter outputs while VDDL is absent, VDDA up first (own row `shifter_hold`) | 0.3 V | 4.93 mV | 4.47 mV | 4.96 mV | extracted |
 | model against transistors, five inputs over 30 to 300 mV | 1 % FS | 0.248 % FS | | | model and extracted blocks |
 | sequencer counts against the model, mismatches (Icarus) | 0 | 0 | | | RTL |
 | unknown outputs after reset (Icarus) | 0 | 0 | | | RTL |
