@@ -471,6 +471,17 @@ slow_cold, and the shifter fault ran on a schematic that no longer matched its d
 layout (`doc/failures.rst`). On a 2-core machine the run should take about 55 to 70
 minutes of wall time, an estimate from the CPU time that has not been measured.
 
+A CI run of a clean clone of commit 11e0803, whose circuits and benches in CI are those of
+627fb30 (it changes documents and one comment of the up-shifter's schematic, which no
+pulse bench reads because each simulates the extracted shifter), ran on a slower 8-core
+machine alone and failed: the ripple runs at tt and slow_cold passed the sign-off tool's
+30-minute time-out, and every other row, fault and configuration gave the verdicts above.
+It took 3443 s of wall time and 288.0 CPU-minutes (285.4 user, 2.6 system). On the same
+machine, idle, `signoff sim signoff/pamtri.toml ripple --corner tt` alone took 23.5
+minutes and gave 0.710 us, as in the CI runs above. On a 2-core machine of that speed the
+whole run would take about 144 minutes of wall time (CPU time over two cores, an
+estimate), over the 120 minutes that CI has.
+
 The model's sweeps are run outside CI: `make model-mismatch grid linearity-full
 temperature-curve`, in one make call on commit 9997db2, took 18.8 minutes of wall time and
 41.6 CPU-minutes at three jobs, the model bench at tt included, with other long runs on the
