@@ -953,9 +953,9 @@ microseconds.
 VR must not exceed VDDA + 0.3 V, also during power-up, because the precharge and dump
 gates would then forward-bias. Bring VR up with VDDA or after it.
 
-VDDA and VDDL can come up in either order. RESET must be asserted from power-up and held
-until both supplies and the bench voltages are stable; this rule holds for every order.
-PRE then keeps Cp at VR, and the first frame after RESET is flagged not valid.
+VDDA and VDDL can come up in either order, with RESET asserted from power-up and held
+until both supplies and the bench voltages are stable. PRE then keeps Cp at VR, and the
+first frame after RESET is flagged not valid.
 
 With VDDA up before VDDL, each up-shifter holds CHG, DIS and PRE_HV low until VDDL reaches
 0.74 to 0.91 V (``bench/block_hold.spice`` at the locked and crossing corners, schematic),
