@@ -478,9 +478,13 @@ machine alone and failed: the ripple runs at tt and slow_cold passed the sign-of
 30-minute time-out, and every other row, fault and configuration gave the verdicts above.
 It took 3443 s of wall time and 288.0 CPU-minutes (285.4 user, 2.6 system). On the same
 machine, idle, `signoff sim signoff/pamtri.toml ripple --corner tt` alone took 23.5
-minutes and gave 0.710 us, as in the CI runs above. On a 2-core machine of that speed the
-whole run would take about 144 minutes of wall time (CPU time over two cores, an
-estimate), over the 120 minutes that CI has.
+minutes and gave 0.710 us, as in the CI runs above. A second CI run there, on a clean
+clone of commit ff6713c (which adds only the paragraph above to 11e0803), passed with the
+same verdicts: every ripple run finished inside the time-out (0.710, 0.921 and 0.432 us),
+in 3007 s of wall time and 230.1 CPU-minutes (228.0 user, 2.1 system). Both runs on that
+machine are over the 30 minutes and 110 CPU-minutes that a CI run is meant to stay under.
+On a 2-core machine of that speed the whole run would take about 115 to 144 minutes of
+wall time (CPU time over two cores, an estimate), at or over the 120 minutes that CI has.
 
 The model's sweeps are run outside CI: `make model-mismatch grid linearity-full
 temperature-curve`, in one make call on commit 9997db2, took 18.8 minutes of wall time and
