@@ -306,6 +306,19 @@ Shifter fault on a schematic that no longer matched its layout
    NMOS on XB in the schematic and the layout together, and its build draws and extracts
    the layout again.
 
+Planted faults' layout builds removed each other's PCell files
+   The kit's PCell library writes each of its preprocessed modules to one fixed name in the
+   temporary folder (``/tmp/bondpad_code_pre.py`` and the like) and removes it once
+   loaded. The faults ``circuit_miller_side`` and ``circuit_shifter_hold`` draw the layout
+   again in copies of their own at the same time, and in the project's CI run of commit
+   c164a3a the build of ``circuit_shifter_hold`` stopped in ``layout/level_up.py`` (make:
+   Error 1), so the fault gave no figure. That run's build log was not available here; the
+   cause above is the one reproduced here: the six layout scripts started together, four
+   times over, failed 4 of 24 times, and the failure whose log was read stopped on
+   ``FileNotFoundError`` for ``/tmp/via_stack_code_pre.py``. ``layout/drawing.py`` now gives each script a temporary
+   folder of its own before the library loads. The same test passed 24 of 24, and all six
+   GDS equal those drawn before the change (KLayout's LayoutDiff).
+
 Free CDM run disturbed by its own sampling
    The free CDM run needs its discharge diode sampled before the discharge it times, so a
    discharge phase was added at the start. It disturbed the charge mirror, which sat at no

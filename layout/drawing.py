@@ -4,14 +4,24 @@ A script calls open_cell() first, draws with the helpers below into that cell, a
 finish(), which writes the GDS and a picture for the documentation.
 """
 
+import atexit
 import os
+import shutil
 import sys
+import tempfile
 
 kit = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout")
 sys.path.append(os.path.join(kit, "python"))
 sys.path.append(os.path.join(kit, "python/pycell4klayout-api/source/python"))
 
 import klayout.db as db  # noqa: E402
+
+# the kit's PCell library writes each preprocessed module to one fixed name in the temporary
+# folder and removes it after loading, so two scripts run at once (two planted faults
+# building side by side) remove each other's files; each script loads it from a folder of
+# its own
+tempfile.tempdir = tempfile.mkdtemp(prefix="pamtri-pcells-")
+atexit.register(shutil.rmtree, tempfile.tempdir, True)
 
 # the kit's PCell code imports pya, which the standalone module calls klayout.db
 sys.modules.setdefault("pya", db)
