@@ -486,6 +486,17 @@ machine are over the 30 minutes and 110 CPU-minutes that a CI run is meant to st
 On a 2-core machine of that speed the whole run would take about 115 to 144 minutes of
 wall time (CPU time over two cores, an estimate), at or over the 120 minutes that CI has.
 
+The project's CI run of commit c164a3a failed on the fault `circuit_shifter_hold`, whose
+build stopped in `layout/level_up.py`: two faults draw the layout at the same time, and the
+kit's PCell library loads through fixed file names in the temporary folder
+(`doc/failures.rst`). Commit 7384395 gives each layout script a temporary folder of its
+own, with every GDS unchanged, and sets the ripple bench's time-out to 60 minutes. A CI
+run of a clean clone of 7384395 on the slower machine, alone there, passed with the
+verdicts above (ripple 0.432 to 0.921 us; the ripple runs took 22.5, 25.3 and 28.4 minutes
+at fast_hot, tt and slow_cold) in 3122 s of wall time and 255.3 CPU-minutes (253.0 user,
+2.3 system; `/usr/bin/time` gave 3127 s); the rows of `pamtri.toml` took 2405 s and its
+four faults 385 s.
+
 The model's sweeps are run outside CI: `make model-mismatch grid linearity-full
 temperature-curve`, in one make call on commit 9997db2, took 18.8 minutes of wall time and
 41.6 CPU-minutes at three jobs, the model bench at tt included, with other long runs on the
