@@ -315,9 +315,10 @@ Planted faults' layout builds removed each other's PCell files
    Error 1), so the fault gave no figure. That run's build log was not available here; the
    cause above is the one reproduced here: the six layout scripts started together, four
    times over, failed 4 of 24 times, and the failure whose log was read stopped on
-   ``FileNotFoundError`` for ``/tmp/via_stack_code_pre.py``. ``layout/drawing.py`` now gives each script a temporary
-   folder of its own before the library loads. The same test passed 24 of 24, and all six
-   GDS equal those drawn before the change (KLayout's LayoutDiff).
+   ``FileNotFoundError`` for ``/tmp/via_stack_code_pre.py``. ``layout/drawing.py`` now
+   gives each script a temporary folder of its own before the library loads. The same test
+   passed 24 of 24, and all six GDS equal those drawn before the change (KLayout's
+   LayoutDiff).
 
 Free CDM run disturbed by its own sampling
    The free CDM run needs its discharge diode sampled before the discharge it times, so a

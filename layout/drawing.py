@@ -4,9 +4,7 @@ A script calls open_cell() first, draws with the helpers below into that cell, a
 finish(), which writes the GDS and a picture for the documentation.
 """
 
-import atexit
 import os
-import shutil
 import sys
 import tempfile
 
@@ -20,8 +18,8 @@ import klayout.db as db  # noqa: E402
 # folder and removes it after loading, so two scripts run at once (two planted faults
 # building side by side) remove each other's files; each script loads it from a folder of
 # its own
-tempfile.tempdir = tempfile.mkdtemp(prefix="pamtri-pcells-")
-atexit.register(shutil.rmtree, tempfile.tempdir, True)
+pcell_folder = tempfile.TemporaryDirectory(prefix="pamtri-pcells-")
+tempfile.tempdir = pcell_folder.name
 
 # the kit's PCell code imports pya, which the standalone module calls klayout.db
 sys.modules.setdefault("pya", db)

@@ -492,10 +492,11 @@ kit's PCell library loads through fixed file names in the temporary folder
 (`doc/failures.rst`). Commit 7384395 gives each layout script a temporary folder of its
 own, with every GDS unchanged, and sets the ripple bench's time-out to 60 minutes. A CI
 run of a clean clone of 7384395 on the slower machine, alone there, passed with the
-verdicts above (ripple 0.432 to 0.921 us; the ripple runs took 22.5, 25.3 and 28.4 minutes
-at fast_hot, tt and slow_cold) in 3122 s of wall time and 255.3 CPU-minutes (253.0 user,
-2.3 system; `/usr/bin/time` gave 3127 s); the rows of `pamtri.toml` took 2405 s and its
-four faults 385 s.
+verdicts above (ripple 0.432 to 0.921 us, pulse benches on the extracted leaves; the
+ripple runs took 22.5, 25.3 and 28.4 minutes at fast_hot, tt and slow_cold) in 3122 s of
+wall time and 255.3 CPU-minutes (253.0 user, 2.3 system; `/usr/bin/time` gave 3127 s);
+the rows of `pamtri.toml` took 2405 s and its four faults 385 s. That is over the 30
+minutes and 110 CPU-minutes that a CI run is meant to stay under.
 
 The model's sweeps are run outside CI: `make model-mismatch grid linearity-full
 temperature-curve`, in one make call on commit 9997db2, took 18.8 minutes of wall time and
