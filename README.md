@@ -495,8 +495,12 @@ run of a clean clone of 7384395 on the slower machine, alone there, passed with 
 verdicts above (ripple 0.432 to 0.921 us, pulse benches on the extracted leaves; the
 ripple runs took 22.5, 25.3 and 28.4 minutes at fast_hot, tt and slow_cold) in 3122 s of
 wall time and 255.3 CPU-minutes (253.0 user, 2.3 system; `/usr/bin/time` gave 3127 s);
-the rows of `pamtri.toml` took 2405 s and its four faults 385 s. That is over the 30
-minutes and 110 CPU-minutes that a CI run is meant to stay under.
+the rows of `pamtri.toml` took 2405 s and its four faults 385 s. A CI run of a clean
+clone of d66c8f3 (the same folder made as a `TemporaryDirectory`, every GDS unchanged)
+passed with the same verdicts and ripple figures in 3197 s of wall time and 247.6
+CPU-minutes (245.3 user, 2.3 system); its ripple run at slow_cold took 32.3 minutes, over
+the 30 minutes that the bench had before 7384395. Both runs are over the 30 minutes and
+110 CPU-minutes that a CI run is meant to stay under.
 
 The model's sweeps are run outside CI: `make model-mismatch grid linearity-full
 temperature-curve`, in one make call on commit 9997db2, took 18.8 minutes of wall time and
